@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl tests test signoff plots clean
+
+all: plots
+
+rtl: build/rtl/curwake_seq.vvp
+
+build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
+
+tests: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: tests signoff
+
+plots: rtl
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

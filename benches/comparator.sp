@@ -1,0 +1,168 @@
+comparator, retiming flip-flop and level shifter: delay, supply and kickback
+.param ts=390.625n tfirst=100n tstep=205n icm=0.5u
+.param step1=-0.1u step2=0.1u step3=-1u step4=1u step5=-10n step6=10n
+
+* supplies
+Vdd vdd_sw 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* bias stand-ins
+Ibn 0 vbn 0.33333u
+XMBD vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+Vcn vcn 0 0.65
+
+* comparator clock from a vddl driver
+Vclk clk_src 0 PULSE(0 {vddl} {tfirst} 1n 1n {ts/2-1n} {ts})
+Rclk clk_src clk_cmp 500
+
+* input drive, the only group that integrator 2 replaces
+* sink_p = icm - di/2 and sink_n = icm + di/2, so a positive di must give d = 1
+* six alternating steps, then di = -400 nA and a ramp of 10 nA per cycle for the offset
+.param ramp0=-400n ramp1=400n
+.param tramp={tfirst+7*ts+tstep} tend={tfirst+87*ts+tstep}
+Isp inp 0 PWL(0 {icm-step4/2}
++ {tfirst+tstep} {icm-step4/2} {tfirst+tstep+1n} {icm-step1/2}
++ {tfirst+ts+tstep} {icm-step1/2} {tfirst+ts+tstep+1n} {icm-step2/2}
++ {tfirst+2*ts+tstep} {icm-step2/2} {tfirst+2*ts+tstep+1n} {icm-step3/2}
++ {tfirst+3*ts+tstep} {icm-step3/2} {tfirst+3*ts+tstep+1n} {icm-step4/2}
++ {tfirst+4*ts+tstep} {icm-step4/2} {tfirst+4*ts+tstep+1n} {icm-step5/2}
++ {tfirst+5*ts+tstep} {icm-step5/2} {tfirst+5*ts+tstep+1n} {icm-step6/2}
++ {tfirst+6*ts+tstep} {icm-step6/2} {tfirst+6*ts+tstep+1n} {icm-ramp0/2}
++ {tramp} {icm-ramp0/2} {tend} {icm-ramp1/2})
+Isn inn 0 PWL(0 {icm+step4/2}
++ {tfirst+tstep} {icm+step4/2} {tfirst+tstep+1n} {icm+step1/2}
++ {tfirst+ts+tstep} {icm+step1/2} {tfirst+ts+tstep+1n} {icm+step2/2}
++ {tfirst+2*ts+tstep} {icm+step2/2} {tfirst+2*ts+tstep+1n} {icm+step3/2}
++ {tfirst+3*ts+tstep} {icm+step3/2} {tfirst+3*ts+tstep+1n} {icm+step4/2}
++ {tfirst+4*ts+tstep} {icm+step4/2} {tfirst+4*ts+tstep+1n} {icm+step5/2}
++ {tfirst+5*ts+tstep} {icm+step5/2} {tfirst+5*ts+tstep+1n} {icm+step6/2}
++ {tfirst+6*ts+tstep} {icm+step6/2} {tfirst+6*ts+tstep+1n} {icm+ramp0/2}
++ {tramp} {icm+ramp0/2} {tend} {icm+ramp1/2})
+Rsp inp 0 100meg
+Rsn inn 0 100meg
+Csp inp 0 0.2p
+Csn inn 0 0.2p
+
+* device under test
+Xcmp inp inn clk_cmp d vbn vcn vdd_sw 0 curwake_comparator
+Xret d clk_cmp q qb vdd_sw 0 curwake_retime
+Xls q qb bit vdd_sw vddl 0 curwake_levelshift
+
+* dac switch gates and the next logic input
+Cq q 0 30f
+Cqb qb 0 30f
+Cbit bit 0 20f
+
+.control
+set num_threads=1
+save v(vdd_sw) v(vddl) v(clk_cmp) v(d) v(q) v(qb) v(bit) v(inp) v(inn) i(Vdd) i(Vddl)
+tran 0.1n 34.5u 0 0.5n
+
+let ts = 390.625e-9
+let t0 = 100e-9
+let vmid = v(vdd_sw)[0]/2
+let lmid = v(vddl)[0]/2
+let vdd_now = v(vdd_sw)[0]
+
+* decision delay at each rising edge, d toggles at every one
+meas tran clk_r1 when v(clk_cmp)=$&lmid rise=2
+meas tran clk_r2 when v(clk_cmp)=$&lmid rise=3
+meas tran clk_r3 when v(clk_cmp)=$&lmid rise=4
+meas tran clk_r4 when v(clk_cmp)=$&lmid rise=5
+meas tran clk_r5 when v(clk_cmp)=$&lmid rise=6
+meas tran clk_r6 when v(clk_cmp)=$&lmid rise=7
+let w1 = clk_r1 + 100e-9
+let w2 = clk_r2 + 100e-9
+let w3 = clk_r3 + 100e-9
+let w4 = clk_r4 + 100e-9
+let w5 = clk_r5 + 100e-9
+let w6 = clk_r6 + 100e-9
+meas tran d_1 when v(d)=$&vmid fall=1 from=$&clk_r1 to=$&w1
+meas tran d_2 when v(d)=$&vmid rise=1 from=$&clk_r2 to=$&w2
+meas tran d_3 when v(d)=$&vmid fall=1 from=$&clk_r3 to=$&w3
+meas tran d_4 when v(d)=$&vmid rise=1 from=$&clk_r4 to=$&w4
+meas tran d_5 when v(d)=$&vmid fall=1 from=$&clk_r5 to=$&w5
+meas tran d_6 when v(d)=$&vmid rise=1 from=$&clk_r6 to=$&w6
+let delay_01_neg_ns = (d_1 - clk_r1)*1e9
+let delay_01_pos_ns = (d_2 - clk_r2)*1e9
+let delay_1u_neg_ns = (d_3 - clk_r3)*1e9
+let delay_1u_pos_ns = (d_4 - clk_r4)*1e9
+let delay_10n_neg_ns = (d_5 - clk_r5)*1e9
+let delay_10n_pos_ns = (d_6 - clk_r6)*1e9
+let delay_ns = max(delay_01_neg_ns, delay_01_pos_ns)
+let delay_1u_ns = max(delay_1u_neg_ns, delay_1u_pos_ns)
+let delay_10n_ns = max(delay_10n_neg_ns, delay_10n_pos_ns)
+echo "delay_ns = $&delay_ns"
+echo "delay_1u_ns = $&delay_1u_ns"
+echo "delay_10n_ns = $&delay_10n_ns"
+echo "delay_01_neg_ns = $&delay_01_neg_ns"
+echo "delay_01_pos_ns = $&delay_01_pos_ns"
+echo "delay_1u_neg_ns = $&delay_1u_neg_ns"
+echo "delay_1u_pos_ns = $&delay_1u_pos_ns"
+echo "delay_10n_neg_ns = $&delay_10n_neg_ns"
+echo "delay_10n_pos_ns = $&delay_10n_pos_ns"
+
+* retiming at the falling edges after the 0.1 uA decisions
+meas tran clk_f1 when v(clk_cmp)=$&lmid fall=2
+meas tran clk_f2 when v(clk_cmp)=$&lmid fall=3
+let wf1 = clk_f1 + 50e-9
+let wf2 = clk_f2 + 50e-9
+meas tran q_1 when v(q)=$&vmid fall=1 from=$&clk_f1 to=$&wf1
+meas tran qb_1 when v(qb)=$&vmid rise=1 from=$&clk_f1 to=$&wf1
+meas tran q_2 when v(q)=$&vmid rise=1 from=$&clk_f2 to=$&wf2
+meas tran qb_2 when v(qb)=$&vmid fall=1 from=$&clk_f2 to=$&wf2
+let retime_ns = max(max(q_1, qb_1) - clk_f1, max(q_2, qb_2) - clk_f2)*1e9
+let retime_skew_ns = max(abs(q_1 - qb_1), abs(q_2 - qb_2))*1e9
+echo "retime_ns = $&retime_ns"
+echo "retime_skew_ns = $&retime_skew_ns"
+
+* level shifter
+meas tran bit_1 when v(bit)=$&lmid fall=1 from=$&clk_f1 to=$&wf1
+meas tran bit_2 when v(bit)=$&lmid rise=1 from=$&clk_f2 to=$&wf2
+let levelshift_ns = max(bit_1 - q_1, bit_2 - q_2)*1e9
+echo "levelshift_ns = $&levelshift_ns"
+
+* supply over six toggling cycles, from vdd_sw and from vddl
+let ta = t0 + ts
+let tb = t0 + 7*ts
+meas tran ivdd avg i(Vdd) from=$&ta to=$&tb
+let supply_ua = -ivdd*1e6
+echo "supply_ua = $&supply_ua"
+let tqa = t0 + 4*ts + 300e-9
+let tqb = t0 + 4*ts + 380e-9
+meas tran ivddl_high avg i(Vddl) from=$&tqa to=$&tqb
+let tqa = t0 + 5*ts + 300e-9
+let tqb = t0 + 5*ts + 380e-9
+meas tran ivddl_low avg i(Vddl) from=$&tqa to=$&tqb
+let vddl_static_na = -min(ivddl_high, ivddl_low)*1e9
+echo "vddl_static_na = $&vddl_static_na"
+
+* kickback at the edge that decides +0.1 uA
+let vdiff = v(inp) - v(inn)
+let tk = t0 + 2*ts
+let tka = tk - 2e-9
+let tkb = tk + 40e-9
+meas tran vdiff_pre find vdiff at=$&tka
+meas tran vdiff_max max vdiff from=$&tk to=$&tkb
+meas tran vdiff_min min vdiff from=$&tk to=$&tkb
+meas tran vinp_pre find v(inp) at=$&tka
+meas tran vinp_max max v(inp) from=$&tk to=$&tkb
+meas tran vinp_min min v(inp) from=$&tk to=$&tkb
+let kick_diff_mv = max(vdiff_max-vdiff_pre, vdiff_pre-vdiff_min)*1e3
+let kick_inp_mv = max(vinp_max-vinp_pre, vinp_pre-vinp_min)*1e3
+let vinp_v = vinp_pre
+let vdiff_01_mv = vdiff_pre*1e3
+echo "kick_diff_mv = $&kick_diff_mv"
+echo "kick_inp_mv = $&kick_inp_mv"
+echo "vinp_v = $&vinp_v"
+echo "vdiff_01_mv = $&vdiff_01_mv"
+
+* offset from the first rising edge that decides d = 1 on the ramp
+let tramp = t0 + 7*ts + 205e-9
+let tsearch = t0 + 7.9*ts
+meas tran tflip when v(d)=$&vmid rise=1 from=$&tsearch
+let kflip = floor((tflip - t0)/ts)
+let offset_na = -400 + 10*(kflip*ts + t0 - tramp)/ts - 5
+echo "offset_na = $&offset_na"
+.endc
+.end

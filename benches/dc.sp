@@ -1,0 +1,19 @@
+Curwake dc bench, +0.5 FS then -0.5 FS, 256 cycles after valid each
+.include benches/lib/loop.spice
+
+* i(inp) - i(inn) = 2 x the floating source, so +-0.25 uA is +-0.5 FS
+Isig inn inp pwl(0 0.25u 115u 0.25u 115.1u -0.25u)
+Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
+Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 115u {vddl} 115.001u 0 120u 0 120.001u {vddl})
+
+.control
+set num_threads=1
+save v(clk) v(bit) v(valid) v(vdda) i(Vdda)
+tran 5n 235u
+wrdata stream.txt v(clk) v(bit) v(valid)
+let pdda = -i(Vdda)*v(vdda)
+meas tran pavg avg pdda from=20u to=110u
+let power = pavg*1e6
+echo "power_uw = $&power"
+.endc
+.end

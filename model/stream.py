@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+OSR = 64
+MEAN_CYCLES = 256
+SNDR_CYCLES = 4096
+SIGNAL_HALF_WIDTH = 2
+
+
+class RecordError(ValueError):
+    pass
+
+
+def resolve(path):
+    path = Path(path)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not path.is_absolute():
+        path = Path(folder) / path
+    return path
+
+
+def read_record(path):
+    """time, clk, bit and valid from an ngspice wrdata file of v(clk) v(bit) v(valid)"""
+    path = resolve(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+
+    rows = [line.split() for line in lines if line.strip()]
+    if rows and not _numeric(rows[0]):
+        rows = rows[1:]
+    if not rows:
+        raise RecordError(f"{path} holds no samples")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path} is not a table of numbers") from error
+
+    # wrdata repeats the time column before every vector unless wr_singlescale is set
+    if table.shape[1] == 6:
+        if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
+            raise RecordError(f"{path} has time columns that disagree")
+        time, clk, bit, valid = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    elif table.shape[1] == 4:
+        time, clk, bit, valid = table.T
+    else:
+        raise RecordError(f"{path} has {table.shape[1]} columns, expected v(clk) v(bit) v(valid)")
+
+    if not np.all(np.isfinite(table)) or np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path} has a non-finite value or a time that does not increase")
+    return time, clk, bit, valid
+
+
+def _numeric(words):
+    try:
+        [float(word) for word in words]
+    except ValueError:
+        return False
+    return True
+
+
+def sample_cycles(time, clk, bit, valid):
+    """bit and valid just before each rising edge of clk, and the clock period"""
+    low, high = np.min(clk), np.max(clk)
+    if high - low < 0.5:
+        raise RecordError(f"clk swings {high - low:.3g} V only")
+    threshold = (low + high) / 2
+
+    above = clk >= threshold
+    crossing = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(crossing) < 3:
+        raise RecordError(f"clk has {len(crossing)} rising edges")
+    before, after = crossing, crossing + 1
+    edges = time[before] + (threshold - clk[before]) * (time[after] - time[before]) / (clk[after] - clk[before])
+    period = float(np.median(np.diff(edges)))
+
+    # sample 2% of a period ahead of the edge, before anything that the edge moves
+    moments = edges - 0.02 * period
+    keep = moments > time[0]
+    bits = np.interp(moments[keep], time, bit) > threshold
+    valids = np.interp(moments[keep], time, valid) > threshold
+    return bits, valids, period
+
+
+def valid_stream(bits, valids, cycles, burst=1):
+    """the given number of cycles as +1 and -1, from the first valid cycle of a burst"""
+    rises = np.nonzero(valids & ~np.concatenate([[False], valids[:-1]]))[0]
+    if len(rises) < burst:
+        raise RecordError(f"valid rises {len(rises)} times, burst {burst} asked for")
+    first = int(rises[burst - 1])
+    window = slice(first, first + cycles)
+    count = int(np.sum(valids[window]))
+    if count < cycles:
+        raise RecordError(f"{count} valid cycles after valid rose, {cycles} needed")
+    return 2.0 * bits[window] - 1.0
+
+
+def stream_mean(stream):
+    return float(np.mean(stream))
+
+
+def mean_error(stream, target):
+    return abs(stream_mean(stream) - target)
+
+
+def sndr_db(stream, period, frequency=None):
+    """in-band SNDR of a +1/-1 stream, Hann window, band fs / (2 OSR)"""
+    count = len(stream)
+    band = count // (2 * OSR)
+    if band < 1:
+        raise RecordError(f"{count} cycles hold no in-band bin")
+    # take out the offset as seen through the window, because it would leak
+    # into bin 1 and count as noise. a plain mean would carry the leakage of
+    # out-of-band tones into bin 1 instead
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    offset = np.sum(stream * window) / np.sum(window)
+    samples = (stream - offset) * window
+    power = np.abs(np.fft.rfft(samples)) ** 2
+
+    if frequency is None:
+        centre = 1 + int(np.argmax(power[1:band + 1]))
+    else:
+        centre = int(round(frequency * count * period))
+        if not 1 <= centre <= band:
+            raise RecordError(f"{frequency:g} Hz is bin {centre}, outside bins 1 to {band}")
+
+    in_band = np.zeros(len(power), dtype=bool)
+    in_band[1:band + 1] = True
+    signal = np.zeros(len(power), dtype=bool)
+    signal[max(1, centre - SIGNAL_HALF_WIDTH):centre + SIGNAL_HALF_WIDTH + 1] = True
+    noise = float(np.sum(power[in_band & ~signal]))
+    if noise <= 0:
+        raise RecordError("no power in band outside the signal bins")
+    return 10 * np.log10(np.sum(power[in_band & signal]) / noise)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Stream figures from a wrdata record of v(clk) v(bit) v(valid).")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    mean = commands.add_parser("mean", help="stream mean error over the first valid cycles")
+    mean.add_argument("file")
+    mean.add_argument("--target", type=float, required=True)
+    mean.add_argument("--cycles", type=int, default=MEAN_CYCLES)
+    mean.add_argument("--name", default="mean_error")
+    mean.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
+
+    sndr = commands.add_parser("sndr", help="in-band SNDR from the first valid cycle")
+    sndr.add_argument("file")
+    sndr.add_argument("--cycles", type=int, default=SNDR_CYCLES)
+    sndr.add_argument("--frequency", type=float, help="input frequency in Hz (default: the largest in-band bin)")
+    sndr.add_argument("--name", default="sndr_db")
+    sndr.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
+
+    options = parser.parse_args(arguments)
+    try:
+        bits, valids, period = sample_cycles(*read_record(options.file))
+        if options.burst < 1:
+            raise RecordError("--burst counts from 1")
+        stream = valid_stream(bits, valids, options.cycles, options.burst)
+        if options.command == "mean":
+            value = mean_error(stream, options.target)
+        else:
+            value = sndr_db(stream, period, options.frequency)
+    except RecordError as error:
+        print(f"stream.py: {error}", file=sys.stderr)
+        return 1
+    print(f"{options.name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

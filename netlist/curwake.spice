@@ -1,0 +1,34 @@
+.subckt curwake inp inn iref bit pd rst_int clk_cmp chop vdda vddl vss
+.include netlist/curwake_wires.spice
+
+* power-down header, 200 um of pfet_01v8 for under 30 mV at ss_cold
+XMh1 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh2 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh3 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh4 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh5 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh6 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh7 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh8 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh9 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh10 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+Xbias iref pd vddl vdd_sw vss vbn vcn vbp vcp curwake_bias
+
+* first integrator with dac1, three units of FS/3
+Xint1 inp inn x1p x1n chop rst_int vbn vcn vddl vdd_sw vss curwake_integrator1
+Xdac1a q qb inp inn vbn vcn vss curwake_dac_cell
+Xdac1b q qb inp inn vbn vcn vss curwake_dac_cell
+Xdac1c q qb inp inn vbn vcn vss curwake_dac_cell
+
+* second integrator with dac2, one unit for k2
+Xint2 x1p x1n x2p x2n rst_int vbn vcn vdd_sw vss curwake_integrator2
+Xdac2 q qb x1p x1n vbn vcn vss curwake_dac_cell
+
+* comparator with dac0, one unit for g2 k0, same polarity as dac2
+Xcmp x2p x2n clk_cmp d vbn vcn vdd_sw vss curwake_comparator
+Xdac0 q qb x2p x2n vbn vcn vss curwake_dac_cell
+
+Xretime d clk_cmp q qb vdd_sw vss curwake_retime
+Xshift q qb bit vdd_sw vddl vss curwake_levelshift
+.ends curwake

@@ -1,0 +1,97 @@
+.subckt curwake_integrator1 inp inn outp outn chop rst_int vbn vcn vddl vdd_sw vss
+.include netlist/curwake_integrator1_wires.spice
+
+* chop inverse at vddl
+XMchi1 chopb chop vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMchi2 chopb chop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+
+* input chopper
+* make-before-break overlap is harmless here, a gap would spike the wells
+XMic1 inp chopb xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMic2 inn chopb xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMic3 inp chop xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMic4 inn chop xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* well hold during reset and power-down
+XMwh1 vdd_sw rst_int xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMwh2 vdd_sw rst_int xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* replica gate bias
+* zero body bias at one unit of current, so the mirror wells settle near 0.22 V of forward bias
+XMr1 vg vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMrs vg vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMru rs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* bulk-driven input mirror, positive side
+* two halves of the input device against one output half set the 1:0.5 ratio
+XM1pa xp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1pb xp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2p mp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2cp yp vcp mp vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* bulk-driven input mirror, negative side
+XM1na xn vg vdd_sw xn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1nb xn vg vdd_sw xn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2n mn vg vdd_sw xn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2cn yn vcp mn vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* cascode gate for the mirror outputs, about 0.15 V under vdd_sw at their drains
+XMcb vcp vcp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcbs vcp vcn cbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMcbu cbs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* well sinks, 1 uA each as three cascoded units
+XMxp1 xp vcn sxp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMxp2 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxp3 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxp4 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxn1 xn vcn sxn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMxn2 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxn3 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* output-branch sinks, one fixed unit each plus the common-mode correction
+XMyp1 yp vcn syp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMyp2 syp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMyn1 yn vcn syn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMyn2 syn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* common-mode sense, gates only on the high-impedance nodes
+* narrow and long, so the level settles above the transconductor's vgs by its tail headroom
+XMsp s yp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsn s yn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcp1 yp vcn scp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcp2 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcp3 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcn1 yn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output chopper
+XMoc1 yp chopb zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMoc2 yn chopb zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMoc3 yp chop zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMoc4 yn chop zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* integrating capacitor, six 28 x 28 um units for gm/C = k1/Ts, bottom plates split
+XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2 zp zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC3 zp zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC4 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC5 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC6 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* reset
+XMrst zp rst_int zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output transconductor, sinks from integrator 2's wells
+* wide, so its vgs sits under the common-mode level by the tail's headroom
+XMtp outp zp ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtn outn zn ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMt1 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMt2 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMt3 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.ends curwake_integrator1

@@ -1,0 +1,55 @@
+.subckt curwake_integrator2 inp inn outp outn rst_int vbn vcn vdd_sw vss
+.include netlist/curwake_integrator2_wires.spice
+
+* well hold during reset and power-down
+XMwh1 vdd_sw rst_int inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMwh2 vdd_sw rst_int inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* replica gate bias, one unit at zero body bias in twice the width
+XMr1 vg vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMr2 vg vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMrs vg vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMru rs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* bulk-driven input mirror, biased by integrator 1's transconductor and dac2
+XM1pa inp vg vdd_sw inp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1pb inp vg vdd_sw inp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2p mp vg vdd_sw inp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2cp zp vcp mp vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1na inn vg vdd_sw inn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1nb inn vg vdd_sw inn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2n mn vg vdd_sw inn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2cn zn vcp mn vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* cascode gate, as in integrator 1
+XMcb vcp vcp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcbs vcp vcn cbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMcbu cbs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* common-mode sense and correction, which carries the whole output-branch current
+XMsp s zp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsn s zn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcp1 zp vcn scp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcp2 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcp3 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcn1 zn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* integrating capacitor for gm/C = g2/Ts, with grounded halves that slow the common-mode loop
+XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC2 zp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3 zn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* reset
+XMrst zp rst_int zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output transconductor into the comparator, two units of tail
+XMtp outp zp ts vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 as=3.77 ad=3.77 ps=26.58 pd=26.58
+XMtn outn zn ts vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 as=3.77 ad=3.77 ps=26.58 pd=26.58
+XMt1 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMt2 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.ends curwake_integrator2

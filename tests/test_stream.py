@@ -1,0 +1,198 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import stream  # noqa: E402
+
+PERIOD = 1 / 2.56e6
+VDDL = 1.8
+STEPS = 16
+
+
+def record(bits, valids, change=0.5, single_scale=False, header=False):
+    """A wrdata table. clk rises at k + 1/2 periods, and bit and valid of
+    cycle k take their value the given share of a period after the rising
+    edge before it (one half is the falling edge)."""
+    cycles = len(bits)
+    time = np.arange(cycles * STEPS + 1) * PERIOD / STEPS
+    phase = time / PERIOD
+    clk = VDDL * (np.mod(phase, 1.0) >= 0.5)
+    index = np.clip(np.floor(phase + 0.5 - change).astype(int), 0, cycles - 1)
+    bit = VDDL * np.asarray(bits, dtype=float)[index]
+    valid = VDDL * np.asarray(valids, dtype=float)[index]
+    if single_scale:
+        table = np.column_stack([time, clk, bit, valid])
+    else:
+        table = np.column_stack([time, clk, time, bit, time, valid])
+    lines = ["time v(clk) v(bit) v(valid)"] if header else []
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in table]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def mod2(inputs):
+    """Ideal second-order modulator, NTF (1 - z^-1)^2, bits as 0 and 1."""
+    first = second = 0.0
+    bits = np.empty(len(inputs), dtype=int)
+    for n, value in enumerate(inputs):
+        bits[n] = second >= 0
+        feedback = 2.0 * bits[n] - 1.0
+        first += value - feedback
+        second += first - feedback
+    return bits
+
+
+# sampling
+
+@pytest.mark.parametrize("change", [0.25, 0.5, 0.85])
+def test_samples_match_cycles(tmp_path, change):
+    generator = np.random.default_rng(3)
+    bits = generator.integers(0, 2, 300)
+    valids = np.arange(300) >= 10
+    path = write(tmp_path, "r.txt", record(bits, valids, change=change))
+    sampled, sampled_valid, period = stream.sample_cycles(*stream.read_record(path))
+    assert len(sampled) == 300
+    assert np.array_equal(sampled, bits == 1)
+    assert np.array_equal(sampled_valid, valids)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_single_scale_and_header(tmp_path):
+    bits = np.arange(40) % 3 == 0
+    valids = np.ones(40, dtype=bool)
+    plain = stream.sample_cycles(*stream.read_record(write(tmp_path, "a.txt", record(bits, valids))))
+    other = stream.sample_cycles(*stream.read_record(write(tmp_path, "b.txt", record(bits, valids, single_scale=True, header=True))))
+    assert np.array_equal(plain[0], other[0]) and np.array_equal(plain[0], bits)
+
+
+# stream mean
+
+def mean_record(before=20, after=50):
+    """Ones before valid, then a window with mean +0.25 (five ones in eight), then zeros."""
+    window = np.tile([1, 1, 1, 1, 1, 0, 0, 0], 32)
+    bits = np.concatenate([np.ones(before, dtype=int), window, np.zeros(after, dtype=int)])
+    valids = np.arange(len(bits)) >= before
+    return bits, valids
+
+
+def test_mean_known_answer(tmp_path, capsys):
+    path = write(tmp_path, "dc.txt", record(*mean_record()))
+    assert stream.main(["mean", str(path), "--target", "0.5", "--name", "mean_error_pos"]) == 0
+    assert stream.main(["mean", str(path), "--target", "-0.5", "--name", "mean_error_neg"]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[0] == "mean_error_pos = 0.25"
+    assert lines[1] == "mean_error_neg = 0.75"
+
+
+def test_second_burst(tmp_path, capsys):
+    """+0.25 in the first burst, -0.5 in the second, with en low between"""
+    first, valid_first = mean_record(after=0)
+    second = np.tile([1, 0, 0, 0], 64)
+    bits = np.concatenate([first, np.zeros(30, dtype=int), second, np.ones(5, dtype=int)])
+    valids = np.concatenate([valid_first, np.zeros(30, dtype=bool), np.ones(256 + 5, dtype=bool)])
+    path = write(tmp_path, "two.txt", record(bits, valids))
+    assert stream.main(["mean", str(path), "--target", "0.5", "--name", "pos"]) == 0
+    assert stream.main(["mean", str(path), "--target", "-0.5", "--burst", "2", "--name", "neg"]) == 0
+    assert capsys.readouterr().out == "pos = 0.25\nneg = 0\n"
+    assert stream.main(["mean", str(path), "--target", "0.5", "--burst", "3"]) == 1
+    assert stream.main(["mean", str(path), "--target", "0.5", "--burst", "0"]) == 1
+
+
+def test_relative_path_reads_signoff_dir(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "dc.txt", record(*mean_record()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stream.main(["mean", "dc.txt", "--target", "0.25", "--name", "x"]) == 0
+    assert capsys.readouterr().out == "x = 0\n"
+
+
+def test_too_few_valid_cycles_fail(tmp_path, capsys):
+    bits, valids = mean_record(after=0)
+    exact = write(tmp_path, "exact.txt", record(bits, valids))
+    assert stream.main(["mean", str(exact), "--target", "0.5"]) == 0
+    capsys.readouterr()
+    short = write(tmp_path, "short.txt", record(bits[:-1], valids[:-1]))
+    assert stream.main(["mean", str(short), "--target", "0.5"]) == 1
+    gap = valids.copy()
+    gap[100] = False
+    dropped = write(tmp_path, "gap.txt", record(bits, gap))
+    assert stream.main(["mean", str(dropped), "--target", "0.5"]) == 1
+    never = write(tmp_path, "never.txt", record(bits, np.zeros(len(bits), dtype=bool)))
+    assert stream.main(["mean", str(never), "--target", "0.5"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "time v(clk) v(bit) v(valid)\n",
+    "0 0 0 0 0\n1e-9 1 1e-9 1 1e-9\n",
+    "0 0 0 0 0 0\n1e-9 1.8 1e-9 oops 1e-9 0\n",
+    "0 0 0 0 0 0\n1e-9 1.8 2e-9 0 1e-9 0\n",
+    "0 0 0 0 0 0\n1e-9 nan 1e-9 0 1e-9 0\n",
+    "0 0 0 0 0 0\n0 1.8 0 0 0 0\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    path = write(tmp_path, "bad.txt", text)
+    assert stream.main(["mean", str(path), "--target", "0.5"]) == 1
+    assert stream.main(["sndr", str(path)]) == 1
+
+
+def test_flat_clock_fails(tmp_path):
+    text = record(*mean_record()).replace(" 1.800000000e+00 ", " 1.000000000e-02 ")
+    path = write(tmp_path, "flat.txt", text)
+    with pytest.raises(stream.RecordError):
+        stream.sample_cycles(*stream.read_record(path))
+
+
+def test_missing_file_fails(tmp_path):
+    assert stream.main(["mean", str(tmp_path / "none.txt"), "--target", "0.5"]) == 1
+    assert stream.main(["sndr", str(tmp_path / "none.txt")]) == 1
+
+
+# sndr
+
+def test_sndr_two_tones_known_answer():
+    """Signal 0.5 at bin 7, an in-band tone 0.005 at bin 31: 40 dB exactly.
+    An offset, a large tone at bin 34 just out of band, and one between bins
+    far out of band (which leaks into the band without the window) must not
+    count."""
+    count = 4096
+    n = np.arange(count)
+    values = (0.1 + 0.5 * np.sin(2 * np.pi * 7 * n / count) + 0.005 * np.sin(2 * np.pi * 31 * n / count + 1)
+              + 0.3 * np.sin(2 * np.pi * 34 * n / count) + 0.5 * np.sin(2 * np.pi * 200.5 * n / count))
+    assert stream.sndr_db(values, PERIOD) == pytest.approx(40.0, abs=1e-6)
+    assert stream.sndr_db(values, PERIOD, 7 / (count * PERIOD)) == pytest.approx(40.0, abs=1e-6)
+    assert stream.sndr_db(values, PERIOD, 31 / (count * PERIOD)) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_sndr_frequency_out_of_band_fails():
+    values = np.sin(2 * np.pi * 7 * np.arange(4096) / 4096)
+    with pytest.raises(stream.RecordError):
+        stream.sndr_db(values, PERIOD, 40e3)
+
+
+def test_sndr_second_order_modulator(tmp_path, capsys):
+    """-6 dBFS at bin 7 (4.375 kHz). The linear model of an ideal second-order
+    loop gives 73 dB at OSR 64, and the 1-bit loop lands a few dB below it."""
+    count, settle = 4096, 1000
+    n = np.arange(settle + count + 10)
+    bits = mod2(0.5 * np.sin(2 * np.pi * 7 * (n - settle) / count))
+    valids = n >= settle
+    path = write(tmp_path, "sine.txt", record(bits, valids))
+
+    assert stream.main(["sndr", str(path), "--cycles", "4096", "--name", "sndr_db"]) == 0
+    found = capsys.readouterr().out
+    assert found.startswith("sndr_db = ")
+    value = float(found.split("=")[1])
+    assert 68.0 < value < 76.0
+
+    direct = stream.sndr_db(2.0 * bits[settle:settle + count] - 1.0, PERIOD, 4375.0)
+    assert value == pytest.approx(direct, abs=1e-4)

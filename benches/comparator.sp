@@ -1,4 +1,4 @@
-comparator, retiming flip-flop and level shifter: delay, supply and kickback
+comparator with retiming flip-flop and level shifter
 .param ts=390.625n tfirst=100n tstep=205n icm=0.5u
 .param step1=-0.1u step2=0.1u step3=-1u step4=1u step5=-10n step6=10n
 
@@ -58,11 +58,12 @@ set num_threads=1
 save v(vdd_sw) v(vddl) v(clk_cmp) v(d) v(q) v(qb) v(bit) v(inp) v(inn) i(Vdd) i(Vddl)
 tran 0.1n 34.5u 0 0.5n
 
+* timing copied from the .param lines
 let ts = 390.625e-9
 let t0 = 100e-9
+let tstep = 205e-9
 let vmid = v(vdd_sw)[0]/2
 let lmid = v(vddl)[0]/2
-let vdd_now = v(vdd_sw)[0]
 
 * decision delay at each rising edge, d toggles at every one
 meas tran clk_r1 when v(clk_cmp)=$&lmid rise=2
@@ -158,7 +159,7 @@ echo "vinp_v = $&vinp_v"
 echo "vdiff_01_mv = $&vdiff_01_mv"
 
 * offset from the first rising edge that decides d = 1 on the ramp
-let tramp = t0 + 7*ts + 205e-9
+let tramp = t0 + 7*ts + tstep
 let tsearch = t0 + 7.9*ts
 meas tran tflip when v(d)=$&vmid rise=1 from=$&tsearch
 let kflip = floor((tflip - t0)/ts)

@@ -1,6 +1,8 @@
 Curwake dc bench, +0.5 FS then -0.5 FS, 256 cycles after valid each
 .include benches/lib/loop.spice
 
+Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
+
 * i(inp) - i(inn) = 2 x the floating source, so +-0.25 uA is +-0.5 FS
 Isig inn inp pwl(0 0.25u 115u 0.25u 115.1u -0.25u)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})

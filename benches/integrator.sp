@@ -36,30 +36,31 @@ set num_threads=1
 save i(Vmp) i(Vmn)
 
 * coarse sweeps both ways over the whole input range
-dc Iin -0.6u 0.6u 2n
+dc Iin -0.6u 0.6u 5n
 let iout = i(Vmp) - i(Vmn)
 meas dc up_cross when iout=0 cross=1
-dc Iin 0.6u -0.6u -2n
+set upc = "$&up_cross"
+dc Iin 0.6u -0.6u -5n
 let iout = i(Vmp) - i(Vmn)
 meas dc down_cross when iout=0 cross=1
-let hyst = 2e9*abs(up_cross - down_cross)
+set downc = "$&down_cross"
+let hyst = 2e9*abs($upc - $downc)
 echo "hysteresis_na = $&hyst"
 
 * fine sweep around the crossing for the slope
-let lo = up_cross - 10n
-let hi = up_cross + 10n
+let lo = $upc - 8n
+let hi = $upc + 8n
 set lo = "$&lo"
 set hi = "$&hi"
-dc Iin $lo $hi 0.05n
+dc Iin $lo $hi 0.1n
 let iout = i(Vmp) - i(Vmn)
 let slope = deriv(iout)/2
-let aslope = abs(slope)
-meas dc gmax max aslope
-meas dc at_max when aslope=gmax
-meas dc g_signed find slope at=at_max
-let sgn = sgn(g_signed)
-let gdb = sgn*20*log10(gmax)
+meas dc smax max slope
+meas dc smin min slope
+let gain = (abs(smax) ge abs(smin))*smax + (abs(smax) lt abs(smin))*smin
+let sign = gain/abs(gain)
+let gdb = sign*20*log10(abs(gain))
 echo "dc_gain_db = $&gdb"
-echo "dc_gain_sign = $&sgn"
+echo "dc_gain_sign = $&sign"
 .endc
 .end

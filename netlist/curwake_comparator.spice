@@ -1,11 +1,14 @@
 .subckt curwake_comparator inp inn clk_cmp d vbn vcn vdd_sw vss
 .include curwake_comparator_wires.spice
 
-* source reference
+* vcn is left open because the reference diode sits near 0.2 V at ss_cold,
+* too low for a cascode under the bias unit
+
+* pmos reference, one 1/3 uA bias unit into one source unit
 XMB1 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMB2 vbp vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* input sources, five units a side
+* input sources, five units for 5/3 uA a side
 XMS1 inp vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMS2 inp vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMS3 inp vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -17,22 +20,23 @@ XMS8 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 p
 XMS9 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMS10 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* transimpedance loads
+* transimpedance loads, about 20 uS each at the 1.2 uA mean
 XMD1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMD2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* latch input pair, copies the load current
+* latch input pair at twice the load's w/l, for speed
 XMI1 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMI2 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* tail switch, driven at vddl levels
 XMT tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* regeneration
+* regeneration, minimum size
 XMN1 xa xb pa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMN2 xb xa pb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMP1 xa xb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMP2 xb xa vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* reset while clk_cmp is low
+* reset while clk_cmp is low, minimum size
 XMR1 xa clk_cmp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMR2 xb clk_cmp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

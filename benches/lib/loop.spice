@@ -1,5 +1,5 @@
-* whole-loop fixture around curwake: supplies, clock, sequencer, reference and source impedance
-.include netlist/curwake.spice
+* whole-loop fixture around curwake: supplies, clock buffer, sequencer, reference and source impedance
+* the deck drives clk0, en, rst_n and the input
 .include benches/lib/reference.spice
 .include benches/lib/source.spice
 .include benches/lib/seq_cosim.spice
@@ -7,7 +7,6 @@
 .param tclk = {1/2.56meg}
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
-Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 Xclkbuf clk0 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
 Xseq clk en rst_n pd rst_int clk_cmp chop valid vddl 0 curwake_seq_cosim
 Xref iref vdda 0 bench_iref

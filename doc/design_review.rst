@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only.
+Each finding is listed with the run or test that covers it in this project.
+A finding whose cover is not built yet says so, and its part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR1
+     - Loss cancellation by cross-coupled devices in integrator 1 leaves a residual of a few percent of gm in either sign, so samples miss 30 dB or latch, and a gain in dB hides the sign.
+     - fatal
+     - Integrator 1 integrates on cascoded high-impedance nodes and has no positive feedback. Its gain is gm of the transconductor times the node resistance.
+     - ``integrator`` bench: signed DC gain and hysteresis from DC sweeps both ways, with every load of the nodes, on 10 mismatch samples (``integrator_gain`` row).
+   * - DR2
+     - A trim of the input offset had too little range and did not hold over temperature.
+     - fatal
+     - No trim. The input mirrors of integrator 1 are chopped, and every DC source of integrator 1 sits ahead of the output chopper.
+     - ``dc`` bench at every corner and 10 samples (``stream_mean_pos``, ``stream_mean_neg``).
+   * - DR3
+     - A 10 MOhm reference source lost 4 to 6% of iref at the pin and moved the stream mean to 0.52.
+     - fatal
+     - The reference is a cascoded source of at least 1 GOhm, a kit pfet_01v8 cascode in every bench. The pin stays under 0.6 V. DAC cells are biased straight from the iref diode.
+     - ``dc`` bench (stream mean rows). ``startup`` bench prints the pin voltage.
+   * - DR4
+     - The SR latch drove the DACs, so each DAC edge moved with the comparator's resolution time.
+     - serious
+     - The decision is retimed at the falling edge of clk_cmp. The Ts/2 loop delay enters the synthesis through the direct path k0 (DAC0).
+     - ``sine`` bench (``transistor_sndr``), synthesis tests of both known answers, ``comparator`` bench at 10 nA, 0.1 uA and 1 uA.
+   * - DR5
+     - In power-down the reference kept flowing into the bias clamps, and an open pin with an ideal source rose far above the supply.
+     - serious
+     - The bias opens the iref path while pd is high. The bench reference has real compliance, and its current counts in the supply.
+     - ``pdown`` bench (``powerdown_current``).
+   * - DR6
+     - Input wells parked at VSS see 0.6 to 0.87 V of source-to-well forward bias as vdd_sw rises.
+     - serious
+     - The input wells are held at vdd_sw while rst_int is high, which covers power-down and the reset after it.
+     - ``wake`` bench prints the peak well forward bias (``well_forward_mv``) at every corner.
+   * - DR7
+     - After an input beyond full scale the loop sits at +1 for 25 to 47 cycles while valid stays high.
+     - serious
+     - The sequencer drops valid after 64 equal bits, pulses rst_int and raises valid after the release count.
+     - Not covered yet. The overload detection and the ``overload`` bench are not built, and stand in ``signoff/pending``.
+   * - DR8
+     - The noise budget carried too little quantization and flicker noise.
+     - serious
+     - Chopping removes the input mirrors' flicker noise, and the budget carries 0.18 nA of quantization noise.
+     - Not covered yet. The time-domain model and its ``.noise`` inputs are not built (``sndr`` row pending).
+   * - DR9
+     - A 2048-cycle sine at -6 dBFS leaves too little margin against 60 dB.
+     - serious
+     - The sine bench runs 4096 cycles at -3 dBFS.
+     - ``sine`` bench (``transistor_sndr``).
+   * - DR10
+     - At 0.35 V of forward bias and 70 C the well junctions load the input nodes with about 2.8 nA each.
+     - serious
+     - A replica gate bias holds the forward bias near 0.2 V, and every device carries junction areas.
+     - ``wake`` bench (``well_forward_mv``) and ``integrator`` bench at ff_hot.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R2.1
+     - Chopping at fs/16 samples the DAC waveform into the band at each chopper edge, because the mirror wells recharge by 2(u - v) tau. With tau at 2% of a period this limits SNDR to about 50 dB.
+     - serious
+     - The chopper toggles at every DAC update (fs/2), so each DAC period has exactly one edge at a fixed phase. The lost charge is then a fixed fraction of u - v, a small gain error on input and feedback alike.
+     - ``sine`` bench (``transistor_sndr``) runs with this chopper. The edge error is not in the model yet (``sndr`` row pending).
+   * - R2.2
+     - The ports did not say whether full scale is the current at each pin or the difference, which differ by a factor of two for a floating source.
+     - serious
+     - Full scale is the differential current i(inp) - i(inn) = ±1 uA, so a floating source delivers ±0.5 uA at each pin at full scale. DAC1 steers 1 uA.
+     - Ports table of the README. Every loop bench drives a floating source of half the differential current.
+   * - R2.3
+     - Written as y = x2 + g2 k0 v, the direct path is positive feedback and the linear loop has poles at abs(z) = 1.01.
+     - serious
+     - y = x2 - g2 k0 v. DAC0 has the polarity of DAC2 (both sink from the positive node when q is high).
+     - ``tests/test_synthesis.py``: the known answers, and a flipped DAC0 sign that leaves the loop unstable. Netlist ``curwake``.
+   * - R2.4
+     - A start-up bench that compares the bias with itself 40 us later passes a bias that never started.
+     - serious
+     - The start-up bench compares each replica current with its intended ratio to the measured iref, and a dead reference reads 100%.
+     - ``startup`` bench (``bias_startup``).
+   * - R2.5
+     - Valid fell and pd rose only at a clock edge, so a user who stops clk with en leaves the macro powered.
+     - serious
+     - en low forces pd high, valid low and every state to power-down asynchronously. The synchroniser is used for power-up only.
+     - ``seqbench`` (disable with the clock stopped), ``pdown`` bench (clock stopped as en falls).

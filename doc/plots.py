@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Bitstream and spectrum plots of the transistor sine run at tt (doc/bitstream.png, doc/spectrum.png)."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import stream  # noqa: E402
+
+RECORD = "build/signoff/curwake.sim.sine/spec/sine/tt/stream.txt"
+FREQUENCY = 4375.0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", default=RECORD)
+    parser.add_argument("--out", default="doc")
+    options = parser.parse_args()
+
+    time, clk, bit, valid = stream.read_record(options.record)
+    bits, valids, period = stream.sample_cycles(time, clk, bit, valid)
+    samples = stream.valid_stream(bits, valids, stream.SNDR_CYCLES)
+    sndr = stream.sndr_db(samples, period, FREQUENCY)
+    out = Path(options.out)
+
+    # bitstream against the input over two input periods
+    count = int(round(2 / (FREQUENCY * period)))
+    cycles = np.arange(count)
+    average = np.convolve(samples[:count], np.ones(16) / 16, mode="same")
+    figure, axes = plt.subplots(figsize=(7, 3))
+    axes.step(cycles, samples[:count], where="post", linewidth=0.5, color="0.6", label="bit (as +1/-1)")
+    axes.plot(cycles, average, color="C0", label="16-cycle average")
+    axes.axhline(0.707, color="0.3", linewidth=0.5, linestyle=":")
+    axes.axhline(-0.707, color="0.3", linewidth=0.5, linestyle=":")
+    axes.set_xlabel("cycle after valid")
+    axes.set_ylabel("FS")
+    axes.set_title("Curwake bitstream, schematic, tt, sine bench, -3 dBFS input")
+    axes.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "bitstream.png", dpi=100)
+
+    # spectrum of the whole record, Hann window
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(samples)) / len(samples))
+    spectrum = np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) ** 2
+    spectrum /= np.max(spectrum)
+    frequency = np.arange(len(spectrum)) / (len(samples) * period)
+    figure, axes = plt.subplots(figsize=(7, 3.5))
+    axes.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] + 1e-20), linewidth=0.6)
+    axes.axvline(20e3, color="C3", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dB relative to the tone")
+    axes.set_ylim(-140, 5)
+    axes.set_title(f"Curwake spectrum, schematic, tt, 4096 cycles, SNDR {sndr:.1f} dB in 20 kHz")
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png", dpi=100)
+    print(f"sndr_db = {sndr:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

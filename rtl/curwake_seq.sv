@@ -2,7 +2,8 @@
 
 module curwake_seq #(
     parameter int RELEASE = 24,
-    parameter int CHOP_HALF = 1
+    parameter int CHOP_HALF = 1,
+    parameter int SETTLE = 5
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -16,6 +17,7 @@ module curwake_seq #(
 
   localparam int COUNT_WIDTH = $clog2(RELEASE + 1);
   localparam int CHOP_WIDTH = (CHOP_HALF > 1) ? $clog2(CHOP_HALF) : 1;
+  localparam int SETTLE_WIDTH = $clog2(SETTLE + 2);
 
   // en low clears every flop at once, with or without a clock
   logic active_n;
@@ -61,15 +63,20 @@ module curwake_seq #(
   assign clk_cmp = clk & gate;
 
   // chopper and valid, on the falling edges of clk_cmp
+  // valid waits SETTLE decisions after the first, because the first dac
+  // edges kick the bias lines by a few percent for about a microsecond
   logic [CHOP_WIDTH-1:0] chop_count;
+  logic [SETTLE_WIDTH-1:0] settle_count;
 
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) begin
-      chop_count <= '0;
-      chop       <= 1'b0;
-      valid      <= 1'b0;
+      chop_count   <= '0;
+      chop         <= 1'b0;
+      settle_count <= '0;
+      valid        <= 1'b0;
     end else if (gate) begin
-      valid <= 1'b1;
+      if (settle_count == SETTLE_WIDTH'(SETTLE)) valid <= 1'b1;
+      else settle_count <= settle_count + 1'b1;
       if (chop_count == CHOP_WIDTH'(CHOP_HALF - 1)) begin
         chop_count <= '0;
         chop       <= ~chop;

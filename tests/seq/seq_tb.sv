@@ -2,7 +2,8 @@
 
 module seq_case #(
     parameter int RELEASE = 24,
-    parameter int CHOP_HALF = 1
+    parameter int CHOP_HALF = 1,
+    parameter int SETTLE_CYCLES = 5
 ) (
     output int failures,
     output bit done
@@ -19,7 +20,8 @@ module seq_case #(
 
   curwake_seq #(
       .RELEASE  (RELEASE),
-      .CHOP_HALF(CHOP_HALF)
+      .CHOP_HALF(CHOP_HALF),
+      .SETTLE   (SETTLE_CYCLES)
   ) dut (
       .clk    (clk),
       .rst_n  (rst_n),
@@ -96,13 +98,13 @@ module seq_case #(
       @(posedge clk);
       #(SETTLE);
       n = k - RELEASE - 1;
-      want = {1'b0, k < RELEASE, k > RELEASE, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE + 1};
+      want = {1'b0, k < RELEASE, k > RELEASE, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE + 1 + SETTLE_CYCLES};
       expect_state($sformatf("cycle %0d, clk high", k), want);
 
       @(negedge clk);
       #(SETTLE);
       n = k - RELEASE;
-      want = {1'b0, k < RELEASE, 1'b0, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE};
+      want = {1'b0, k < RELEASE, 1'b0, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE + SETTLE_CYCLES};
       expect_state($sformatf("cycle %0d, clk low", k), want);
     end
 
@@ -169,13 +171,13 @@ module seq_case #(
     idle(3, "after early disable");
 
     // clock stopped together with en, at either level, then woken again
-    wake(100.0, RELEASE + 6);
+    wake(100.0, RELEASE + 6 + SETTLE_CYCLES);
     stop_and_disable(1'b1);
     idle(3, "clock restarted high");
-    wake(250.0, RELEASE + 6);
+    wake(250.0, RELEASE + 6 + SETTLE_CYCLES);
     stop_and_disable(1'b0);
     idle(3, "clock restarted low");
-    wake(10.0, RELEASE + 6);
+    wake(10.0, RELEASE + 6 + SETTLE_CYCLES);
 
     // power-on reset during conversion
     @(posedge clk);
@@ -186,7 +188,7 @@ module seq_case #(
     rst_n = 1'b1;
     @(posedge clk);
     #(SETTLE) expect_off("first synchroniser edge after rst_n");
-    repeat (RELEASE + 3) @(posedge clk);
+    repeat (RELEASE + 3 + SETTLE_CYCLES) @(posedge clk);
     #(SETTLE) expect_state("valid after rst_n", {3'b001, chop, 1'b1});
 
     done = 1'b1;
@@ -199,7 +201,7 @@ module seq_tb;
   bit done_default, done_short;
 
   seq_case #(.RELEASE(24), .CHOP_HALF(1)) default_case (failures_default, done_default);
-  seq_case #(.RELEASE(3), .CHOP_HALF(4)) short_case (failures_short, done_short);
+  seq_case #(.RELEASE(3), .CHOP_HALF(4), .SETTLE_CYCLES(0)) short_case (failures_short, done_short);
 
   initial begin
     wait (done_default && done_short);

@@ -21,6 +21,7 @@ signoff: rtl
 test: tests signoff
 
 plots: rtl
+	signoff sim signoff/curwake.toml sine --corner tt
 	$(PYTHON) doc/plots.py
 
 clean:

@@ -55,5 +55,15 @@ let q1 = (p1 + p2 + abs(p1 - p2))/2
 let q2 = (p3 + p4 + abs(p3 - p4))/2
 let peak = 1000*(q1 + q2 + abs(q1 - q2))/2
 echo "well_forward_mv = $&peak"
+
+* the same from valid on, without the release transient
+meas tran r1 max f1 from=t_valid
+meas tran r2 max f2 from=t_valid
+meas tran r3 max f3 from=t_valid
+meas tran r4 max f4 from=t_valid
+let s1 = (r1 + r2 + abs(r1 - r2))/2
+let s2 = (r3 + r4 + abs(r3 - r4))/2
+let run_peak = 1000*(s1 + s2 + abs(s1 - s2))/2
+echo "well_forward_run_mv = $&run_peak"
 .endc
 .end

@@ -3,8 +3,9 @@ Curwake dc bench, +0.5 FS then -0.5 FS, 256 cycles after valid each
 
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 
-* i(inp) - i(inn) = 2 x the floating source, so +-0.25 uA is +-0.5 FS
-Isig inn inp pwl(0 0.25u 115u 0.25u 115.1u -0.25u)
+* i(inp) - i(inn) = 2 x the floating source, so +-0.25 iref is +-0.5 FS
+Vsign sign 0 pwl(0 1 115u 1 115.1u -1)
+Bsig inn inp i = 0.25*i(Vimeter)*v(sign)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
 Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 115u {vddl} 115.001u 0 120u 0 120.001u {vddl})
 

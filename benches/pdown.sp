@@ -5,7 +5,7 @@ Curwake power-down supply current, enable low from the start and after a burst w
 Vclkr clkr 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 Vrun run 0 pwl(0 1 60u 1 60.001u 0)
 Bclk clk0 0 v = v(clkr)*v(run)
-Isig inn inp 0.25u
+Bsig inn inp i = 0.25*i(Vimeter)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
 Ven en 0 pwl(0 0 20u 0 20.001u {vddl} 60u {vddl} 60.001u 0)
 

@@ -2,7 +2,6 @@ Curwake wake-up from enable, zero input
 .include benches/lib/loop.spice
 
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
-Isig inn inp 0
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
 Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 

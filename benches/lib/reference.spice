@@ -1,10 +1,11 @@
-* bench reference current: a pfet_01v8 cascode from vdda, mirrored from a 1 uA bench diode
-* the diode runs from its own bench supply so only the delivered current counts in vdda
+* bench reference current: a pfet_01v8 cascode from vdda, copied from a cascoded replica that
+* carries an ideal 1 uA from its own bench supply, so only the delivered current counts in vdda
 .subckt bench_iref out vdda vss
 Vbench vbench vss {vdd}
-Iset rb vss 1u
-XMb1 rb rb vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Vcas rc rb -0.2
-XMs1 n1 rb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMs2 out rc n1 vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Iset g1 vss 1u
+Vshift g1 g2 0.25
+XMr1 r1 g1 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMr2 g1 g2 r1 vbench sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMs1 s1 g1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMs2 out g2 s1 vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends bench_iref

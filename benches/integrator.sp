@@ -20,12 +20,12 @@ Xdac1a q qb inp inn vbn vcn 0 curwake_dac_cell
 Xdac1b qb q inp inn vbn vcn 0 curwake_dac_cell
 Xdac1c q qb inp inn vbn vcn 0 curwake_dac_cell
 
-Xdut inp inn x1p x1n chop rst vbn vcn vddl vdda 0 curwake_integrator1
+Xdut inp inn x1p x1n y1p y1n y1p y1n chop rst vbn vcn vddl vdda 0 curwake_integrator1
 
 * integrator 2, dac2, comparator and dac0 as the real load, clock parked low
 Vmp x1p x1pm 0
 Vmn x1n x1nm 0
-Xint2 x1pm x1nm x2p x2n rst vbn vcn vdda 0 curwake_integrator2
+Xint2 x1pm x1nm x2p x2n z2p z2n z2p z2n rst vbn vcn vdda 0 curwake_integrator2
 Xdac2 q qb x1pm x1nm vbn vcn 0 curwake_dac_cell
 Vclk clk 0 0
 Xcmp x2p x2n clk d vbn vcn vdda 0 curwake_comparator

@@ -1,4 +1,4 @@
-.subckt curwake_integrator1 inp inn outp outn chop rst_int vbn vcn vddl vdd_sw vss
+.subckt curwake_integrator1 inp inn outp outn yp yn sensep sensen chop rst_int vbn vcn vddl vdd_sw vss
 .include netlist/curwake_integrator1_wires.spice
 
 * chop inverse at vddl
@@ -51,9 +51,11 @@ XMxn3 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10
 XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * common-mode sense, gates only on the high-impedance nodes
+* the gates come out as their own ports, joined to yp and yn one level up, so that a
+* bench can open the loop here
 * narrow and long, so the level settles above the transconductor's vgs by its tail headroom
-XMsp s yp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMsn s yn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

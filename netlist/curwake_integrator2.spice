@@ -1,4 +1,4 @@
-.subckt curwake_integrator2 inp inn outp outn rst_int vbn vcn vdd_sw vss
+.subckt curwake_integrator2 inp inn outp outn zp zn sensep sensen rst_int vbn vcn vdd_sw vss
 .include netlist/curwake_integrator2_wires.spice
 
 * well hold during reset and power-down
@@ -27,8 +27,9 @@ XMcbs vcp vcn cbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.
 XMcbu cbs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * common-mode sense and correction, which carries the whole output-branch current
-XMsp s zp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMsn s zn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* the sense gates are ports of their own, joined to zp and zn one level up
+XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -53,3 +53,32 @@ DAC unit matching
 The NMOS unit (nfet_01v8_lvt, 5 um by 16 um) gives about 0.9% of current mismatch (1 sigma, 20 samples of the ``dac`` bench at tt) against a first-cut target of 0.5%.
 The target is not a limit of the specification; the stream mean rows carry its effect.
 Four devices per unit, two in series and two in parallel, would about halve it; 20 um is the longest length that the kit's models allow.
+
+Stream mean with mismatch, bench reference
+------------------------------------------
+
+The first ``dc`` run with 10 mismatch samples at tt read stream mean errors up to 0.039 FS, and 0.023 FS even on nominal devices.
+The errors had the sign of a gain error in most samples.
+The bench reference was a plain pfet_01v8 mirror from a diode at a larger drain voltage, which delivered about 0.96 uA, and its own devices took part in the mismatch draw.
+Both are bench errors, not the macro's, because full scale is defined by the delivered reference.
+The reference is now copied through a cascoded replica (0.9997 uA at tt), and every loop bench scales its input to the current that the reference actually delivers.
+The same 10 samples then read at most 0.016 FS at both signs.
+
+Integrator 1, common-mode level during reset
+--------------------------------------------
+
+With one fixed unit sink on each output branch, the wells held at vdd_sw during reset cut the mirror output current below that sink, and the common-mode level of the integrating nodes collapsed to 0.16 V.
+At release it jumped back by 0.35 V, and the coupling kicked vbn by 4 mV, so the ``wake`` bench read up to 8.7% of bias error at valid.
+The common-mode correction now carries the whole output-branch current, which keeps the level within 15 mV through reset.
+The remaining kick from the first DAC edges settles in about a microsecond, so valid waits five decisions after the first (SETTLE in the sequencer), and the bias error at valid is 0.14 to 0.46%.
+Enable to valid became 31.6 cycles instead of 26.6, still inside the 32-cycle goal.
+The higher correction current raised the common-mode level by 14 mV, and integrator 1's DC gain at ss_cold fell from 40.3 to 38.3 dB (block bench with bias stand-ins).
+
+Integrator 1, well swing at the DAC edges
+-----------------------------------------
+
+The input wells are the mirror's input nodes, with an impedance of about 1/gmb (100 to 150 kOhm).
+Each DAC1 edge steps their current by up to 1 uA, so the wells move by about 0.1 V around their 0.22 V of forward bias.
+The ``wake`` bench reads a peak forward bias of 0.32 V at ff_hot after valid, and 0.50 V in the release transient.
+This is above the 0.2 to 0.25 V that the plan set for the junction leakage, and it is not fixed yet.
+A larger gmb (more mirror current or wider forward bias) or a slower DAC edge would reduce it.

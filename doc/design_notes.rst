@@ -82,3 +82,11 @@ Each DAC1 edge steps their current by up to 1 uA, so the wells move by about 0.1
 The ``wake`` bench reads a peak forward bias of 0.32 V at ff_hot after valid, and 0.50 V in the release transient.
 This is above the 0.2 to 0.25 V that the plan set for the junction leakage, and it is not fixed yet.
 A larger gmb (more mirror current or wider forward bias) or a slower DAC edge would reduce it.
+
+Chopper rate
+------------
+
+The plan chopped integrator 1 at fs/16.
+At each chopper edge the input wells recharge and lose a charge of about 2(u - v) tau, so with edges every eight cycles the DAC waveform is sampled into the band.
+A ``sine`` run at tt (schematic, 4096 cycles, -3 dBFS) with the sequencer compiled for CHOP_HALF = 8 read 47.4 dB.
+The chopper now toggles at every DAC update (CHOP_HALF = 1), and the same bench reads 65.1 dB.

@@ -1,15 +1,7 @@
 bias start-up with a slow supply ramp and enable held high
 * vdd_sw follows VDDA directly here, and pd stays low the whole time
 
-.subckt refsource out vdda
-* kit pfet_01v8 cascode source, set to 1 uA by a matched replica with an ideal current
-XQ1 q1 g1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XQ2 g1 g2 q1 vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-IQ g1 0 1u
-VSH g1 g2 0.25
-XR1 r1 g1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR2 out g2 r1 vdda sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-.ends
+.include benches/lib/reference.spice
 
 * supplies
 VDDA vdda 0 pwl(0 0 1u 0 21u {vdd})
@@ -19,7 +11,7 @@ VDDL vddl 0 {vddl}
 VPD pd 0 0
 
 * reference into the pin
-XREF irefsrc vdda refsource
+XREF irefsrc vdda 0 bench_iref
 VMREF irefsrc iref 0
 
 XBIAS iref pd vddl vdd_sw 0 vbn vcn vbp vcp curwake_bias

@@ -90,3 +90,5 @@ The plan chopped integrator 1 at fs/16.
 At each chopper edge the input wells recharge and lose a charge of about 2(u - v) tau, so with edges every eight cycles the DAC waveform is sampled into the band.
 A ``sine`` run at tt (schematic, 4096 cycles, -3 dBFS) with the sequencer compiled for CHOP_HALF = 8 read 47.4 dB.
 The chopper now toggles at every DAC update (CHOP_HALF = 1), and the same bench reads 65.1 dB.
+Both runs still drove a fixed 0.354 uA input against a reference that delivered about 0.96 uA.
+With the input scaled to the delivered reference, the ``sine`` bench of the whole ``signoff run`` reads 69.1 dB.

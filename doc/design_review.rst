@@ -84,7 +84,7 @@ Second review
      - Chopping at fs/16 samples the DAC waveform into the band at each chopper edge, because the mirror wells recharge by 2(u - v) tau. With tau at 2% of a period this limits SNDR to about 50 dB.
      - serious
      - The chopper toggles at every DAC update (fs/2), so each DAC period has exactly one edge at a fixed phase. The lost charge is then a fixed fraction of u - v, a small gain error on input and feedback alike.
-     - ``sine`` bench (``transistor_sndr``) runs with this chopper. A one-off ``sine`` run at tt with the chopper at fs/16 (CHOP_HALF = 8) read 47.4 dB against 65.1 dB at fs/2, so the case held. The edge error is not in the model yet (``sndr`` row pending).
+     - ``sine`` bench (``transistor_sndr``) runs with this chopper. A one-off schematic ``sine`` run at tt with the chopper at fs/16 (CHOP_HALF = 8) read 47.4 dB against 65.1 dB at fs/2 on the same stimulus, so the case held. The edge error is not in the model yet (``sndr`` row pending).
    * - R2.2
      - The ports did not say whether full scale is the current at each pin or the difference, which differ by a factor of two for a floating source.
      - serious

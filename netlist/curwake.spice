@@ -2,7 +2,7 @@
 .include netlist/curwake_wires.spice
 
 * power-down header, 200 um of pfet_01v8 for under 30 mV at ss_cold
-XMh1 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMh1 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ ten 20 um fingers, under 30 mV drop at ss_cold
 XMh2 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMh3 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMh4 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58

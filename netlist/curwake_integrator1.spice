@@ -2,32 +2,32 @@
 .include netlist/curwake_integrator1_wires.spice
 
 * chop inverse at vddl
-XMchi1 chopb chop vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMchi2 chopb chop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XMchi1 chopb chop vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shortest length of the pfet_01v8_lvt model
+XMchi2 chopb chop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ drives four switch gates
 
 * input chopper
 * make-before-break overlap is harmless here, a gap would spike the wells
-XMic1 inp chopb xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMic1 inp chopb xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length, a few kOhm against 100 kOhm of well
 XMic2 inn chopb xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMic3 inp chop xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMic4 inn chop xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * well hold during reset and power-down
-XMwh1 vdd_sw rst_int xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMwh1 vdd_sw rst_int xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ passes vdd_sw fully with its gate at vddl
 XMwh2 vdd_sw rst_int xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * replica gate bias
 * zero body bias at one unit of current, so the mirror wells settle near 0.22 V of forward bias
-XMr1 vg vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMrs vg vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMru rs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMr1 vg vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one device at one unit, 2.25 times below the mirror density
+XMrs vg vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit cascode
+XMru rs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one unit, 1/3 uA
 
 * bulk-driven input mirror, positive side
 * two halves of the input device against one output half set the 1:0.5 ratio
-XM1pa xp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1pa xp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ w/l of the replica, l = 2 for matching
 XM1pb xp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XM2p mp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XM2cp yp vcp mp vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2p mp vg vdd_sw xp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ half the input device, 1:0.5 mirror
+XM2cp yp vcp mp vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ l = 2 for gm ro, holds the mirror drain near vdd_sw - 0.15 V
 
 * bulk-driven input mirror, negative side
 XM1na xn vg vdd_sw xn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -36,13 +36,13 @@ XM2n mn vg vdd_sw xn sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.5
 XM2cn yn vcp mn vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * cascode gate for the mirror outputs, about 0.15 V under vdd_sw at their drains
-XMcb vcp vcp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcbs vcp vcn cbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMcbu cbs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMcb vcp vcp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long diode, sets the cascode gate about 0.15 V lower than a matched one
+XMcbs vcp vcn cbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit cascode
+XMcbu cbs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one unit
 
 * well sinks, 1 uA each as three cascoded units
-XMxp1 xp vcn sxp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMxp2 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMxp1 xp vcn sxp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ cascode for three units
+XMxp2 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ three units, 1 uA
 XMxp3 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMxp4 sxp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMxn1 xn vcn sxn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 as=4.35 ad=4.35 ps=30.58 pd=30.58
@@ -54,15 +54,15 @@ XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10
 * the gates come out as their own ports, joined to yp and yn one level up, so that a
 * bench can open the loop here
 * narrow and long, so the level settles above the transconductor's vgs by its tail headroom
-XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow and long, sets a level that leaves the tail about 0.13 V
 XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, keeps the mirror pole above 100 Mrad/s
+XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 copy of the sense current
+XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode of the correction mirror
 * the correction carries the whole output-branch current, so the level holds while
 * the wells are parked at vdd_sw during reset and nothing jumps at release
-XMcp1 yp vcn scp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMcp2 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMcp1 yp vcn scp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ cascode of the correction sink
+XMcp2 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ three diode copies, about 0.75 uA a side
 XMcp3 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMcp4 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMcn1 yn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
@@ -71,7 +71,7 @@ XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMcn4 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * output chopper
-XMoc1 yp chopb zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMoc1 yp chopb zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length, gate at vddl
 XMoc2 yn chopb zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMoc3 yp chop zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMoc4 yn chop zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -85,13 +85,13 @@ XC5 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XC6 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * reset
-XMrst zp rst_int zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMrst zp rst_int zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum size, shorts the capacitor in reset
 
 * output transconductor, sinks from integrator 2's wells
 * wide, so its vgs sits under the common-mode level by the tail's headroom
-XMtp outp zp ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtp outp zp ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ wide, weak inversion, about 12 uS
 XMtn outn zn ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMt1 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMt1 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ three units, 1 uA tail, no cascode for headroom
 XMt2 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMt3 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends curwake_integrator1

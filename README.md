@@ -22,26 +22,35 @@ For that delay the synthesis in `model/synthesis.py` gives k1 = 0.229, k2 = 0.78
 
 ## Results
 
-Every figure below is a schematic figure (no block is drawn yet), from a `signoff sim signoff/curwake.toml BENCH` run of the named bench at the named corner in this revision.
-Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C).
-The time-domain model is not built yet, so no model figure is given.
+Every figure below is a schematic figure (no block is drawn yet) from one whole `signoff run signoff/curwake.toml` in a fresh clone, the run that CI makes.
+Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and mismatch rows use 10 fixed-seed samples at tt.
+The time-domain model is not built yet, so no model figure is given, and the model rows stand open.
 
-| row | limit | figure | bench and corner |
+| row | limit | figure | bench, corners |
 |---|---|---|---|
-| enable to valid | at most 64 cycles | 31.6 cycles at every corner | wake, tt, ss_cold, ff_hot |
-| bias error at valid | at most 2% | 0.14%, 0.27%, 0.46% | wake, tt, ss_cold, ff_hot |
-| power-down supply current | at most 100 nA at ff_hot | 0.32 nA | pdown, ff_hot |
-| active power | at most 75 uW at tt | 15.9 uW | dc, tt |
-| stream mean error at +0.5 FS | at most 0.03 FS | 0.016, 0.000, 0.008 FS (nominal devices) | dc, tt, ss_cold, ff_hot |
-| stream mean error at -0.5 FS | at most 0.03 FS | 0.008, 0.016, 0.016 FS (nominal devices) | dc, tt, ss_cold, ff_hot |
-| transistor SNDR, -3 dBFS, 4096 cycles | at least 60 dB at tt | SINE_RESULT | sine, tt |
-| comparator delay at 0.1 uA | at most 20 ns | 7.0 ns | comparator, tt |
-| integrator 1 DC current gain | at least 30 dB | 47.8 to 51.0 dB over 10 mismatch samples | integrator, tt |
-| bias after a 20 us supply ramp | at most 2% | 0.12% | startup, tt |
+| enable to valid | at most 64 cycles (goal 32) | 31.6 cycles | wake, every corner |
+| bias error at valid | at most 2% | 0.20%, 0.24%, 0.30% | wake, tt, ss_cold, ff_hot |
+| power-down supply current | at most 100 nA | 0.32 nA, and 0.18 nA with the clock stopped as en falls | pdown, ff_hot |
+| active power | at most 75 uW | 16.8 uW | dc, tt |
+| stream mean error at +0.5 FS, 256 cycles | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
+| stream mean error at -0.5 FS, 256 cycles | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
+| transistor SNDR, -3 dBFS, 4096 cycles | at least 60 dB | 69.1 dB | sine, tt |
+| comparator delay at 0.1 uA | at most 20 ns | 7.0, 9.0, 6.5 ns | comparator, tt, ss_cold, ff_hot |
+| integrator 1 DC current gain | at least 30 dB | 46.2 to 48.1 dB, no hysteresis | integrator, tt, 10 samples |
+| common-mode phase margin, integrator 1 | at least 45 deg | 68.8, 71.1, 65.4 deg | stability, tt, ss_cold, ff_hot |
+| common-mode phase margin, integrator 2 | at least 45 deg | 96.5, 103.3, 88.6 deg | stability, tt, ss_cold, ff_hot |
+| bias after a 20 us supply ramp | at most 2% | 0.12%, 0.52%, 0.51% | startup, tt, ss_cold, ff_hot |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | seqbench |
 
-The last `signoff run` of the whole configuration is the reference for sign-off; the table above is the state of the design while it was built.
-Rows that are not met or whose parts are not built stand in `signoff/pending` with their reasons.
+The comparator delay at 10 nA and 1 uA is 7.6 and 5.5 ns at tt, and 11.8 and 6.9 ns at ss_cold.
+The iref pin sits at 0.51 V at tt and 0.54 V at ss_cold.
+Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
+
+![bitstream](doc/bitstream.png)
+
+![spectrum](doc/spectrum.png)
+
+Both plots come from the record of that sine run and are drawn by `doc/plots.py`, which `make` runs.
 
 ## Ports
 
@@ -67,7 +76,7 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | power-down | en or rst_n low | pd high (header off, iref path open, bias lines clamped), integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
 | power up | 0 | pd falls |
 | release | 24 | rst_int falls, the wells are released, clk_cmp starts, chop toggles at every falling edge of clk |
-| valid | 30 | valid rises at the falling edge after the sixth decision |
+| valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
 
 Enable to valid is 31.6 cycles with the synchroniser and the edge of en inside a cycle.
@@ -83,7 +92,7 @@ The project needs these tools, which the machine image provides:
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole circuit at tt (the sine bench, about 40 CPU minutes) and plots its bitstream and spectrum into doc/ |
+| `make` | runs the whole circuit at tt (the sine bench, about 40 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make test` | runs the Python tests and `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
 
 ## Layout

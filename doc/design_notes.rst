@@ -92,3 +92,11 @@ A ``sine`` run at tt (schematic, 4096 cycles, -3 dBFS) with the sequencer compil
 The chopper now toggles at every DAC update (CHOP_HALF = 1), and the same bench reads 65.1 dB.
 Both runs still drove a fixed 0.354 uA input against a reference that delivered about 0.96 uA.
 With the input scaled to the delivered reference, the ``sine`` bench of the whole ``signoff run`` reads 69.1 dB.
+
+Integrator scaling against the synthesis
+----------------------------------------
+
+Integrator 1's output current is scaled to 0.427 of full scale per unit of the first state, so that DAC2 is one unit (k2 x 0.427 x 1 uA = 1/3 uA).
+Its unity current-gain frequency must then be 0.427 k1 fs / (2 pi) = 39.9 kHz; the block bench with bias stand-ins gave 38.6 to 40.2 kHz over the corners with six 28 um by 28 um MIM units.
+Integrator 2 was sized for g2 = 1 and 0.88 MHz, but the same kind of bench gave 0.99 to 1.05 MHz, so g2 is about 1.2 and the direct path through DAC0 is about 20% weaker than the synthesis asks.
+The loop tolerates this, as the ``sine`` and ``dc`` benches show; the capacitor has not been trimmed to it yet, and the model will take the measured value.

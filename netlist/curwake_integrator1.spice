@@ -53,7 +53,6 @@ XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10
 * common-mode sense, gates only on the high-impedance nodes
 * the gates come out as their own ports, joined to yp and yn one level up, so that a
 * bench can open the loop here
-* narrow and long, so the level settles above the transconductor's vgs by its tail headroom
 XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow and long, sets a level that leaves the tail about 0.13 V
 XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, keeps the mirror pole above 100 Mrad/s

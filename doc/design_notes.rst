@@ -2,20 +2,23 @@ Design notes
 ============
 
 Each entry is a design attempt that missed a target or a limit, with the cause and the fix.
-Figures are schematic figures from ``signoff sim`` runs of the named bench or a block bench, unless stated.
+All figures are schematic figures.
+Those named with a bench of ``signoff/curwake.toml`` come from ``signoff sim`` runs of that bench.
+Those from a "block bench with bias stand-ins" come from short operating-point and AC decks that were run while sizing and are not kept in the project, so they can differ slightly from the project's benches.
+The DAC matching figure comes from ``benches/dac.sp``, which is not part of the configuration.
 
 Integrator 1, well forward bias
 -------------------------------
 
 The first replica for the gate bias of the bulk-driven mirror was three devices of the input device's size at one unit of current, a current density 6.75 times below the input devices'.
-The wells settled 0.41 to 0.46 V under vdd_sw, against the 0.2 to 0.25 V that the junction leakage allows.
+The wells settled 0.41 to 0.46 V under vdd_sw (block bench with bias stand-ins), against the 0.2 to 0.25 V that the junction leakage allows.
 The body effect under forward bias is weaker than the linear estimate used for the sizing.
-One replica device (a density ratio of 2.25) gives 0.22 V at ss_cold, 0.23 V at tt and 0.25 V at ff_hot.
+One replica device (a density ratio of 2.25) gives 0.22 V at ss_cold, 0.23 V at tt and 0.25 V at ff_hot at the operating point (block bench with bias stand-ins).
 
 Integrator 2, well forward bias
 -------------------------------
 
-With input devices 2.5 um wide, integrator 2's wells sat only 0.17 V under vdd_sw although the density ratio was close to integrator 1's.
+With input devices 2.5 um wide, integrator 2's wells sat only 0.17 V under vdd_sw (block bench with bias stand-ins) although the density ratio was close to integrator 1's.
 The 2.5 um devices fall in another width bin of the pfet_01v8_lvt model than the 5 um replica.
 Every mirror and replica device is now 5 um wide, which gives 0.18 V.
 
@@ -25,10 +28,11 @@ Integrator 1, DC gain at ss_cold
 The first cut had a 0.5 um cascode on the mirror output and gave 38.7 dB at tt and 30.9 dB at ss_cold (block bench with bias stand-ins).
 The short cascode had a gm ro of only 13, so the PMOS side limited the node resistance to about 14 MOhm.
 A 2 um cascode on the old cascode bias pushed the mirror device into triode (0.06 V across it) and its gain fell.
-With the cascode bias diode lengthened to 6 um, the mirror device keeps 0.13 to 0.18 V and the gain rose to 47.7 dB at tt, but only to 33 dB at ss_cold.
+With the cascode bias diode lengthened to 6 um, the mirror device keeps 0.13 to 0.18 V and the gain rose to 47.7 dB at tt, but only to 33 dB at ss_cold (block bench).
 At ss_cold the common-mode level of 0.63 V left the cascode 0.14 V.
 The common-mode sense devices were shortened from 8 um to 3 um, which lowers the level by 55 mV and leaves the transconductor's tail 0.12 V.
-The ``integrator`` bench, with every load attached, now gives 49.4 dB at tt, 40.1 dB at ss_cold and 51.6 dB at ff_hot.
+The ``integrator`` bench, with every load attached, then gave 49.4 dB at tt, 40.1 dB at ss_cold and 51.6 dB at ff_hot on nominal devices.
+After the change to the common-mode correction below, the whole ``signoff run`` reads 46.2 to 48.1 dB over 10 mismatch samples at tt.
 
 Wake bench, bias error read at one instant
 ------------------------------------------
@@ -100,3 +104,10 @@ Integrator 1's output current is scaled to 0.427 of full scale per unit of the f
 Its unity current-gain frequency must then be 0.427 k1 fs / (2 pi) = 39.9 kHz; the block bench with bias stand-ins gave 38.6 to 40.2 kHz over the corners with six 28 um by 28 um MIM units.
 Integrator 2 was sized for g2 = 1 and 0.88 MHz, but the same kind of bench gave 0.99 to 1.05 MHz, so g2 is about 1.2 and the direct path through DAC0 is about 20% weaker than the synthesis asks.
 The loop tolerates this, as the ``sine`` and ``dc`` benches show; the capacitor has not been trimmed to it yet, and the model will take the measured value.
+
+Bias lines that no block uses
+-----------------------------
+
+The bias generator still makes vbp and vcp for PMOS unit sources, but the integrators and the comparator derive their own PMOS biases, so only the start-up follower uses vcp.
+The PMOS diode branch behind vbp draws 1 uA, about 1 uW at tt.
+It is left in until the blocks settle, because the ``startup`` bench checks replicas on those lines; removing it, or having the integrators take their cascode gate from vcp, is the next clean-up of the bias.

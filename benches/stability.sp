@@ -25,10 +25,7 @@ C2n test s2n 1
 
 * integrator 1 with its source, dac1 and integrator 2 as loads
 Xsrc inp inn 0 bench_source
-Xdac1a q qb inp inn vbn vcn 0 curwake_dac_cell
-Xdac1b qb q inp inn vbn vcn 0 curwake_dac_cell
-Xdac1c q qb inp inn vbn vcn 0 curwake_dac_cell
-Xint1 inp inn x1p x1n y1p y1n s1p s1n chop rst vbn vcn vddl vdda 0 curwake_integrator1
+Xint1 inp inn x1p x1n y1p y1n s1p s1n q qb chop rst vbn vcn vddl vdda 0 curwake_integrator1
 Xint2 x1p x1n x2p x2n z2p z2n s2p s2n rst vbn vcn vdda 0 curwake_integrator2
 Xdac2 q qb x1p x1n vbn vcn 0 curwake_dac_cell
 

@@ -24,8 +24,8 @@ def resolve(path):
     return path
 
 
-def read_record(path):
-    """time, clk, bit and valid from an ngspice wrdata file of v(clk) v(bit) v(valid)"""
+def read_table(path, names):
+    """time and one array per name from an ngspice wrdata file of those vectors"""
     path = resolve(path)
     try:
         lines = path.read_text().split("\n")
@@ -43,18 +43,36 @@ def read_record(path):
         raise RecordError(f"{path} is not a table of numbers") from error
 
     # wrdata repeats the time column before every vector unless wr_singlescale is set
-    if table.shape[1] == 6:
-        if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
+    count = len(names)
+    if table.ndim != 2:
+        raise RecordError(f"{path} has rows of unequal length")
+    if table.shape[1] == 2 * count:
+        times = table[:, 0::2]
+        if not np.all(times == times[:, :1]):
             raise RecordError(f"{path} has time columns that disagree")
-        time, clk, bit, valid = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
-    elif table.shape[1] == 4:
-        time, clk, bit, valid = table.T
+        time, values = table[:, 0], table[:, 1::2]
+    elif table.shape[1] == count + 1:
+        time, values = table[:, 0], table[:, 1:]
     else:
-        raise RecordError(f"{path} has {table.shape[1]} columns, expected v(clk) v(bit) v(valid)")
+        raise RecordError(f"{path} has {table.shape[1]} columns, expected {' '.join(names)}")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path} has a non-finite value")
 
-    if not np.all(np.isfinite(table)) or np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path} has a non-finite value or a time that does not increase")
-    return time, clk, bit, valid
+    # wrdata prints ten significant digits, so two solver points a fraction of a
+    # picosecond apart can print as one time. keep the later of them
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise RecordError(f"{path} has a time that goes back")
+    keep = np.concatenate([step > 0, [True]])
+    time, values = time[keep], values[keep]
+    if len(time) < 2:
+        raise RecordError(f"{path} holds fewer than two distinct times")
+    return (time,) + tuple(values.T)
+
+
+def read_record(path):
+    """time, clk, bit and valid from an ngspice wrdata file of v(clk) v(bit) v(valid)"""
+    return read_table(path, ["v(clk)", "v(bit)", "v(valid)"])
 
 
 def _numeric(words):

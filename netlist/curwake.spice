@@ -15,11 +15,8 @@ XMh10 vdd_sw pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=4
 
 Xbias iref pd vddl vdd_sw vss vbn vcn vbp vcp curwake_bias
 
-* first integrator with dac1, three units of FS/3
-Xint1 inp inn x1p x1n y1p y1n y1p y1n chop rst_int vbn vcn vddl vdd_sw vss curwake_integrator1
-Xdac1a q qb inp inn vbn vcn vss curwake_dac_cell
-Xdac1b q qb inp inn vbn vcn vss curwake_dac_cell
-Xdac1c q qb inp inn vbn vcn vss curwake_dac_cell
+* first integrator with dac1 inside
+Xint1 inp inn x1p x1n z1p z1n z1p z1n q qb chop rst_int vbn vcn vddl vdd_sw vss curwake_integrator1
 
 * second integrator with dac2, one unit for k2
 Xint2 x1p x1n x2p x2n z2p z2n z2p z2n rst_int vbn vcn vdd_sw vss curwake_integrator2

@@ -1,4 +1,4 @@
-.subckt curwake_integrator1 inp inn outp outn yp yn sensep sensen chop rst_int vbn vcn vddl vdd_sw vss
+.subckt curwake_integrator1 inp inn outp outn zp zn sensep sensen q qb chop rst_int vbn vcn vddl vdd_sw vss
 .include netlist/curwake_integrator1_wires.spice
 
 * chop inverse at vddl
@@ -50,8 +50,8 @@ XMxn2 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10
 XMxn3 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* common-mode sense, gates only on the high-impedance nodes
-* the gates come out as their own ports, joined to yp and yn one level up, so that a
+* common-mode sense on the capacitor plates, behind the output chopper
+* the gates come out as their own ports, joined to zp and zn one level up, so that a
 * bench can open the loop here
 XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow and long, sets a level that leaves the tail about 0.13 V
 XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -69,11 +69,33 @@ XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMcn4 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* output chopper phases, break before make
+* an overlap would short zp to zn through yp and yn, so each phase waits for the
+* other to fall through two inverters
+XMna1 nora chopb vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nor of chopb and the straight phase
+XMna2 cross straight_late nora vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMna3 cross chopb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size, drives two small switch gates
+XMna4 cross straight_late vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMnb1 norb chop vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nor of chop and the cross phase
+XMnb2 straight cross_late norb vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMnb3 straight chop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMnb4 straight cross_late vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMda1 cross_mid cross vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ delay pair, sets the gap near 1 ns
+XMda2 cross_mid cross vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMda3 cross_late cross_mid vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMda4 cross_late cross_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMdb1 straight_mid straight vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMdb2 straight_mid straight vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMdb3 straight_late straight_mid vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMdb4 straight_late straight_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * output chopper
-XMoc1 yp chopb zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length, gate at vddl
-XMoc2 yn chopb zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMoc3 yp chop zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMoc4 yn chop zp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* yp and yn swap plates at every edge and carry their charge with them, so the
+* switches are minimum size and nothing else hangs on these nodes
+XMoc1 yp straight zp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size, gate at vddl
+XMoc2 yn straight zn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMoc3 yp cross zn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMoc4 yn cross zp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * integrating capacitor, six 28 x 28 um units for gm/C = k1/Ts, bottom plates split
 XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -93,4 +115,17 @@ XMtn outn zn ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.5
 XMt1 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ three units, 1 uA tail, no cascode for headroom
 XMt2 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMt3 ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* dac1, three units of FS/3 steered together ahead of the input chopper
+XMdu1 tail_a vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ nmos unit, 1/3 uA
+XMdc1 steer_a vcn tail_a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit cascode
+XMdp1 inp q steer_a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps steer near 0.35 V at ss_cold with gate at vdd_sw
+XMdn1 inn qb steer_a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdu2 tail_b vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdc2 steer_b vcn tail_b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdp2 inp q steer_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdn2 inn qb steer_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdu3 tail_c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdc3 steer_c vcn tail_c vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdp3 inp q steer_c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdn3 inn qb steer_c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends curwake_integrator1

@@ -1,5 +1,6 @@
 * whole-loop fixture around curwake: supplies, clock buffer, sequencer, reference and source impedance
 * the deck drives clk0, en, rst_n and the input as a fraction of i(Vimeter)
+.include netlist/curwake.spice
 .include benches/lib/reference.spice
 .include benches/lib/source.spice
 .include benches/lib/seq_cosim.spice

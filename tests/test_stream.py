@@ -196,3 +196,28 @@ def test_sndr_second_order_modulator(tmp_path, capsys):
 
     direct = stream.sndr_db(2.0 * bits[settle:settle + count] - 1.0, PERIOD, 4375.0)
     assert value == pytest.approx(direct, abs=1e-4)
+
+
+# equal print times
+
+def test_equal_print_times_read_as_one_point(tmp_path):
+    """wrdata prints ten digits, so two solver points close together share a time"""
+    bits = np.arange(300) % 3 == 0
+    valids = np.arange(300) >= 10
+    lines = record(bits, valids).splitlines()
+    doubled = []
+    for number, line in enumerate(lines):
+        doubled.append(line)
+        if number % 7 == 3:
+            doubled.append(line)
+    path = write(tmp_path, "equal.txt", "\n".join(doubled) + "\n")
+    sampled, sampled_valid, _ = stream.sample_cycles(*stream.read_record(path))
+    assert np.array_equal(sampled, bits) and np.array_equal(sampled_valid, valids)
+
+
+def test_time_that_goes_back_fails(tmp_path):
+    lines = record(np.ones(40, dtype=int), np.ones(40, dtype=bool)).splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    path = write(tmp_path, "back.txt", "\n".join(lines) + "\n")
+    with pytest.raises(stream.RecordError):
+        stream.read_record(path)

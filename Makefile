@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tests test signoff plots clean
+.PHONY: all rtl tests test signoff plots sines crossings clean
 
 all: plots
 
@@ -23,6 +23,27 @@ test: tests signoff
 plots: rtl
 	signoff sim signoff/curwake.toml sine --corner tt
 	$(PYTHON) doc/plots.py
+
+# the sine bench at the extreme corners, once, outside CI
+sines: rtl
+	mkdir -p build/records
+	for corner in ss_cold ff_hot; do \
+	    signoff sim signoff/curwake.toml sine --corner $$corner --out build/records/sine_$$corner \
+	        > build/records/sine_$$corner.txt 2>&1; \
+	    tail -n 3 build/records/sine_$$corner.txt; \
+	done
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc sf_low fs_high
+CROSSING_BENCHES := startup pdown integrator stability comparator wake
+
+crossings: rtl
+	mkdir -p build/records
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	        --out build/records/crossings_$$corner > build/records/crossings_$$corner.txt 2>&1; \
+	    grep -E '^(row|[a-z]+ $$corner)' build/records/crossings_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

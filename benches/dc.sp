@@ -11,8 +11,9 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 115u {vddl} 115.001u 0 120u 0 120.001u {vddl
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(bit) v(valid) v(vdda) i(Vdda)
-tran 5n 235u
+tran 20n 235u
 wrdata stream.txt v(clk) v(bit) v(valid)
 let pdda = -i(Vdda)*v(vdda)
 meas tran pavg avg pdda from=20u to=110u

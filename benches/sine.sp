@@ -12,8 +12,9 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(bit) v(valid)
-tran 5n 1620u
+tran 20n 1620u
 wrdata stream.txt v(clk) v(bit) v(valid)
 .endc
 .end

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tests test signoff plots clean
+.PHONY: all rtl tests test signoff plots dac junction clean
 
 all: plots
 
@@ -23,6 +23,12 @@ test: tests signoff
 plots: rtl
 	signoff sim signoff/curwake.toml sine --corner tt
 	$(PYTHON) doc/plots.py
+
+dac:
+	signoff sim signoff/curwake.toml dac --corner tt --samples 20
+
+junction:
+	signoff sim signoff/curwake.toml junction --corner ff_hot
 
 clean:
 	rm -rf build

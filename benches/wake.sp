@@ -1,9 +1,13 @@
-Curwake wake-up from enable, zero input
-.include benches/lib/loop.spice
+Curwake wake-up from enable after a long power-down, zero input
+* VDDA starts at 0 and comes up while rst_n holds the macro in power-down, so the
+* header, the bias lines and the input pins all start discharged
+.param ramp_start = 0.5u
+.param ramp_end = 2.5u
+.include benches/lib/powerup.spice
 
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
-Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
-Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
+Vrstn rst_n 0 pwl(0 0 3u 0 3.001u {vddl})
+Ven en 0 pwl(0 0 4u 0 4.001u {vddl})
 
 * bench replicas on the bias lines, drains held where the macro holds its own
 XRn rn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -16,7 +20,7 @@ Vrg rg 0 0.3
 
 .control
 set num_threads=1
-save v(clk) v(en) v(valid) v(xdut.vdd_sw) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.x1p) v(xdut.x1n) i(Vrn) i(Vrc) i(Vrg)
+save v(clk) v(en) v(pd) v(valid) v(vdda) v(xdut.vdd_sw) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.x1p) v(xdut.x1n) i(Vrn) i(Vrc) i(Vrg)
 tran 5n 60u
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_valid when v(valid)=0.9 rise=1
@@ -41,6 +45,23 @@ let e1 = (en_ + ec_ + abs(en_ - ec_))/2
 let worst = (e1 + eg_ + abs(e1 - eg_))/2
 echo "bias_error_pct = $&worst"
 
+* supply path at power-up and in operation
+meas tran t_pd when v(pd)=0.9 fall=1 td=3u
+meas tran vsw_pd find v(xdut.vdd_sw) at=t_pd
+meas tran vdda_pd find v(vdda) at=t_pd
+let vsw_low = 0.1*vdda_pd
+let vsw_high = 0.9*vdda_pd
+meas tran t_sw_low when v(xdut.vdd_sw)=vsw_low rise=1 td=t_pd
+meas tran t_sw_high when v(xdut.vdd_sw)=vsw_high rise=1 td=t_pd
+let rise_ns = (t_sw_high - t_sw_low)*1e9
+let vsw_pd_mv = 1000*vsw_pd
+let drop = v(vdda) - v(xdut.vdd_sw)
+meas tran drop_late avg drop from=t_late to=t_late_end
+let drop_mv = 1000*drop_late
+echo "vdd_sw_at_pd_mv = $&vsw_pd_mv"
+echo "vdd_sw_rise_ns = $&rise_ns"
+echo "header_drop_mv = $&drop_mv"
+
 * source-to-well forward bias of the bulk-driven mirrors, peak over the run
 let f1 = v(xdut.vdd_sw) - v(xdut.xint1.xp)
 let f2 = v(xdut.vdd_sw) - v(xdut.xint1.xn)
@@ -54,6 +75,17 @@ let q1 = (p1 + p2 + abs(p1 - p2))/2
 let q2 = (p3 + p4 + abs(p3 - p4))/2
 let peak = 1000*(q1 + q2 + abs(q1 - q2))/2
 echo "well_forward_mv = $&peak"
+
+* the same over the power-up, from pd falling to 5 us later (release is at 24 cycles)
+let t_pd_end = t_pd + 5u
+meas tran u1 max f1 from=t_pd to=t_pd_end
+meas tran u2 max f2 from=t_pd to=t_pd_end
+meas tran u3 max f3 from=t_pd to=t_pd_end
+meas tran u4 max f4 from=t_pd to=t_pd_end
+let w1 = (u1 + u2 + abs(u1 - u2))/2
+let w2 = (u3 + u4 + abs(u3 - u4))/2
+let pd_peak = 1000*(w1 + w2 + abs(w1 - w2))/2
+echo "well_forward_pd_mv = $&pd_peak"
 
 * the same from valid on, without the release transient
 meas tran r1 max f1 from=t_valid

@@ -1,5 +1,5 @@
 .subckt curwake_bias iref pd vddl vdd_sw vss vbn vcn vbp vcp
-.include curwake_bias_wires.spice
+.include netlist/curwake_bias_wires.spice
 
 * power-down inverter on the logic supply
 XINVP pdb pd vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel keeps off-state leakage from vddl low
@@ -15,20 +15,6 @@ XNC0C vbn vcn mid_ref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps
 XNU0A mid_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ nmos unit, 1/3 uA
 XNU0B mid_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XNU0C mid_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
-
-* pmos diode, 1 uA from three cascoded nmos units
-XNU1A mid_sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNU1B mid_sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNU1C mid_sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNC1A vbp vcn mid_sink vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNC1B vbp vcn mid_sink vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNC1C vbp vcn mid_sink vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XPC1A vbp vcp mid_source vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ pmos cascode, one per unit
-XPC1B vbp vcp mid_source vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XPC1C vbp vcp mid_source vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XPU1A mid_source vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ pmos unit, 1/3 uA, sized for vbp headroom at ss_cold and cascode room at ff_hot
-XPU1B mid_source vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XPU1C mid_source vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * nmos cascode gate, fed from vbn alone so that no loop needs a start-up
 * the cascode gate lines run at 2/3 uA to charge their loads quickly after pd falls
@@ -57,7 +43,11 @@ XKICK kick vcp vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.121
 * power-down clamps
 XCLN vbn pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum-size clamps, picoampere leakage when off
 XCLC vcn pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCLP vbp pdb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCLR vbp_aux pdb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCLQ vcp pdb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* vbp parked
+* no block takes a pmos unit bias, so vbp stays a port but is held at vdd_sw, which keeps any
+* pmos unit on it off
+XPARK vbp vss vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, always on
 .ends

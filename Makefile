@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tests test signoff plots sines crossings clean
+.PHONY: all rtl tests test signoff plots sines crossings dac junction clean
 
 all: plots
 
@@ -44,6 +44,12 @@ crossings: rtl
 	        --out build/records/crossings_$$corner > build/records/crossings_$$corner.txt 2>&1; \
 	    grep -E '^(row|[a-z]+ $$corner)' build/records/crossings_$$corner.txt; \
 	done
+
+dac:
+	signoff sim signoff/curwake.toml dac --corner tt --samples 20
+
+junction:
+	signoff sim signoff/curwake.toml junction --corner ff_hot
 
 clean:
 	rm -rf build

@@ -11,8 +11,9 @@ Ven en 0 pwl(0 0 20u 0 20.001u {vddl} 60u {vddl} 60.001u 0)
 
 .control
 set num_threads=1
+option klu
 save v(valid) i(Vdda)
-tran 5n 100u
+tran 10n 100u
 meas tran idle_start avg i(Vdda) from=10u to=19u
 meas tran idle_stop avg i(Vdda) from=85u to=100u
 meas tran valid_stop find v(valid) at=61u

@@ -41,7 +41,7 @@ XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * integrating capacitor for gm/C = g2/Ts, with grounded halves that slow the common-mode loop
-XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ floating part of C2
+XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ floating part of C2, sets g2 = 1.01 at tt (g2 bench)
 XC2 zp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ grounded part, slows the common-mode loop
 XC3 zn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

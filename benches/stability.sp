@@ -65,10 +65,24 @@ foreach state 0 1
   echo "chop at $&chopped V: int1 sense gates $&gate1p $&gate1n V, int2 sense gates $&gate2p $&gate2n V"
   echo "int1_sense_split_mv_$state = $&split1_mv"
   echo "int2_sense_split_mv_$state = $&split2_mv"
+  * a gate under 0.35 V leaves its device off, about 1/300 of the working current
   if abs(split1_mv) > 10
     set sense_off
   end
   if abs(split2_mv) > 10
+    set sense_off
+  end
+  let lowest = gate1p
+  if gate1n < lowest
+    let lowest = gate1n
+  end
+  if gate2p < lowest
+    let lowest = gate2p
+  end
+  if gate2n < lowest
+    let lowest = gate2n
+  end
+  if lowest < 0.35
     set sense_off
   end
 

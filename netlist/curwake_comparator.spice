@@ -1,5 +1,5 @@
 .subckt curwake_comparator inp inn clk_cmp d vbn vcn vdd_sw vss
-.include curwake_comparator_wires.spice
+.include netlist/curwake_comparator_wires.spice
 
 * vcn is left open because the reference diode sits near 0.2 V at ss_cold,
 * too low for a cascode under the bias unit

@@ -105,6 +105,12 @@ XC4 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XC5 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XC6 zn zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
+* grounded plates for the common-mode loop
+* they set its dominant pole, which otherwise sits near the sense and correction
+* mirror poles and leaves about 30 deg of margin
+XCgp zp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, common-mode crossing a few MHz
+XCgn zn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * reset
 XMrst zp rst_int zn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum size, shorts the capacitor in reset
 

@@ -1,5 +1,4 @@
 .subckt curwake_integrator1 inp inn outp outn zp zn sensep sensen q qb chop rst_int vbn vcn vddl vdd_sw vss
-.include netlist/curwake_integrator1_wires.spice
 
 * chop inverse at vddl
 XMchi1 chopb chop vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shortest length of the pfet_01v8_lvt model

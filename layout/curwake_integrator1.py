@@ -1,0 +1,445 @@
+import os
+import statistics
+
+import klayout.db as db
+
+OUT = "build/layout/curwake_integrator1.gds"
+
+# devices: kind, drain, gate, source, body, w, l (as netlist/curwake_integrator1.spice)
+DEVICES = {
+    "Mchi1": ("p", "chopb", "chop", "vddl", "vddl", 1, 0.35),
+    "Mchi2": ("n", "chopb", "chop", "vss", "vss", 0.5, 0.15),
+    "Mic1": ("n", "inp", "chopb", "xp", "vss", 1, 0.15),
+    "Mic2": ("n", "inn", "chopb", "xn", "vss", 1, 0.15),
+    "Mic3": ("n", "inp", "chop", "xn", "vss", 1, 0.15),
+    "Mic4": ("n", "inn", "chop", "xp", "vss", 1, 0.15),
+    "Mwh1": ("n", "vdd_sw", "rst_int", "xp", "vss", 1, 0.15),
+    "Mwh2": ("n", "vdd_sw", "rst_int", "xn", "vss", 1, 0.15),
+    "Mr1": ("p", "vg", "vg", "vdd_sw", "vdd_sw", 5, 2),
+    "Mrs": ("n", "vg", "vcn", "rs", "vss", 5, 1),
+    "Mru": ("n", "rs", "vbn", "vss", "vss", 5, 16),
+    "M1pa": ("p", "xp", "vg", "vdd_sw", "xp", 5, 2),
+    "M1pb": ("p", "xp", "vg", "vdd_sw", "xp", 5, 2),
+    "M2p": ("p", "mp", "vg", "vdd_sw", "xp", 5, 2),
+    "M2cp": ("p", "yp", "vcp", "mp", "vdd_sw", 5, 2),
+    "M1na": ("p", "xn", "vg", "vdd_sw", "xn", 5, 2),
+    "M1nb": ("p", "xn", "vg", "vdd_sw", "xn", 5, 2),
+    "M2n": ("p", "mn", "vg", "vdd_sw", "xn", 5, 2),
+    "M2cn": ("p", "yn", "vcp", "mn", "vdd_sw", 5, 2),
+    "Mcb": ("p", "vcp", "vcp", "vdd_sw", "vdd_sw", 1, 6),
+    "Mcbs": ("n", "vcp", "vcn", "cbs", "vss", 5, 1),
+    "Mcbu": ("n", "cbs", "vbn", "vss", "vss", 5, 16),
+    "Mxp1": ("n", "xp", "vcn", "sxp", "vss", 15, 1),
+    "Mxp2": ("n", "sxp", "vbn", "vss", "vss", 5, 16),
+    "Mxp3": ("n", "sxp", "vbn", "vss", "vss", 5, 16),
+    "Mxp4": ("n", "sxp", "vbn", "vss", "vss", 5, 16),
+    "Mxn1": ("n", "xn", "vcn", "sxn", "vss", 15, 1),
+    "Mxn2": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
+    "Mxn3": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
+    "Mxn4": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
+    "Msp": ("n", "s", "sensep", "vss", "vss", 0.42, 3),
+    "Msn": ("n", "s", "sensen", "vss", "vss", 0.42, 3),
+    "Md1": ("p", "s", "s", "vdd_sw", "vdd_sw", 1, 1),
+    "Mm1": ("p", "c", "s", "vdd_sw", "vdd_sw", 1, 1),
+    "Mcd": ("n", "c", "c", "vss", "vss", 1, 1),
+    "Mcp1": ("n", "yp", "vcn", "scp", "vss", 3, 1),
+    "Mcp2": ("n", "scp", "c", "vss", "vss", 1, 1),
+    "Mcp3": ("n", "scp", "c", "vss", "vss", 1, 1),
+    "Mcp4": ("n", "scp", "c", "vss", "vss", 1, 1),
+    "Mcn1": ("n", "yn", "vcn", "scn", "vss", 3, 1),
+    "Mcn2": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "Mcn3": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "Mcn4": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "Mna1": ("p", "nora", "chopb", "vddl", "vddl", 1, 0.35),
+    "Mna2": ("p", "cross", "straight_late", "nora", "vddl", 1, 0.35),
+    "Mna3": ("n", "cross", "chopb", "vss", "vss", 0.42, 0.15),
+    "Mna4": ("n", "cross", "straight_late", "vss", "vss", 0.42, 0.15),
+    "Mnb1": ("p", "norb", "chop", "vddl", "vddl", 1, 0.35),
+    "Mnb2": ("p", "straight", "cross_late", "norb", "vddl", 1, 0.35),
+    "Mnb3": ("n", "straight", "chop", "vss", "vss", 0.42, 0.15),
+    "Mnb4": ("n", "straight", "cross_late", "vss", "vss", 0.42, 0.15),
+    "Mda1": ("p", "cross_mid", "cross", "vddl", "vddl", 0.42, 0.35),
+    "Mda2": ("n", "cross_mid", "cross", "vss", "vss", 0.42, 0.15),
+    "Mda3": ("p", "cross_late", "cross_mid", "vddl", "vddl", 0.42, 0.35),
+    "Mda4": ("n", "cross_late", "cross_mid", "vss", "vss", 0.42, 0.15),
+    "Mdb1": ("p", "straight_mid", "straight", "vddl", "vddl", 0.42, 0.35),
+    "Mdb2": ("n", "straight_mid", "straight", "vss", "vss", 0.42, 0.15),
+    "Mdb3": ("p", "straight_late", "straight_mid", "vddl", "vddl", 0.42, 0.35),
+    "Mdb4": ("n", "straight_late", "straight_mid", "vss", "vss", 0.42, 0.15),
+    "Moc1": ("n", "yp", "straight", "zp", "vss", 0.42, 0.15),
+    "Moc2": ("n", "yn", "straight", "zn", "vss", 0.42, 0.15),
+    "Moc3": ("n", "yp", "cross", "zn", "vss", 0.42, 0.15),
+    "Moc4": ("n", "yn", "cross", "zp", "vss", 0.42, 0.15),
+    "Mrst": ("n", "zp", "rst_int", "zn", "vss", 1, 0.15),
+    "Mtp": ("n", "outp", "zp", "ts", "vss", 20, 0.5),
+    "Mtn": ("n", "outn", "zn", "ts", "vss", 20, 0.5),
+    "Mt1": ("n", "ts", "vbn", "vss", "vss", 5, 16),
+    "Mt2": ("n", "ts", "vbn", "vss", "vss", 5, 16),
+    "Mt3": ("n", "ts", "vbn", "vss", "vss", 5, 16),
+    "Mdu1": ("n", "tail_a", "vbn", "vss", "vss", 5, 16),
+    "Mdc1": ("n", "steer_a", "vcn", "tail_a", "vss", 5, 1),
+    "Mdp1": ("n", "inp", "q", "steer_a", "vss", 2, 0.5),
+    "Mdn1": ("n", "inn", "qb", "steer_a", "vss", 2, 0.5),
+    "Mdu2": ("n", "tail_b", "vbn", "vss", "vss", 5, 16),
+    "Mdc2": ("n", "steer_b", "vcn", "tail_b", "vss", 5, 1),
+    "Mdp2": ("n", "inp", "q", "steer_b", "vss", 2, 0.5),
+    "Mdn2": ("n", "inn", "qb", "steer_b", "vss", 2, 0.5),
+    "Mdu3": ("n", "tail_c", "vbn", "vss", "vss", 5, 16),
+    "Mdc3": ("n", "steer_c", "vcn", "tail_c", "vss", 5, 1),
+    "Mdp3": ("n", "inp", "q", "steer_c", "vss", 2, 0.5),
+    "Mdn3": ("n", "inn", "qb", "steer_c", "vss", 2, 0.5),
+}
+
+# integrating capacitor units: top plate, bottom plate
+CAPS = {
+    "C1": ("zp", "zn"), "C2": ("zp", "zn"), "C3": ("zp", "zn"),
+    "C4": ("zn", "zp"), "C5": ("zn", "zp"), "C6": ("zn", "zp"),
+}
+CAP_SIDE = 28
+
+PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "q", "qb", "chop", "rst_int",
+         "vbn", "vcn", "vddl", "vdd_sw", "vss"]
+
+
+def half(name):
+    return (name, 2)
+
+
+def dac(order):
+    tails = [("dummy", "Mdu1", 2)] + [half(f"Mdu{i}") for i in order] + [("dummy", "Mdu1", 2)]
+    cascodes = [("dummy", "Mdc1", 2)] + [half(f"Mdc{i}") for i in order] + [("dummy", "Mdc1", 2)]
+    switches = [("dummy", "Mdp1", 2)]
+    for i in order:
+        switches += [half(f"Mdp{i}"), half(f"Mdn{i}")]
+    switches.append(("dummy", "Mdp1", 2))
+    return [(None, tails), (None, cascodes), (None, switches)]
+
+
+def inputs(node):
+    side = node[-1]
+    return (f"x{side}", [half(f"M1{side}a"), half(f"M2{side}"), half(f"M1{side}b")])
+
+
+# rows from the bottom up: a group is (well net or None for substrate, members)
+# a member is a device name, (name, parts) for a device cut into equal parallel parts,
+# or ("dummy", model device, parts) for a shorted dummy of that size
+ROWS = [
+    ("caps", ["C1", "C4", "C2"]),
+    ("mos", [(None, ["Mru", "Mcbu", "Mxp2"]), (None, ["Mxp3", "Mxp4", "Mxn2"]), (None, ["Mxn3", "Mxn4", "Mt1"]),
+             (None, ["Mt2", "Mt3"])]),
+    ("mos", dac([1, 2, 3]) + [(None, ["Mxp1"])]),
+    ("mos", dac([3, 2, 1]) + [(None, ["Mxn1"])]),
+    ("mos", [(None, ["Mchi2", "Mic1", "Mic2", "Mic3", "Mic4", "Mwh1", "Mwh2", "Mrst"]), (None, ["Mrs", "Mcbs"]),
+             (None, ["Mtp"]), (None, ["Mtn"])]),
+    ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcp2", "Mcp3", "Mcp4", "Mcn2", "Mcn3", "Mcn4"]), (None, ["Mcp1", "Mcn1"]),
+             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "tap", "Mdb2", "Mdb4", "Moc1", "Moc2", "Moc3", "Moc4"])]),
+    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1", "M2cp", "M2cn"])]),
+    ("mos", [inputs("xn"), inputs("xp"), ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
+    ("caps_down", ["C5", "C3", "C6"]),
+]
+
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("curwake_integrator1")
+index = {name: layout.layer(*pair) for name, pair in L.items()}
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pad_stack(x, y):
+    """mcon, met1 and via1 on a li landing"""
+    square("mcon", x, y, 0.17)
+    square("met1", x, y, 0.32)
+    square("via1", x, y, 0.15)
+
+
+class Pin:
+    def __init__(self, x, y, net, start="via1"):
+        self.x, self.y, self.net, self.start = x, y, net, start
+
+
+# device cell: gate across x, far contact row at the bottom, near row at the top,
+# gate contact on the left and the far row brought out on the right
+GATE_X, DIFF_X = 0.6, 1.05
+
+
+def mos(x0, y0, kind, w, l, gate, near, far):
+    height = 0.6 + l
+    dx = x0 + DIFF_X
+    box("diff", dx, y0, dx + w, y0 + height)
+
+    yg = y0 + 0.3 + l / 2
+    gx = x0 + GATE_X
+    box("poly", gx - 0.185, y0 + 0.3, dx + w + 0.13, y0 + 0.3 + l)
+    square("poly", gx, yg, 0.37)
+    square("npc", gx, yg, 0.37)
+    square("licon", gx, yg, 0.17)
+    square("li", gx, yg, 0.33)
+    pad_stack(gx, yg)
+
+    count = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
+    span = (count - 1) * 0.34 + 0.17
+    start = dx + (w - span) / 2
+    for i in range(count):
+        cx = start + i * 0.34
+        box("licon", cx, y0 + 0.06, cx + 0.17, y0 + 0.23)
+        box("licon", cx, y0 + height - 0.23, cx + 0.17, y0 + height - 0.06)
+    fx = dx + w + 0.4
+    nx = dx + w / 2
+    box("li", start - 0.08, y0 + 0.02, fx + 0.165, y0 + 0.27)
+    box("li", start - 0.08, y0 + height - 0.27, start + span + 0.08, y0 + height - 0.02)
+    pad_stack(fx, y0 + 0.145)
+    pad_stack(nx, y0 + height - 0.145)
+
+    width = w + 1.95
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
+    box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
+    pins = [Pin(gx, yg, gate), Pin(nx, y0 + height - 0.145, near), Pin(fx, y0 + 0.145, far)]
+    return width, height, pins
+
+
+def tap(x0, y0, kind, net, height=0.6):
+    box("tap", x0 + 0.4, y0, x0 + 1.0, y0 + height)
+    square("licon", x0 + 0.7, y0 + 0.3, 0.17)
+    square("li", x0 + 0.7, y0 + 0.3, 0.33)
+    pad_stack(x0 + 0.7, y0 + 0.3)
+    box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + 1.4, y0 + height + 0.2)
+    return 1.4, height, [Pin(x0 + 0.7, y0 + 0.3, net)]
+
+
+def mim(x0, y0, down, top_net, bottom_net):
+    """one unit, its plate tabs on the side of its channel (above, or below when down)"""
+    def y(v):
+        return y0 - v if down else y0 + v
+    s = CAP_SIDE
+    box("capm", x0, y(0), x0 + s, y(s))
+    box("met4", x0, y(0), x0 + s, y(s))
+    box("met3", x0 - 0.2, y(-0.2), x0 + s + 0.2, y(s + 0.2))
+    steps = 10
+    for i in range(steps):
+        for j in range(steps):
+            cx = x0 + 1.0 + (s - 2.0) * i / (steps - 1)
+            cy = 1.0 + (s - 2.0) * j / (steps - 1)
+            square("via3", cx, y(cy), 0.2)
+
+    bx = x0 + 4
+    box("met3", bx - 0.3, y(s), bx + 0.3, y(s + 1.0))
+    square("via2", bx, y(s + 0.7), 0.2)
+    square("met2", bx, y(s + 0.7), 0.37)
+
+    tx = x0 + s - 4
+    box("met4", tx - 0.3, y(s), tx + 0.3, y(s + 2.4))
+    square("via3", tx, y(s + 2.1), 0.2)
+    box("met3", tx - 0.3, y(s + 1.75), tx + 0.3, y(s + 3.1))
+    square("via2", tx, y(s + 2.8), 0.2)
+    square("met2", tx, y(s + 2.8), 0.37)
+    return [Pin(bx, y(s + 0.7), bottom_net, "via2"), Pin(tx, y(s + 2.8), top_net, "via2")]
+
+
+def members(group):
+    """(kind, w, l, gate, near, far) for every drawn part of a group"""
+    parts = []
+    for member in group:
+        if member == "tap":
+            parts.append(None)
+            continue
+        if isinstance(member, str):
+            member = (member, 1)
+        if member[0] == "dummy":
+            kind, *_, w, l = DEVICES[member[1]]
+            parts.append((kind, w / member[2], l, "vss", "vss", "vss"))
+            continue
+        name, count = member
+        kind, drain, gate, source, _, w, l = DEVICES[name]
+        parts.append((kind, w / count, l, gate, drain, source))
+    return parts
+
+
+def place(heights):
+    """draw the rows from the bottom up, each channel given its height; return the channels"""
+    channels = []
+    y = 0.0
+    for (style, content), height in zip(ROWS, heights):
+        if style == "caps_down":
+            channel = {"y0": y, "side": "above", "margin": 2.0}
+            y += height
+            pins = []
+            for number, name in enumerate(content):
+                pins += mim(number * (CAP_SIDE + 2.0), y + CAP_SIDE + 3.3, True, *CAPS[name])
+            channel["pins"] = pins
+            channels.append(channel)
+            y += CAP_SIDE + 3.3
+            continue
+        if style == "caps":
+            pins = []
+            for number, name in enumerate(content):
+                pins += mim(number * (CAP_SIDE + 2.0), y, False, *CAPS[name])
+            y += CAP_SIDE + 3.3
+            channels.append({"y0": y, "side": "below", "margin": 2.0, "pins": pins})
+            y += height
+            continue
+
+        # taps run the full row height and stand at both ends of every well and between
+        # substrate groups, so that no diffusion is 15 um from one (latch-up rules)
+        tallest = max(DEVICES[m if isinstance(m, str) else m[1] if m[0] == "dummy" else m[0]][6]
+                      for _, group in content for m in group if m != "tap") + 0.6
+        x = 0.0
+        row_y = y + 0.8
+        pins = []
+        wells = []
+        for well, group in content:
+            kind = "p" if well else "n"
+            start = x
+            size, _, found = tap(x, row_y, kind, well or "vss", tallest)
+            pins += found
+            x += size
+            for part in members(group):
+                if part is None:
+                    size, _, found = tap(x, row_y, kind, well or "vss", tallest)
+                else:
+                    size, _, found = mos(x, row_y, *part)
+                pins += found
+                x += size
+            if well:
+                size, _, found = tap(x, row_y, kind, well, tallest)
+                pins += found
+                x += size
+                wells.append((start - 0.4, x + 0.4))
+                x += 2.4
+        if not wells:
+            size, _, found = tap(x, row_y, "n", "vss", tallest)
+            pins += found
+        for left, right in wells:
+            box("nwell", left, row_y - 0.6, right, row_y + tallest + 0.6)
+        y = row_y + tallest + 0.7
+        channels.append({"y0": y, "side": "below", "margin": 0.5, "pins": pins})
+        y += height
+    return channels
+
+
+PITCH, TRACK = 0.8, 0.4
+
+
+def plan(channels):
+    """trunk columns and track numbers; only the x of every pin matters here"""
+    net_channels = {}
+    for number, channel in enumerate(channels):
+        for pin in channel["pins"]:
+            net_channels.setdefault(pin.net, set()).add(number)
+
+    trunks = {}
+    used = []
+    for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
+        if len(net_channels[net]) < 2:
+            continue
+        xs = [p.x for c in channels for p in c["pins"] if p.net == net]
+        want = statistics.median(xs)
+        for k in sorted(range(1, 200), key=lambda k: abs(k * 0.7 - want)):
+            x = k * 0.7
+            if any(abs(x - u) < 0.69 for u in used) or any(abs(x - p) < 0.6 for p in xs):
+                continue
+            trunks[net] = x
+            used.append(x)
+            break
+
+    for channel in channels:
+        spans = {}
+        for pin in channel["pins"]:
+            spans.setdefault(pin.net, []).append(pin.x)
+        for net in spans:
+            if net in trunks:
+                spans[net].append(trunks[net])
+        spans = {n: (min(xs) - 0.3, max(xs) + 0.3) for n, xs in spans.items()}
+        ends = []
+        assignment = {}
+        for net in sorted(spans, key=lambda n: spans[n]):
+            left, right = spans[net]
+            for k, end in enumerate(ends):
+                if end + 0.6 < left:
+                    ends[k] = right
+                    assignment[net] = k
+                    break
+            else:
+                assignment[net] = len(ends)
+                ends.append(right)
+        channel["spans"] = spans
+        channel["assignment"] = assignment
+        channel["height"] = len(ends) * PITCH + 2 * channel["margin"]
+    return trunks
+
+
+def route(channels, trunks):
+    trunk_ys = {}
+    for channel in channels:
+        base = channel["y0"] + channel["margin"] + PITCH / 2
+        ys = {net: base + k * PITCH for net, k in channel["assignment"].items()}
+        channel["ys"] = ys
+        for net, (left, right) in channel["spans"].items():
+            box("met3", left, ys[net] - TRACK / 2, right, ys[net] + TRACK / 2)
+            if net in trunks:
+                square("via3", trunks[net], ys[net], 0.2)
+                trunk_ys.setdefault(net, []).append(ys[net])
+        for pin in channel["pins"]:
+            track = ys[pin.net]
+            if pin.start == "via1":
+                low, high = sorted((pin.y, track))
+                box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
+            else:
+                low, high = sorted((pin.y, track))
+                box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
+            square("via2", pin.x, track, 0.2)
+    for net, ys in trunk_ys.items():
+        box("met4", trunks[net] - 0.17, min(ys) - 0.2, trunks[net] + 0.17, max(ys) + 0.2)
+
+    labelled = set()
+    for channel in channels:
+        for net, y in channel["ys"].items():
+            if net in PORTS and net not in labelled:
+                left, right = channel["spans"][net]
+                box("met3_pin", left, y - TRACK / 2, right, y + TRACK / 2)
+                for layer in ("met3_pin", "met3_label"):
+                    top.shapes(index[layer]).insert(db.Text(net, db.Trans(db.Vector(grid((left + right) / 2), grid(y)))))
+                labelled.add(net)
+    missing = set(PORTS) - labelled
+    assert not missing, f"ports without a track: {sorted(missing)}"
+
+
+def check_columns(channels):
+    for channel in channels:
+        xs = sorted(p.x for p in channel["pins"])
+        for a, b in zip(xs, xs[1:]):
+            assert b - a > 0.449, f"pins too close at x = {a:.3f} and {b:.3f}"
+
+
+channels = place([0.0] * len(ROWS))
+check_columns(channels)
+trunks = plan(channels)
+heights = [c["height"] for c in channels]
+top.clear()
+channels = place(heights)
+plan(channels)
+route(channels, trunks)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+box_um = top.dbbox()
+print(f"{OUT}: {box_um.width():.1f} x {box_um.height():.1f} um, {box_um.width() * box_um.height():.0f} um2")

@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tests test signoff plots clean
+.PHONY: all rtl layout tests test signoff plots clean
 
 all: plots
 
@@ -12,10 +13,15 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
 
+layout: build/layout/curwake_integrator1.gds
+
+build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
+	$(PYTHON_EXE) $<
+
 tests: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tests signoff

@@ -76,9 +76,20 @@ def test_wire_loads_are_capacitors_only(path):
         assert re.fullmatch(r"[0-9.]+f", statement.split()[3]), f"{path.name}: {statement}"
 
 
+def drawn_blocks():
+    config = tomllib.loads((ROOT / "signoff" / "curwake.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
 def test_every_block_includes_its_wire_loads():
+    drawn = drawn_blocks()
     for path in BLOCKS:
         wires = path.with_name(path.stem + "_wires.spice")
+        if path.stem in drawn:
+            # the extracted netlist carries the wiring of a drawn block
+            assert not wires.exists(), f"{path.name} is drawn but keeps {wires.name}"
+            assert "_wires" not in path.read_text(), f"{path.name} is drawn but includes a wire-load file"
+            continue
         assert wires.exists(), f"{path.name} has no wire-load file"
         assert wires.name in path.read_text(), f"{path.name} does not include {wires.name}"
 

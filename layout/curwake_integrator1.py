@@ -127,14 +127,15 @@ ROWS = [
     ("caps", ["C1", "C4", "C2"]),
     ("mos", [(None, ["Mru", "Mcbu", "Mxp2"]), (None, ["Mxp3", "Mxp4", "Mxn2"]), (None, ["Mxn3", "Mxn4", "Mt1"]),
              (None, ["Mt2", "Mt3"])]),
-    ("mos", dac([1, 2, 3]) + [(None, ["Mxp1"])]),
-    ("mos", dac([3, 2, 1]) + [(None, ["Mxn1"])]),
-    ("mos", [(None, ["Mchi2", "Mic1", "Mic2", "Mic3", "Mic4", "Mwh1", "Mwh2", "Mrst"]), (None, ["Mrs", "Mcbs"]),
-             (None, ["Mtp"]), (None, ["Mtn"])]),
-    ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcp2", "Mcp3", "Mcp4", "Mcn2", "Mcn3", "Mcn4"]), (None, ["Mcp1", "Mcn1"]),
-             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "tap", "Mdb2", "Mdb4", "Moc1", "Moc2", "Moc3", "Moc4"])]),
-    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1", "M2cp", "M2cn"])]),
-    ("mos", [inputs("xn"), inputs("xp"), ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
+    ("mos", dac([1, 2, 3]) + [(None, ["Mtp"])]),
+    ("mos", dac([3, 2, 1]) + [(None, ["Mtn"])]),
+    ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcp2", "Mcp3", "Mcp4", "Mcn2", "Mcn3", "Mcn4"]),
+             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"])]),
+    ("mos", [(None, ["Mchi2", "Mrst", "Mrs", "Mcbs"]), (None, ["Mxp1"]), (None, ["Mxn1"])]),
+    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1", "M2cp", "M2cn"]),
+             (None, ["Mcp1", "Mcn1", "Moc1", "Moc3", "Moc2", "Moc4"])]),
+    ("mos", [inputs("xn"), inputs("xp"), ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"]),
+             (None, ["Mic1", "Mic4", "Mwh1", "Mic2", "Mic3", "Mwh2"])]),
     ("caps_down", ["C5", "C3", "C6"]),
 ]
 
@@ -298,38 +299,32 @@ def place(heights):
             y += height
             continue
 
-        # taps run the full row height and stand at both ends of every well and between
-        # substrate groups, so that no diffusion is 15 um from one (latch-up rules)
-        tallest = max(DEVICES[m if isinstance(m, str) else m[1] if m[0] == "dummy" else m[0]][6]
-                      for _, group in content for m in group if m != "tap") + 0.6
+        # taps run the height of their group and stand at both ends of every group, so that
+        # no diffusion is 15 um from one (latch-up rules); wells are cut to their own group
+        # to keep the input wells small
         x = 0.0
         row_y = y + 0.8
         pins = []
-        wells = []
-        for well, group in content:
+        tallest = 0.6
+        for number, (well, group) in enumerate(content):
             kind = "p" if well else "n"
+            net = well or "vss"
+            parts = members(group)
+            rise = max(part[2] for part in parts if part) + 0.6
+            tallest = max(tallest, rise)
             start = x
-            size, _, found = tap(x, row_y, kind, well or "vss", tallest)
-            pins += found
-            x += size
-            for part in members(group):
+            last = number == len(content) - 1
+            ends_with_tap = well or last or content[number + 1][0]
+            for part in [None] + parts + ([None] if ends_with_tap else []):
                 if part is None:
-                    size, _, found = tap(x, row_y, kind, well or "vss", tallest)
+                    size, _, found = tap(x, row_y, kind, net, rise)
                 else:
                     size, _, found = mos(x, row_y, *part)
                 pins += found
                 x += size
             if well:
-                size, _, found = tap(x, row_y, kind, well, tallest)
-                pins += found
-                x += size
-                wells.append((start - 0.4, x + 0.4))
-                x += 2.4
-        if not wells:
-            size, _, found = tap(x, row_y, "n", "vss", tallest)
-            pins += found
-        for left, right in wells:
-            box("nwell", left, row_y - 0.6, right, row_y + tallest + 0.6)
+                box("nwell", start - 0.4, row_y - 0.6, x + 0.4, row_y + rise + 0.6)
+            x += 2.4 if ends_with_tap else 0.0
         y = row_y + tallest + 0.7
         channels.append({"y0": y, "side": "below", "margin": 0.5, "pins": pins})
         y += height

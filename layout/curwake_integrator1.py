@@ -333,11 +333,6 @@ def place(heights):
 
 PITCH, TRACK = 0.8, 0.4
 
-# the chopped and integrating nodes turn coupled clock charge into offset and their own
-# capacitance into a leak across the capacitor, so they keep a wider space on every side
-QUIET = {"xp", "xn", "yp", "yn", "mp", "mn", "inp", "inn", "zp", "zn"}
-QUIET_SPACE = 2.2
-
 
 def plan(channels):
     """trunk columns and track numbers; only the x of every pin matters here"""
@@ -347,7 +342,7 @@ def plan(channels):
             net_channels.setdefault(pin.net, set()).add(number)
 
     trunks = {}
-    used = {}
+    used = []
     for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
         if len(net_channels[net]) < 2:
             continue
@@ -355,11 +350,10 @@ def plan(channels):
         want = statistics.median(xs)
         for k in sorted(range(1, 200), key=lambda k: abs(k * 0.7 - want)):
             x = k * 0.7
-            space = lambda other: QUIET_SPACE if net in QUIET or other in QUIET else 0.69
-            if any(abs(x - u) < space(other) for other, u in used.items()) or any(abs(x - p) < 0.6 for p in xs):
+            if any(abs(x - u) < 0.69 for u in used) or any(abs(x - p) < 0.6 for p in xs):
                 continue
             trunks[net] = x
-            used[net] = x
+            used.append(x)
             break
 
     for channel in channels:
@@ -375,7 +369,7 @@ def plan(channels):
         for net in sorted(spans, key=lambda n: spans[n]):
             left, right = spans[net]
             for k, end in enumerate(ends):
-                if net not in QUIET and not QUIET & {n for n, t in assignment.items() if t == k} and end + 0.6 < left:
+                if end + 0.6 < left:
                     ends[k] = right
                     assignment[net] = k
                     break
@@ -384,16 +378,7 @@ def plan(channels):
                 ends.append(right)
         channel["spans"] = spans
         channel["assignment"] = assignment
-        offsets = []
-        level = 0.0
-        for k in range(len(ends)):
-            quiet = bool(QUIET & {n for n, t in assignment.items() if t == k})
-            if offsets:
-                level += QUIET_SPACE if quiet or previous else PITCH
-            offsets.append(level)
-            previous = quiet
-        channel["offsets"] = offsets
-        channel["height"] = (offsets[-1] if offsets else 0.0) + PITCH + 2 * channel["margin"]
+        channel["height"] = len(ends) * PITCH + 2 * channel["margin"]
     return trunks
 
 
@@ -401,7 +386,7 @@ def route(channels, trunks):
     trunk_ys = {}
     for channel in channels:
         base = channel["y0"] + channel["margin"] + PITCH / 2
-        ys = {net: base + channel["offsets"][k] for net, k in channel["assignment"].items()}
+        ys = {net: base + k * PITCH for net, k in channel["assignment"].items()}
         channel["ys"] = ys
         for net, (left, right) in channel["spans"].items():
             box("met3", left, ys[net] - TRACK / 2, right, ys[net] + TRACK / 2)

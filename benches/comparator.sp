@@ -38,10 +38,17 @@ Isn inn 0 PWL(0 {icm+step4/2}
 + {tfirst+5*ts+tstep} {icm+step5/2} {tfirst+5*ts+tstep+1n} {icm+step6/2}
 + {tfirst+6*ts+tstep} {icm+step6/2} {tfirst+6*ts+tstep+1n} {icm+ramp0/2}
 + {tramp} {icm+ramp0/2} {tend} {icm+ramp1/2})
-Rsp inp 0 100meg
-Rsn inn 0 100meg
-Csp inp 0 0.2p
-Csn inn 0 0.2p
+
+* integrator 2 as the source impedance, held in reset so that its transconductor splits
+* its 2/3 uA tail evenly, and the bench puts that common-mode sink back.
+* dac0 is parked with both switches off, so it loads the inputs without a current of its
+* own, because a few percent of its 1/3 uA would swamp the 10 nA case
+Xint2 w2p w2n inp inn z2p z2n z2p z2n rst2 vbn vcn vdd_sw 0 curwake_integrator2
+Vrst2 rst2 0 {vddl}
+Xdac0 qoff qoff inp inn vbn vcn 0 curwake_dac_cell
+Vqoff qoff 0 0
+Icomp_p 0 inp {1u/3}
+Icomp_n 0 inn {1u/3}
 
 * device under test
 Xcmp inp inn clk_cmp d vbn vcn vdd_sw 0 curwake_comparator

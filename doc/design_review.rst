@@ -105,3 +105,63 @@ Second review
      - serious
      - en low forces pd high, valid low and every state to power-down asynchronously. The synchroniser is used for power-up only.
      - ``seqbench`` (disable with the clock stopped), ``pdown`` bench (clock stopped as en falls).
+
+Third review
+------------
+
+The third review read the first build (netlists, benches and the logs of its whole run) and ran a few of its benches again at other corners and input frequencies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R3.1
+     - The integrator bench parked the chopper. Running at fs/2, the output chopper swaps the capacitance of yp and yn onto the other plate of C1 at every edge, about 0.2 to 0.26% of the state per cycle, so the gain in operation is near 30 dB at tt and lower at ss_cold. The complementary output chopper also shorted zp to zn through yp and yn at each edge.
+     - serious
+     - The common-mode sense gates moved onto the plates (zp, zn), the output chopper switches are minimum size and driven by break-before-make phases, and grounded plate capacitors set the common-mode loop's pole. The gain is now measured in operation, with the chopper toggling and DAC1 switching, as the signed ratio of output to net input current between two levels held by a slow bench servo.
+     - ``integrator`` bench (``integrator_gain`` on 10 samples, ``integrator_gain_corners``), ``tests/test_gain.py`` (known gains, inverted sign, either order of levels, unsettled and garbled records).
+   * - R3.2
+     - The input wells reached 0.39 V (tt) and 0.50 V (ff_hot) of source-to-well forward bias at the pd edge, as vdd_sw stepped up through the header while the well hold dragged the 2 pF pins. The wake bench started from a powered macro.
+     - serious
+     - The header gate falls slowly through a long-channel stack into a MIM capacitor, so vdd_sw rises over 0.3 to 0.9 us, and a small switch discharges vdd_sw in power-down. The wake bench ramps VDDA from 0 with rst_n low, so every wake-up starts from a discharged macro. The forward-bias limit of 350 mV comes from the junction and vertical pnp currents at ff_hot (design note "Input well forward bias").
+     - ``wake`` bench, own rows ``well_forward_wake`` and ``well_forward_run`` at every corner, ``junction`` bench (make target).
+   * - R3.3
+     - The start-up bench forced vdd_sw from its own ramp, without the header or the sequencer.
+     - serious
+     - VDDA ramps through the header with the sequencer co-simulated and rst_n held low until VDDA is in range. The header's drop is a row of its own.
+     - ``startup`` bench (``bias_startup``), own row ``header_drop`` from the ``wake`` bench at every corner.
+   * - R3.4
+     - The stability bench opened both common-mode loops at a saturated point, with one sense device nearly off.
+     - serious
+     - DC-only servos null both integrators' differential state. The bench checks that both sense gates of each loop sit together and above 0.35 V, opens one loop at a time and measures both chopper states. At the nulled point integrator 1's loop had only 30 to 34 deg, which the grounded plate capacitors of R3.1 raised.
+     - ``stability`` bench (``cmfb_margin_int1``, ``cmfb_margin_int2``), planted fault ``int2_cmfb_wrong_side``.
+   * - R3.5
+     - The transistor spectrum lost about five of its nine decibels of margin at ss_cold and ff_hot.
+     - serious
+     - See the design note "Transistor spectrum at the extreme corners".
+     - ``make sines`` (recorded in the README), ``sine`` bench at tt (``transistor_sndr``).
+   * - R3.6
+     - The comparator bench was fed by bench current sources with 100 MOhm and 0.2 pF instead of integrator 2's output.
+     - moderate
+     - The comparator's inputs carry integrator 2 (held in reset, so its transconductor splits its tail evenly) and a parked DAC0 as their real source impedance, and the bench's current steps ride on them.
+     - ``comparator`` bench (``comparator_delay``).
+   * - R3.7
+     - Integrator 2 came out at g2 of about 1.2, so the direct path through DAC0 was about 20% weaker than the synthesis asks.
+     - moderate
+     - The floating part of C2 grew from 8 by 8 um to 9 by 9 um.
+     - ``g2`` bench, own row ``integrator2_scale`` at tt.
+   * - R3.8
+     - The bias generator's vbp branch drew 1 uA that no block used, benches/dac.sp ran nowhere, and two netlists included their wire files by another path.
+     - minor
+     - The vbp branch is removed and its port held at vdd_sw, the DAC bench is a make target, and every netlist includes by the project-root path.
+     - ``make dac``, ``tests/test_netlists.py``.
+   * - R3.9
+     - wrdata prints ten significant digits, so near 1 ms two solver points print as one time and the stream reader refused a valid record.
+     - serious
+     - Points that share a printed time are read as one point, and only a time that goes back is refused.
+     - ``tests/test_stream.py``.

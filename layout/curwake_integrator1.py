@@ -90,12 +90,21 @@ DEVICES = {
     "Mdn3": ("n", "inn", "qb", "steer_c", "vss", 2, 0.5),
 }
 
-# integrating capacitor units: top plate, bottom plate
+# capacitor units: top plate, bottom plate, side
 CAPS = {
-    "C1": ("zp", "zn"), "C2": ("zp", "zn"), "C3": ("zp", "zn"),
-    "C4": ("zn", "zp"), "C5": ("zn", "zp"), "C6": ("zn", "zp"),
+    "C1": ("zp", "zn", 28), "C2": ("zp", "zn", 28), "C3": ("zp", "zn", 28),
+    "C4": ("zn", "zp", 28), "C5": ("zn", "zp", 28), "C6": ("zn", "zp", 28),
+    "Cgp": ("zp", "vss", 20), "Cgn": ("zn", "vss", 20),
 }
 CAP_SIDE = 28
+
+# the chopped nodes are joined on met1 inside their row and never reach a channel
+LOCAL = {"yp", "yn"}
+
+# nets kept off the tracks and trunks next to the chopper phases
+QUIET = {"xp", "xn", "mp", "mn", "yp", "yn", "scp", "scn", "sxp", "sxn", "zp", "zn"}
+PHASES = {"chop", "chopb", "straight", "cross", "straight_mid", "cross_mid", "straight_late", "cross_late",
+          "nora", "norb", "q", "qb"}
 
 PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "q", "qb", "chop", "rst_int",
          "vbn", "vcn", "vddl", "vdd_sw", "vss"]
@@ -103,6 +112,15 @@ PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "q", "qb"
 
 def half(name):
     return (name, 2)
+
+
+def mirrored(name):
+    return ("mirrored", name)
+
+
+def folded(name, flip=False):
+    """two fingers on one drain, which halves the drain junction"""
+    return ("folded", name, flip)
 
 
 def dac(order):
@@ -124,7 +142,7 @@ def inputs(node):
 # a member is a device name, (name, parts) for a device cut into equal parallel parts,
 # or ("dummy", model device, parts) for a shorted dummy of that size
 ROWS = [
-    ("caps", ["C1", "C4", "C2"]),
+    ("caps", ["C1", "C4", "C2", "Cgp"]),
     ("mos", [(None, ["Mru", "Mcbu", "Mxp2"]), (None, ["Mxp3", "Mxp4", "Mxn2"]), (None, ["Mxn3", "Mxn4", "Mt1"]),
              (None, ["Mt2", "Mt3"])]),
     ("mos", dac([1, 2, 3]) + [(None, ["Mtp"])]),
@@ -132,11 +150,12 @@ ROWS = [
     ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcp2", "Mcp3", "Mcp4", "Mcn2", "Mcn3", "Mcn4"]),
              (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"])]),
     ("mos", [(None, ["Mchi2", "Mrst", "Mrs", "Mcbs"]), (None, ["Mxp1"]), (None, ["Mxn1"])]),
-    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1", "M2cp", "M2cn"]),
-             (None, ["Mcp1", "Mcn1", "Moc1", "Moc3", "Moc2", "Moc4"])]),
+    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1"]),
+             (None, ["Moc3", "Moc1", folded("Mcp1")]), ("vdd_sw", [folded("M2cp"), folded("M2cn", True)]),
+             (None, [folded("Mcn1", True), mirrored("Moc2"), mirrored("Moc4")])]),
     ("mos", [inputs("xn"), inputs("xp"), ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"]),
-             (None, ["Mic1", "Mic4", "Mwh1", "Mic2", "Mic3", "Mwh2"])]),
-    ("caps_down", ["C5", "C3", "C6"]),
+             (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")])]),
+    ("caps_down", ["C5", "C3", "C6", "Cgn"]),
 ]
 
 L = {
@@ -165,11 +184,12 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def pad_stack(x, y):
+def pad_stack(x, y, via=True):
     """mcon, met1 and via1 on a li landing"""
     square("mcon", x, y, 0.17)
     square("met1", x, y, 0.32)
-    square("via1", x, y, 0.15)
+    if via:
+        square("via1", x, y, 0.15)
 
 
 class Pin:
@@ -182,39 +202,63 @@ class Pin:
 GATE_X, DIFF_X = 0.6, 1.05
 
 
-def mos(x0, y0, kind, w, l, gate, near, far):
-    height = 0.6 + l
-    dx = x0 + DIFF_X
-    box("diff", dx, y0, dx + w, y0 + height)
+def cell_height(l, fingers):
+    return 0.6 + l if fingers == 1 else 0.91 + 2 * l
 
-    yg = y0 + 0.3 + l / 2
+
+def mos(x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1):
+    """one device, or two fingers of width w around a shared near row (its pin in the middle);
+    flip draws the mirror image in the same slot"""
+    height = cell_height(l, fingers)
+    width = w + 1.95
+
+    def X(v):
+        return x0 + width - (v - x0) if flip else v
+
+    def xbox(layer, a, b, c, d):
+        box(layer, X(a), b, X(c), d)
+
+    def xsquare(layer, x, y, size):
+        square(layer, X(x), y, size)
+
+    dx = x0 + DIFF_X
+    xbox("diff", dx, y0, dx + w, y0 + height)
+
     gx = x0 + GATE_X
-    box("poly", gx - 0.185, y0 + 0.3, dx + w + 0.13, y0 + 0.3 + l)
-    square("poly", gx, yg, 0.37)
-    square("npc", gx, yg, 0.37)
-    square("licon", gx, yg, 0.17)
-    square("li", gx, yg, 0.33)
-    pad_stack(gx, yg)
+    gates = [y0 + 0.3] if fingers == 1 else [y0 + 0.3, y0 + 0.61 + l]
+    for bottom in gates:
+        xbox("poly", gx - 0.185, bottom, dx + w + 0.13, bottom + l)
+    yg = (gates[0] + gates[-1] + l) / 2
+    xbox("poly", gx - 0.185, gates[0], gx + 0.185, gates[-1] + l)
+    xsquare("poly", gx, yg, 0.37)
+    xsquare("npc", gx, yg, 0.37)
+    xsquare("licon", gx, yg, 0.17)
+    xsquare("li", gx, yg, 0.33)
+    pad_stack(X(gx), yg, gate not in LOCAL)
 
     count = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
     span = (count - 1) * 0.34 + 0.17
     start = dx + (w - span) / 2
-    for i in range(count):
-        cx = start + i * 0.34
-        box("licon", cx, y0 + 0.06, cx + 0.17, y0 + 0.23)
-        box("licon", cx, y0 + height - 0.23, cx + 0.17, y0 + height - 0.06)
     fx = dx + w + 0.4
     nx = dx + w / 2
-    box("li", start - 0.08, y0 + 0.02, fx + 0.165, y0 + 0.27)
-    box("li", start - 0.08, y0 + height - 0.27, start + span + 0.08, y0 + height - 0.02)
-    pad_stack(fx, y0 + 0.145)
-    pad_stack(nx, y0 + height - 0.145)
+    far_rows = [y0 + 0.145, y0 + height - 0.145] if fingers == 2 else [y0 + 0.145]
+    near_y = y0 + height - 0.145 if fingers == 1 else y0 + 0.3 + l + 0.155
+    for i in range(count):
+        cx = start + i * 0.34
+        for row in far_rows + [near_y]:
+            xbox("licon", cx, row - 0.085, cx + 0.17, row + 0.085)
+    for row in far_rows:
+        xbox("li", start - 0.08, row - 0.125, fx + 0.165, row + 0.125)
+    if fingers == 2:
+        xbox("li", fx - 0.165, far_rows[0], fx + 0.165, far_rows[1])
+    xbox("li", start - 0.08, near_y - 0.125, start + span + 0.08, near_y + 0.125)
+    pad_stack(X(fx), y0 + 0.145, far not in LOCAL)
+    pad_stack(X(nx), near_y, near not in LOCAL)
 
-    width = w + 1.95
     implant = "nsdm" if kind == "n" else "psdm"
     box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
     box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
-    pins = [Pin(gx, yg, gate), Pin(nx, y0 + height - 0.145, near), Pin(fx, y0 + 0.145, far)]
+    pins = [Pin(X(gx), yg, gate), Pin(X(nx), near_y, near), Pin(X(fx), y0 + 0.145, far)]
     return width, height, pins
 
 
@@ -227,11 +271,10 @@ def tap(x0, y0, kind, net, height=0.6):
     return 1.4, height, [Pin(x0 + 0.7, y0 + 0.3, net)]
 
 
-def mim(x0, y0, down, top_net, bottom_net):
+def mim(x0, y0, down, top_net, bottom_net, s):
     """one unit, its plate tabs on the side of its channel (above, or below when down)"""
     def y(v):
         return y0 - v if down else y0 + v
-    s = CAP_SIDE
     box("capm", x0, y(0), x0 + s, y(s))
     box("met4", x0, y(0), x0 + s, y(s))
     box("met3", x0 - 0.2, y(-0.2), x0 + s + 0.2, y(s + 0.2))
@@ -257,21 +300,26 @@ def mim(x0, y0, down, top_net, bottom_net):
 
 
 def members(group):
-    """(kind, w, l, gate, near, far) for every drawn part of a group"""
+    """(kind, w, l, gate, near, far, flip, fingers) for every drawn part of a group"""
     parts = []
     for member in group:
         if member == "tap":
             parts.append(None)
             continue
+        flip, fingers = False, 1
         if isinstance(member, str):
             member = (member, 1)
+        if member[0] == "folded":
+            member, flip, fingers = (member[1], 2), member[2], 2
+        if member[0] == "mirrored":
+            member, flip = (member[1], 1), True
         if member[0] == "dummy":
             kind, *_, w, l = DEVICES[member[1]]
-            parts.append((kind, w / member[2], l, "vss", "vss", "vss"))
+            parts.append((kind, w / member[2], l, "vss", "vss", "vss", False, 1))
             continue
         name, count = member
         kind, drain, gate, source, _, w, l = DEVICES[name]
-        parts.append((kind, w / count, l, gate, drain, source))
+        parts.append((kind, w / count, l, gate, drain, source, flip, fingers))
     return parts
 
 
@@ -285,7 +333,8 @@ def place(heights):
             y += height
             pins = []
             for number, name in enumerate(content):
-                pins += mim(number * (CAP_SIDE + 2.0), y + CAP_SIDE + 3.3, True, *CAPS[name])
+                side = CAPS[name][2]
+                pins += mim(number * (CAP_SIDE + 2.0), y + side + 3.3, True, *CAPS[name])
             channel["pins"] = pins
             channels.append(channel)
             y += CAP_SIDE + 3.3
@@ -293,7 +342,8 @@ def place(heights):
         if style == "caps":
             pins = []
             for number, name in enumerate(content):
-                pins += mim(number * (CAP_SIDE + 2.0), y, False, *CAPS[name])
+                side = CAPS[name][2]
+                pins += mim(number * (CAP_SIDE + 2.0), y + CAP_SIDE - side, False, *CAPS[name])
             y += CAP_SIDE + 3.3
             channels.append({"y0": y, "side": "below", "margin": 2.0, "pins": pins})
             y += height
@@ -310,7 +360,7 @@ def place(heights):
             kind = "p" if well else "n"
             net = well or "vss"
             parts = members(group)
-            rise = max(part[2] for part in parts if part) + 0.6
+            rise = max(cell_height(part[2], part[7]) for part in parts if part)
             tallest = max(tallest, rise)
             start = x
             last = number == len(content) - 1
@@ -325,6 +375,18 @@ def place(heights):
             if well:
                 box("nwell", start - 0.4, row_y - 0.6, x + 0.4, row_y + rise + 0.6)
             x += 2.4 if ends_with_tap else 0.0
+
+        # local nets: a riser from every pad to one met1 link just over the highest pad;
+        # the group between them must be no taller than that pad
+        for net in sorted({p.net for p in pins if p.net in LOCAL}):
+            xs = [p.x for p in pins if p.net == net]
+            link_y = max(p.y for p in pins if p.net == net) + 0.45
+            for pin in pins:
+                if pin.net == net:
+                    box("met1", pin.x - 0.07, pin.y, pin.x + 0.07, link_y + 0.07)
+            box("met1", min(xs) - 0.07, link_y - 0.07, max(xs) + 0.07, link_y + 0.07)
+        pins = [p for p in pins if p.net not in LOCAL]
+
         y = row_y + tallest + 0.7
         channels.append({"y0": y, "side": "below", "margin": 0.5, "pins": pins})
         y += height
@@ -342,7 +404,6 @@ def plan(channels):
             net_channels.setdefault(pin.net, set()).add(number)
 
     trunks = {}
-    used = []
     for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
         if len(net_channels[net]) < 2:
             continue
@@ -350,10 +411,11 @@ def plan(channels):
         want = statistics.median(xs)
         for k in sorted(range(1, 200), key=lambda k: abs(k * 0.7 - want)):
             x = k * 0.7
-            if any(abs(x - u) < 0.69 for u in used) or any(abs(x - p) < 0.6 for p in xs):
+            if any(abs(x - u) < 0.69 for u in trunks.values()) or any(abs(x - p) < 0.6 for p in xs):
+                continue
+            if any(abs(x - u) < 2.1 and clash(net, other) for other, u in trunks.items()):
                 continue
             trunks[net] = x
-            used.append(x)
             break
 
     for channel in channels:
@@ -364,22 +426,45 @@ def plan(channels):
             if net in trunks:
                 spans[net].append(trunks[net])
         spans = {n: (min(xs) - 0.3, max(xs) + 0.3) for n, xs in spans.items()}
-        ends = []
+
+        # quiet nets at the bottom and phase lines at the top, with other tracks or
+        # empty ones between, because met3 still couples 25 aF/um across an empty 2 um gap
         assignment = {}
-        for net in sorted(spans, key=lambda n: spans[n]):
-            left, right = spans[net]
-            for k, end in enumerate(ends):
-                if end + 0.6 < left:
-                    ends[k] = right
-                    assignment[net] = k
-                    break
-            else:
-                assignment[net] = len(ends)
-                ends.append(right)
+        count = 0
+        quiet = 0
+        for rank in range(3):
+            group = [n for n in spans if classify(n) == rank]
+            if rank == 1:
+                quiet = count
+            if rank == 2 and group and quiet:
+                count = max(count, quiet + SHIELD)
+            ends = []
+            for net in sorted(group, key=lambda n: spans[n]):
+                left, right = spans[net]
+                for k, end in enumerate(ends):
+                    if end + 0.6 < left:
+                        ends[k] = right
+                        assignment[net] = count + k
+                        break
+                else:
+                    assignment[net] = count + len(ends)
+                    ends.append(right)
+            count += len(ends)
         channel["spans"] = spans
         channel["assignment"] = assignment
-        channel["height"] = len(ends) * PITCH + 2 * channel["margin"]
+        channel["height"] = count * PITCH + 2 * channel["margin"]
     return trunks
+
+
+SHIELD = 4
+
+
+def classify(net):
+    return 0 if net in QUIET else 2 if net in PHASES else 1
+
+
+def clash(a, b):
+    return (a in QUIET and b in PHASES) or (a in PHASES and b in QUIET)
 
 
 def route(channels, trunks):

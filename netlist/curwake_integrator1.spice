@@ -52,8 +52,8 @@ XMxn4 sxn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10
 * common-mode sense on the capacitor plates, behind the output chopper
 * the gates come out as their own ports, joined to zp and zn one level up, so that a
 * bench can open the loop here
-XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow and long, sets a level that leaves the tail about 0.13 V
-XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1.5 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ sets the plates about 50 mV under the old level, for the pmos cascode at ss_cold
+XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, keeps the mirror pole above 100 Mrad/s
 XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 copy of the sense current
 XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode of the correction mirror

@@ -18,9 +18,9 @@ set num_threads=1
 save i(vmbulk) i(vmbase) i(vmemit)
 dc vfwd 0.15 0.45 0.005
 
-* six input devices and three output halves share each well
+* two input devices and one output device share each well
 * the kit's pnp is 3.4 um square, scaled here to the 1.45 um2 source
-let n_well = 9
+let n_well = 3
 let pnp_scale = 1.45/(3.4*3.4)
 
 let junction = -i(vmbulk)

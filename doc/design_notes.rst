@@ -86,7 +86,7 @@ The plan asked for 0.2 to 0.25 V, which the first build missed (0.32 V at ff_hot
 The limit is now set from what the forward bias costs.
 The ``junction`` bench (ff_hot, one input device of w = 5 um, l = 2 um) gives 0.117 nA of source-to-well junction current at 300 mV, and the kit's vertical pnp scaled to the source area adds 0.0015 nA of base current, which also leaves the well.
 The current grows about e-fold every 40 mV.
-Each well carries three such devices, so 3 nA (0.003 FS of stream mean if it were all on one well) is reached near 385 mV, and 350 mV costs 1.2 nA or 0.0012 FS.
+Each well carries three such devices, so 3 nA (0.003 FS of stream mean if it were all on one well) is reached at 386 mV, and 350 mV costs 1.2 nA or 0.0012 FS (``junction`` bench, ff_hot).
 The rows ``well_forward_run`` and ``well_forward_wake`` hold the peak forward bias at every corner to 350 mV.
 
 At the pd edge the old header switched vdd_sw from 29 mV to the supply in 0.5 ns, and a ``wake`` run from a discharged macro at tt read 564 mV of forward bias, because the well hold switches drag the 2 pF input pins behind vdd_sw.

@@ -37,8 +37,8 @@ DEVICES = {
     "Mxn2": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
     "Mxn3": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
     "Mxn4": ("n", "sxn", "vbn", "vss", "vss", 5, 16),
-    "Msp": ("n", "s", "sensep", "vss", "vss", 0.42, 3),
-    "Msn": ("n", "s", "sensen", "vss", "vss", 0.42, 3),
+    "Msp": ("n", "s", "sensep", "vss", "vss", 0.84, 1.5),
+    "Msn": ("n", "s", "sensen", "vss", "vss", 0.84, 1.5),
     "Md1": ("p", "s", "s", "vdd_sw", "vdd_sw", 1, 1),
     "Mm1": ("p", "c", "s", "vdd_sw", "vdd_sw", 1, 1),
     "Mcd": ("n", "c", "c", "vss", "vss", 1, 1),
@@ -98,8 +98,9 @@ CAPS = {
 }
 CAP_SIDE = 28
 
-# the chopped nodes are joined on met1 inside their row and never reach a channel
-LOCAL = {"yp", "yn"}
+# the chopped nodes and the cascode sources under them are joined on met1 inside their
+# row and never reach a channel
+LOCAL = {"yp", "yn", "mp", "mn", "scp", "scn"}
 
 # nets kept off the tracks and trunks next to the chopper phases
 QUIET = {"xp", "xn", "mp", "mn", "yp", "yn", "scp", "scn", "sxp", "sxn", "zp", "zn"}
@@ -133,28 +134,43 @@ def dac(order):
     return [(None, tails), (None, cascodes), (None, switches)]
 
 
-def inputs(node):
-    side = node[-1]
-    return (f"x{side}", [half(f"M1{side}a"), half(f"M2{side}"), half(f"M1{side}b")])
+def inputs(side, flip=False):
+    """the output device folded between the two input devices, all in the input well"""
+    names = [f"M1{side}a", f"M2{side}", f"M1{side}b"]
+    return (f"x{side}", [folded(name, flip) for name in (reversed(names) if flip else names)])
 
 
-# rows from the bottom up: a group is (well net or None for substrate, members)
+def mirror(group):
+    """the right-hand image of a left-hand group, given the right-hand names"""
+    return [member if member == "tap" else folded(member[1], True) if member[0] == "folded" else mirrored(member)
+            for member in reversed(group)]
+
+
+# the chopped-node row, mirrored about its middle tap: input well, pmos cascode, output
+# chopper and correction sink on each side, so that mp, yp and scp (mn, yn, scn) are met1 links
+LEFT = [folded("M2cp", True)], ["Moc3", "Moc1", folded("Mcp1"), "Mcp2", "Mcp3", "Mcp4"]
+RIGHT = [folded("M2cn")], mirror(["Moc4", "Moc2", folded("Mcn1"), "Mcn2", "Mcn3", "Mcn4"])
+
+# rows from the bottom up: a group is (well net or None for substrate, members) or ("gap", um)
 # a member is a device name, (name, parts) for a device cut into equal parallel parts,
 # or ("dummy", model device, parts) for a shorted dummy of that size
+# the gaps centre the well sinks and the input chopper on the chopped-node row, so that
+# xp and xn get mirrored routes
 ROWS = [
     ("caps", ["C1", "C4", "C2", "Cgp"]),
     ("mos", [(None, ["Mru", "Mcbu", "Mxp2"]), (None, ["Mxp3", "Mxp4", "Mxn2"]), (None, ["Mxn3", "Mxn4", "Mt1"]),
              (None, ["Mt2", "Mt3"])]),
     ("mos", dac([1, 2, 3]) + [(None, ["Mtp"])]),
     ("mos", dac([3, 2, 1]) + [(None, ["Mtn"])]),
-    ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcp2", "Mcp3", "Mcp4", "Mcn2", "Mcn3", "Mcn4"]),
+    ("mos", [(None, ["Msp", "Msn", "Mcd"]),
              (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"])]),
-    ("mos", [(None, ["Mchi2", "Mrst", "Mrs", "Mcbs"]), (None, ["Mxp1"]), (None, ["Mxn1"])]),
-    ("mos", [inputs("xp"), inputs("xn"), ("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1"]),
-             (None, ["Moc3", "Moc1", folded("Mcp1")]), ("vdd_sw", [folded("M2cp"), folded("M2cn", True)]),
-             (None, [folded("Mcn1", True), mirrored("Moc2"), mirrored("Moc4")])]),
-    ("mos", [inputs("xn"), inputs("xp"), ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"]),
-             (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")])]),
+    ("mos", [(None, ["Mxp1"]), ("gap", 14.14), (None, ["Mchi2", "Mrst", "Mrs", "Mcbs"]), ("gap", 14.14),
+             (None, [mirrored("Mxn1")])]),
+    ("mos", [inputs("p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]), ("vdd_sw", RIGHT[0]),
+             inputs("n", True)]),
+    ("mos", [("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1"]), ("gap", 14.69),
+             (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")]),
+             ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
     ("caps_down", ["C5", "C3", "C6", "Cgn"]),
 ]
 
@@ -357,6 +373,9 @@ def place(heights):
         pins = []
         tallest = 0.6
         for number, (well, group) in enumerate(content):
+            if well == "gap":
+                x += group
+                continue
             kind = "p" if well else "n"
             net = well or "vss"
             parts = members(group)
@@ -376,15 +395,21 @@ def place(heights):
                 box("nwell", start - 0.4, row_y - 0.6, x + 0.4, row_y + rise + 0.6)
             x += 2.4 if ends_with_tap else 0.0
 
-        # local nets: a riser from every pad to one met1 link just over the highest pad;
-        # the group between them must be no taller than that pad
+        # local nets: a riser from every pad to one met1 link just over the highest pad, with
+        # no overlap between links and no taller pad under one
+        spans = []
         for net in sorted({p.net for p in pins if p.net in LOCAL}):
             xs = [p.x for p in pins if p.net == net]
             link_y = max(p.y for p in pins if p.net == net) + 0.45
+            left, right = min(xs), max(xs)
+            assert all(r + 0.3 < left or right + 0.3 < l for l, r in spans), f"{net} link overlaps another"
+            assert all(p.y + 0.37 < link_y for p in pins if p.net != net and left - 0.3 < p.x < right + 0.3), \
+                f"{net} link crosses a taller pad"
+            spans.append((left, right))
             for pin in pins:
                 if pin.net == net:
                     box("met1", pin.x - 0.07, pin.y, pin.x + 0.07, link_y + 0.07)
-            box("met1", min(xs) - 0.07, link_y - 0.07, max(xs) + 0.07, link_y + 0.07)
+            box("met1", left - 0.07, link_y - 0.07, right + 0.07, link_y + 0.07)
         pins = [p for p in pins if p.net not in LOCAL]
 
         y = row_y + tallest + 0.7

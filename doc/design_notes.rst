@@ -161,3 +161,22 @@ With a 140 ns window the wells were pushed to vdd_sw and drifted after the windo
 The bench now keeps its current steps but loads the comparator's inputs with integrator 2 held in reset and DAC0 with both switches off, which is the output impedance that the loop presents.
 DAC0 is parked off because a few percent of its 1/3 uA would swamp the 10 nA case.
 The delay at 0.1 uA is 8.1, 10.4 and 7.9 ns at tt, ss_cold and ff_hot, against 7.0, 9.0 and 6.5 ns with the old 100 MOhm and 0.2 pF sources.
+
+Integrator 1 layout
+-------------------
+
+The drawn block is placed in rows by ``layout/curwake_integrator1.py``, with one met3 track per net in a channel above each row.
+Its first placement read 28.2 dB in the ``integrator`` bench at tt (extracted), against 41.6 dB on the schematic.
+The extracted wiring put about 15 fF on yp and yn and 75 fF on each input well, against 3 fF and 15 fF in the estimated wire loads, and yp and yn carry their charge across the plates at every chopper edge.
+Moving the choppers, the well hold and the correction cascodes beside the input wells brought the wells to 55 fF and the gain to 32.6 dB, and wider channels (27.9 dB) lengthened yp and yn and were reverted.
+That layout also showed 49 nA of input offset against 0.4 nA on the schematic, because the chopper phase lines coupled 4.2 fF into yp against 0.8 fF into yn (and 4.3 fF into xp against 0.6 fF into xn), which the chopper turns into a charge at every edge.
+
+The second pass drew yp and yn as short met1 links inside a mirror-symmetric group of the cascodes and the output switches, folded the cascodes on a shared drain, and kept the phase lines at least four tracks away from the quiet nets.
+A first try with only two tracks between them read 35.7 dB and 22 nA, because met3 still couples about 25 aF/um across an empty 2 um gap.
+The pass ended at 3.1 fF on yp and yn and read 38.0 dB at tt with 2.6 nA of offset, but only 28.5 dB at ss_cold.
+At ss_cold the cascodes' gm ro is only about 18, so their sources (mp, mn, scp and scn, each 22 to 24 fF of channel wiring) follow the chopper edges and lose state charge too.
+
+The third pass put the output mirror devices and the correction sinks beside the chopped-node group, so that mp, mn, scp and scn are short links of 2.4 to 3.4 fF.
+A first placement left the input chopper and the well sinks off centre, xp and xn differed by 5.6 fF, and the offset was 3.3 nA.
+Centred, the block reads 39.8 dB at tt, 33.7 dB at ss_cold and 40.2 dB at ff_hot with under 0.5 nA of offset (``integrator`` bench, extracted, nominal devices).
+Each input well now holds its two input devices and its output device in one row in common centroid, so the matching between the two sides is left to the input chopper.

@@ -134,10 +134,8 @@ def dac(order):
     return [(None, tails), (None, cascodes), (None, switches)]
 
 
-def inputs(side, flip=False):
-    """the output device folded between the two input devices, all in the input well"""
-    names = [f"M1{side}a", f"M2{side}", f"M1{side}b"]
-    return (f"x{side}", [folded(name, flip) for name in (reversed(names) if flip else names)])
+def well(node, name, flip=False):
+    return (node, [folded(name, flip)])
 
 
 def mirror(group):
@@ -146,28 +144,34 @@ def mirror(group):
             for member in reversed(group)]
 
 
-# the chopped-node row, mirrored about its middle tap: input well, pmos cascode, output
-# chopper and correction sink on each side, so that mp, yp and scp (mn, yn, scn) are met1 links
+# the chopped-node row, mirrored about its middle tap: output device in its own small well
+# of the input node, pmos cascode, output chopper and correction sink on each side, so that
+# mp, yp and scp (mn, yn, scn) are met1 links
+# M2p sits apart from M1pa and M1pb, so the two can be mismatched. The ratio error is harmless
+# because DAC1 joins ahead of the input chopper and the ratio scales input and feedback alike.
 LEFT = [folded("M2cp", True)], ["Moc3", "Moc1", folded("Mcp1"), "Mcp2", "Mcp3", "Mcp4"]
 RIGHT = [folded("M2cn")], mirror(["Moc4", "Moc2", folded("Mcn1"), "Mcn2", "Mcn3", "Mcn4"])
 
 # rows from the bottom up: a group is (well net or None for substrate, members) or ("gap", um)
 # a member is a device name, (name, parts) for a device cut into equal parallel parts,
 # or ("dummy", model device, parts) for a shorted dummy of that size
-# the gaps centre the well sinks and the input chopper on the chopped-node row, so that
-# xp and xn get mirrored routes
+# the input devices stand in common centroid over two rows, one split well each (xp xn above,
+# xn xp below); the gaps centre them, the well sinks and the input chopper on the chopped-node
+# row, so that xp and xn get mirrored routes
 ROWS = [
     ("caps", ["C1", "C4", "C2", "Cgp"]),
-    ("mos", [(None, ["Mru", "Mcbu", "Mxp2"]), (None, ["Mxp3", "Mxp4", "Mxn2"]), (None, ["Mxn3", "Mxn4", "Mt1"]),
-             (None, ["Mt2", "Mt3"])]),
+    ("mos", [("gap", 9.1), (None, ["Mru", "Mcbu"]),
+             (None, ["Mxp2", "Mxp3", "Mxp4", "tap", mirrored("Mxn4"), mirrored("Mxn3"), mirrored("Mxn2")]),
+             (None, ["Mt1", "Mt2", "Mt3"])]),
     ("mos", dac([1, 2, 3]) + [(None, ["Mtp"])]),
     ("mos", dac([3, 2, 1]) + [(None, ["Mtn"])]),
     ("mos", [(None, ["Msp", "Msn", "Mcd"]),
-             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"])]),
-    ("mos", [(None, ["Mxp1"]), ("gap", 14.14), (None, ["Mchi2", "Mrst", "Mrs", "Mcbs"]), ("gap", 14.14),
+             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"]), ("gap", 4.81),
+             well("xn", "M1nb"), well("xp", "M1pb", True), (None, ["Mchi2", "Mrst", "Mrs", "Mcbs"])]),
+    ("mos", [(None, ["Mxp1"]), ("gap", 16.75), well("xp", "M1pa"), well("xn", "M1na", True), ("gap", 16.75),
              (None, [mirrored("Mxn1")])]),
-    ("mos", [inputs("p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]), ("vdd_sw", RIGHT[0]),
-             inputs("n", True)]),
+    ("mos", [("gap", 8.9), well("xp", "M2p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]),
+             ("vdd_sw", RIGHT[0]), well("xn", "M2n", True)]),
     ("mos", [("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1"]), ("gap", 14.69),
              (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")]),
              ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
@@ -428,17 +432,27 @@ def plan(channels):
         for pin in channel["pins"]:
             net_channels.setdefault(pin.net, set()).add(number)
 
+    # the input nodes take their columns first, mirrored about the middle of their pins, and
+    # keep the other trunks 2.8 um away (phase lines 4.9 um), because a met4 trunk couples
+    # along its whole height
     trunks = {}
+    pins = {net: [p.x for c in channels for p in c["pins"] if p.net == net] for net in net_channels}
+    axis = (statistics.mean(pins["xp"]) + statistics.mean(pins["xn"])) / 2
+    start = abs(statistics.median(pins["xp"]) - axis)
+    for step in range(400):
+        offset = start + step * 0.05
+        if all(abs(x - p) >= 0.6 for x, net in ((axis - offset, "xp"), (axis + offset, "xn")) for p in pins[net]):
+            trunks["xp"], trunks["xn"] = axis - offset, axis + offset
+            break
+
     for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
-        if len(net_channels[net]) < 2:
+        if len(net_channels[net]) < 2 or net in trunks:
             continue
-        xs = [p.x for c in channels for p in c["pins"] if p.net == net]
+        xs = pins[net]
         want = statistics.median(xs)
         for k in sorted(range(1, 200), key=lambda k: abs(k * 0.7 - want)):
             x = k * 0.7
-            if any(abs(x - u) < 0.69 for u in trunks.values()) or any(abs(x - p) < 0.6 for p in xs):
-                continue
-            if any(abs(x - u) < 2.1 and clash(net, other) for other, u in trunks.items()):
+            if any(abs(x - u) < spacing(net, other) for other, u in trunks.items()) or any(abs(x - p) < 0.6 for p in xs):
                 continue
             trunks[net] = x
             break
@@ -490,6 +504,11 @@ def classify(net):
 
 def clash(a, b):
     return (a in QUIET and b in PHASES) or (a in PHASES and b in QUIET)
+
+
+def spacing(a, b):
+    inputs = {a, b} & {"xp", "xn"}
+    return 4.9 if inputs and {a, b} & PHASES else 2.8 if inputs else 2.1 if clash(a, b) else 0.69
 
 
 def route(channels, trunks):

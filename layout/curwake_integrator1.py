@@ -434,7 +434,7 @@ def plan(channels):
 
     # the input nodes take their columns first, mirrored about the middle of their pins, and
     # keep the other trunks 2.8 um away (phase lines 4.9 um), because a met4 trunk couples
-    # along its whole height
+    # along its whole height; the phase lines also keep 2.1 um from the inp and inn trunks
     trunks = {}
     pins = {net: [p.x for c in channels for p in c["pins"] if p.net == net] for net in net_channels}
     axis = (statistics.mean(pins["xp"]) + statistics.mean(pins["xn"])) / 2
@@ -508,7 +508,10 @@ def clash(a, b):
 
 def spacing(a, b):
     inputs = {a, b} & {"xp", "xn"}
-    return 4.9 if inputs and {a, b} & PHASES else 2.8 if inputs else 2.1 if clash(a, b) else 0.69
+    sources = {a, b} & {"inp", "inn"}
+    if inputs:
+        return 4.9 if {a, b} & PHASES else 2.8
+    return 2.1 if clash(a, b) or (sources and {a, b} & PHASES) else 0.69
 
 
 def route(channels, trunks):

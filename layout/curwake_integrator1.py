@@ -511,6 +511,9 @@ def spacing(a, b):
     sources = {a, b} & {"inp", "inn"}
     if inputs:
         return 4.9 if {a, b} & PHASES else 2.8
+    sinks = {a, b} & {"sxp", "sxn"}
+    if sinks and {a, b} & {"zp", "zn"}:
+        return 2.8
     return 2.1 if clash(a, b) or (sources and {a, b} & PHASES) else 0.69
 
 

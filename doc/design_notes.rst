@@ -179,4 +179,12 @@ At ss_cold the cascodes' gm ro is only about 18, so their sources (mp, mn, scp a
 The third pass put the output mirror devices and the correction sinks beside the chopped-node group, so that mp, mn, scp and scn are short links of 2.4 to 3.4 fF.
 A first placement left the input chopper and the well sinks off centre, xp and xn differed by 5.6 fF, and the offset was 3.3 nA.
 Centred, the block reads 39.8 dB at tt, 33.7 dB at ss_cold and 40.2 dB at ff_hot with under 0.5 nA of offset (``integrator`` bench, extracted, nominal devices).
-Each input well now holds its two input devices and its output device in one row in common centroid, so the matching between the two sides is left to the input chopper.
+In that pass each input well held its two input devices and its output device in one row, with the xp and xn wells about 78 um apart, so the input pair was no longer in common centroid.
+
+The fourth pass puts M1pa, M1na over M1nb, M1pb in two rows at the centre of the block, each device folded in a split well of its own node, and the wells of one node are joined by metal.
+M2p and M2n stay in small wells of xp and xn beside the chopped-node group, so mp and mn remain short links.
+A ratio error between M2p and M1p does no harm, because DAC1 joins ahead of the input chopper and the ratio scales the input and the feedback alike.
+The xp and xn trunks are placed first, mirrored about their pins, with other trunks at least 2.8 um away and phase lines 4.9 um away, and the well-sink row is mirrored about the same axis.
+With six wells instead of two, xp and xn carry 52.1 and 50.9 fF (34.5 and 35.5 fF before), while yp, yn, mp, mn, scp and scn stay at 2.4 to 3.2 fF.
+The block reads 39.8 dB at tt, 33.6 dB at ss_cold and 39.9 dB at ff_hot (``integrator`` bench, extracted, nominal devices), but the offset is now 2.0 nA at tt, 1.7 nA at ss_cold and 2.3 nA at ff_hot, against under 0.5 nA in the third pass.
+Balancing the phase-line and integrating-node couplings of xp, xn, sxp and sxn moved the offset only between 1.9 and 2.4 nA, so its cause is still open.

@@ -111,10 +111,6 @@ PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "q", "qb"
          "vbn", "vcn", "vddl", "vdd_sw", "vss"]
 
 
-def half(name):
-    return (name, 2)
-
-
 def mirrored(name):
     return ("mirrored", name)
 
@@ -124,14 +120,19 @@ def folded(name, flip=False):
     return ("folded", name, flip)
 
 
-def dac(order):
-    tails = [("dummy", "Mdu1", 2)] + [half(f"Mdu{i}") for i in order] + [("dummy", "Mdu1", 2)]
-    cascodes = [("dummy", "Mdc1", 2)] + [half(f"Mdc{i}") for i in order] + [("dummy", "Mdc1", 2)]
-    switches = [("dummy", "Mdp1", 2)]
-    for i in order:
-        switches += [half(f"Mdp{i}"), half(f"Mdn{i}")]
-    switches.append(("dummy", "Mdp1", 2))
-    return [(None, tails), (None, cascodes), (None, switches)]
+def dac():
+    """one row of whole unit tails, drawn at the width of the bias reference so that both fall
+    in one model bin, then their cascodes and switches"""
+    tails = [("dummy", "Mdu1", 1)] + [f"Mdu{i}" for i in (1, 2, 3)] + [("dummy", "Mdu1", 1), "tap"]
+    cascodes = [("dummy", "Mdc1", 1)] + [f"Mdc{i}" for i in (1, 2, 3)] + [("dummy", "Mdc1", 1)]
+    switches = [("dummy", "Mdp1", 1)]
+    for i in (1, 2, 3):
+        switches += [f"Mdp{i}", f"Mdn{i}"]
+    switches.append(("dummy", "Mdp1", 1))
+    return tails, cascodes, switches
+
+
+DAC_TAILS, DAC_CASCODES, DAC_SWITCHES = dac()
 
 
 def well(node, name, flip=False):
@@ -163,8 +164,8 @@ ROWS = [
     ("mos", [("gap", 9.1), (None, ["Mru", "Mcbu"]),
              (None, ["Mxp2", "Mxp3", "Mxp4", "tap", mirrored("Mxn4"), mirrored("Mxn3"), mirrored("Mxn2")]),
              (None, ["Mt1", "Mt2", "Mt3"])]),
-    ("mos", dac([1, 2, 3]) + [(None, ["Mtp"])]),
-    ("mos", dac([3, 2, 1]) + [(None, ["Mtn"])]),
+    ("mos", [("gap", 7.6), (None, ["Mtp"]), (None, DAC_TAILS), (None, [mirrored("Mtn")])]),
+    ("mos", [("gap", 14.4), (None, DAC_CASCODES), (None, DAC_SWITCHES)]),
     ("mos", [(None, ["Msp", "Msn", "Mcd"]),
              (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"]), ("gap", 4.81),
              well("xn", "M1nb"), well("xp", "M1pb", True), (None, ["Mchi2", "Mrst", "Mrs", "Mcbs"])]),
@@ -172,7 +173,7 @@ ROWS = [
              (None, [mirrored("Mxn1")])]),
     ("mos", [("gap", 8.9), well("xp", "M2p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]),
              ("vdd_sw", RIGHT[0]), well("xn", "M2n", True)]),
-    ("mos", [("vdd_sw", ["Mr1", "Mcb", "Md1", "tap", "Mm1"]), ("gap", 14.69),
+    ("mos", [("vdd_sw", [folded("Mr1"), "Mcb", "Md1", "tap", "Mm1"]), ("gap", 17.19),
              (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")]),
              ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
     ("caps_down", ["C5", "C3", "C6", "Cgn"]),
@@ -284,8 +285,14 @@ def mos(x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1):
 
 def tap(x0, y0, kind, net, height=0.6):
     box("tap", x0 + 0.4, y0, x0 + 1.0, y0 + height)
-    square("licon", x0 + 0.7, y0 + 0.3, 0.17)
-    square("li", x0 + 0.7, y0 + 0.3, 0.33)
+
+    # contacts up the whole tap, because the latch-up rules measure from a contact and the
+    # tall l = 16 rows would leave the far corners of their diffusion 15 um away
+    count = max(1, int((height - 0.6) / 0.5) + 1)
+    step = (height - 0.6) / (count - 1) if count > 1 else 0.0
+    for i in range(count):
+        square("licon", x0 + 0.7, y0 + 0.3 + i * step, 0.17)
+    box("li", x0 + 0.535, y0 + 0.135, x0 + 0.865, y0 + 0.465 + (count - 1) * step)
     pad_stack(x0 + 0.7, y0 + 0.3)
     box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + 1.4, y0 + height + 0.2)
     return 1.4, height, [Pin(x0 + 0.7, y0 + 0.3, net)]

@@ -188,3 +188,12 @@ The xp and xn trunks are placed first, mirrored about their pins, with other tru
 With six wells instead of two, xp and xn carry 52.1 and 50.9 fF (34.5 and 35.5 fF before), while yp, yn, mp, mn, scp and scn stay at 2.4 to 3.2 fF.
 The block reads 39.8 dB at tt, 33.6 dB at ss_cold and 39.9 dB at ff_hot (``integrator`` bench, extracted, nominal devices), but the offset is now 2.0 nA at tt, 1.7 nA at ss_cold and 2.3 nA at ff_hot, against under 0.5 nA in the third pass.
 Balancing the phase-line and integrating-node couplings of xp, xn, sxp and sxn moved the offset only between 1.9 and 2.4 nA, so its cause is still open.
+
+The fifth pass fixes a model-bin error in the drawn mirrors.
+The DAC1 unit tails were drawn as two parallel halves of 2.5 um, and nfet_01v8_lvt puts them in another width bin than the 5 um reference diode of the bias generator.
+Two halves of l = 16 um mirror 0.294 uA at tt against 0.322 uA for one 5 um device, so DAC1 fell 8.6% short of the reference, and the loop benches with the extracted block read 0.03 to 0.06 FS of mean error at half scale against 0.008 on the schematic.
+The three tails are now whole 5 um devices in one row between two shorted dummies of the same size, with their cascodes and switches whole in the row above.
+The replica Mr1 was one 5 um device while the input devices are folded in two 2.5 um fingers, so it is now folded in the same way and falls in their bin.
+The tall rows had one tap contact at the bottom of each tap, which left diffusion 15 um from a contact (LU.2), so the taps are now contacted along their height.
+With the replica in the input devices' bin, the ``int1_op`` well forward bias at ff_hot rises from 249 mV to 316 mV (extracted), against 325 mV on the schematic and a limit of 300 mV.
+The earlier layout met the limit only through the replica's bin error, and the schematic misses it too.

@@ -221,3 +221,17 @@ def test_time_that_goes_back_fails(tmp_path):
     path = write(tmp_path, "back.txt", "\n".join(lines) + "\n")
     with pytest.raises(stream.RecordError):
         stream.read_record(path)
+
+
+def test_record_with_equal_print_times():
+    """tests/cases/sine_equal_times.txt is cut from the wrdata record of a sine bench run at tt
+    with a 5 ns step (the first build's setting), around 1.28 ms, where four pairs of solver
+    points print as equal times"""
+    path = Path(__file__).resolve().parent / "cases" / "sine_equal_times.txt"
+    raw = np.loadtxt(path)
+    assert np.sum(np.diff(raw[:, 0]) == 0) == 4
+    time, clk, bit, valid = stream.read_record(path)
+    assert len(time) == len(raw) - 4 and np.all(np.diff(time) > 0)
+    bits, valids, period = stream.sample_cycles(time, clk, bit, valid)
+    assert len(bits) == 6 and np.all(valids)
+    assert period == pytest.approx(PERIOD, rel=1e-3)

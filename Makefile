@@ -31,19 +31,17 @@ plots: rtl
 	$(PYTHON) doc/plots.py
 
 # the sine bench at the extreme corners, once, outside CI
-sines: rtl
+sines: rtl layout
 	mkdir -p build/records
-	for corner in ss_cold ff_hot; do \
-	    signoff sim signoff/curwake.toml sine --corner $$corner --out build/records/sine_$$corner \
-	        > build/records/sine_$$corner.txt 2>&1; \
-	    tail -n 3 build/records/sine_$$corner.txt; \
-	done
+	signoff sim signoff/curwake.toml sine --corner ss_cold,ff_hot -j 2 --out build/records/sines \
+	    > build/records/sines.txt 2>&1
+	grep -E '^(row|sine )' build/records/sines.txt
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc sf_low fs_high
 CROSSING_BENCHES := startup pdown integrator stability comparator wake
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/records
 	for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \

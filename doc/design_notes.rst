@@ -197,3 +197,6 @@ The replica Mr1 was one 5 um device while the input devices are folded in two 2.
 The tall rows had one tap contact at the bottom of each tap, which left diffusion 15 um from a contact (LU.2), so the taps are now contacted along their height.
 With the replica in the input devices' bin, the ``int1_op`` well forward bias at ff_hot rises from 249 mV to 316 mV (extracted), against 325 mV on the schematic and a limit of 300 mV.
 The earlier layout met the limit only through the replica's bin error, and the schematic misses it too.
+A replica of one 2.5 um finger, at twice the density, brings the ``int1_op`` peak down to 226 mV at ff_hot (schematic), but the lower forward bias lowers gmb, the input wells move more at each chopper edge, and the ``integrator`` bench on the schematic falls from 49.2, 37.7 and 51.4 dB to 42.0, 33.5 and 42.8 dB at tt, ss_cold and ff_hot.
+The extracted block loses about 4 dB more at ss_cold than the schematic, so this replica would miss 30 dB there, and the 300 mV row of the ``int1_op`` bench stands open with 316 mV.
+The loop-level rows ``well_forward_run`` and ``well_forward_wake`` hold the same peak to the 350 mV that the junction current allows.

@@ -177,5 +177,5 @@ Every row that they carry was met at every crossing.
      - 2.4
      - 1.3
 
-The forward bias of the input wells comes closest to its limit, at fs_high over the wake-up (342 mV against 350 mV), where the fast nmos well sinks meet the slow pmos mirror.
+The forward bias of the input wells comes closest to its limit, at fs_high over the wake-up (342 mV against 350 mV).
 The loop benches (``dc``, ``sine``) were not run at the crossings, because each takes several CPU minutes and the blocks that they hold were each run here.

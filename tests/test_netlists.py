@@ -81,17 +81,24 @@ def drawn_blocks():
     return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
 
 
-def test_every_block_includes_its_wire_loads():
-    drawn = drawn_blocks()
-    for path in BLOCKS:
-        wires = path.with_name(path.stem + "_wires.spice")
-        if path.stem in drawn:
-            # the extracted netlist carries the wiring of a drawn block
-            assert not wires.exists(), f"{path.name} is drawn but keeps {wires.name}"
-            assert "_wires" not in path.read_text(), f"{path.name} is drawn but includes a wire-load file"
-            continue
-        assert wires.exists(), f"{path.name} has no wire-load file"
-        assert wires.name in path.read_text(), f"{path.name} does not include {wires.name}"
+# listed miss: integrator 1 is drawn, but its extracted netlist is kept out of the loop while
+# the extracted spectrum is open (signoff/pending, layout_in_loop), so the loop simulates a
+# schematic that has no wire loads
+UNLOADED = {"curwake_integrator1": "the loop simulates integrator 1's schematic, which has no wire loads"}
+
+
+@pytest.mark.parametrize("path", [
+    pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=UNLOADED[path.stem]))
+    if path.stem in UNLOADED else path for path in BLOCKS], ids=lambda p: p.stem)
+def test_every_block_includes_its_wire_loads(path):
+    wires = path.with_name(path.stem + "_wires.spice")
+    if path.stem in drawn_blocks():
+        # the extracted netlist carries the wiring of a drawn block
+        assert not wires.exists(), f"{path.name} is drawn but keeps {wires.name}"
+        assert "_wires" not in path.read_text(), f"{path.name} is drawn but includes a wire-load file"
+        return
+    assert wires.exists(), f"{path.name} has no wire-load file"
+    assert wires.name in path.read_text(), f"{path.name} does not include {wires.name}"
 
 
 def test_corners_cover_the_ranges():

@@ -212,5 +212,7 @@ None of the reverted changes recovers the figure, and the solver settings alone 
 With the extracted integrator 1 in the loop the figure falls further.
 The whole ``signoff run`` of commit a734bf8 read 56.7 dB at tt against the 60 dB limit, and ``make sines`` on the same commit read 59.1 dB at ss_cold and 60.9 dB at ff_hot, with the fifth harmonic at -59.9 and -60.8 dBc.
 The extracted plates couple unequally to the chopper phase lines (zp 2.6 fF to chop, zn 2.4 fF to chopb, zn 2.1 fF to cross_mid against 0.14 fF on zp), which kicks the integrator's state at every chopper edge behind the output chopper, so nothing undoes it.
-That is the suspected cause, and it has not been shown by a run.
-Until it is, the loop benches and the integrator rows of ``signoff/curwake.toml`` simulate integrator 1 from its schematic (``layout_in_loop`` in ``signoff/pending``), and the drawn block is judged in its own configuration.
+A one-off schematic run at tt with 0.2 pF on each input pin instead of the bench's 2 pF read 46.7 dB, so the input chopper's edges, where the pins and the wells trade charge, set much of the spectrum.
+The extracted wells carry 52 fF each, against the devices' own capacitance on the schematic, which makes them the second suspect.
+Neither cause has been shown by a run.
+Until one is, the loop benches and the integrator rows of ``signoff/curwake.toml`` simulate integrator 1 from its schematic (``layout_in_loop`` in ``signoff/pending``), and the drawn block is judged in its own configuration.

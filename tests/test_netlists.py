@@ -81,10 +81,7 @@ def drawn_blocks():
     return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
 
 
-# listed miss: integrator 1 is drawn, but its extracted netlist is kept out of the loop while
-# the extracted spectrum is open (signoff/pending, layout_in_loop), so the loop simulates a
-# schematic that has no wire loads
-UNLOADED = {"curwake_integrator1": "the loop simulates integrator 1's schematic, which has no wire loads"}
+UNLOADED = {}
 
 
 @pytest.mark.parametrize("path", [

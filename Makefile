@@ -22,7 +22,7 @@ tests: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: tests signoff
 

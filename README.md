@@ -2,7 +2,7 @@
 
 Curwake is a current-mode, second-order, continuous-time delta-sigma modulator for a wearable biopotential chip.
 It converts a differential input current of ±1 uA full scale in a 20 kHz band into a 1-bit stream at 2.56 MHz (OSR 64).
-The analog part runs from 0.9 to 1.1 V in SKY130 on low-threshold devices, and its integrators take the input on the n-wells of bulk-driven PMOS current mirrors, which keeps the input nodes within about 0.2 V of the supply.
+The analog part runs from 0.9 to 1.1 V in SKY130 on low-threshold devices, and its integrators take the input on the n-wells of bulk-driven PMOS current mirrors, which keeps the input nodes within about 0.3 V of the supply.
 A SystemVerilog sequencer on the 1.6 to 1.95 V logic supply powers the macro up, holds and releases the integrators, runs the chopper and the comparator clock, and raises valid.
 
 ```
@@ -18,39 +18,65 @@ A SystemVerilog sequencer on the 1.6 to 1.95 V logic supply powers the macro up,
 
 The loop is a CIFB structure with NRZ current DACs and a noise transfer function with both zeros at DC and an out-of-band gain of 1.5.
 The comparator decides at the rising edge of clk_cmp and the retiming flip-flop updates the DACs at the falling edge, so the excess loop delay is exactly half a period.
-For that delay the synthesis in `model/synthesis.py` gives k1 = 0.229, k2 = 0.781 and k0 = 0.362, which set the integrating capacitors through k/Ts = gm/C and the DAC units (DAC1 three units of FS/3, DAC2 and DAC0 one unit each).
+For that delay the synthesis in `model/synthesis.py` gives k1 = 0.229, k2 = 0.781 and k0 = 0.362, which set the integrating capacitors through k/Ts = gm/C and the DAC units (DAC1 three units of FS/3 inside integrator 1, DAC2 and DAC0 one unit each).
+
+Integrator 1 integrates on cascoded high-impedance nodes and gets its DC gain from the output transconductor's gm times the node resistance, with no positive feedback.
+Its input mirrors and every DC source sit between an input and an output chopper that toggle at every DAC update.
+The output chopper takes break-before-make phases, its switched nodes are kept to a few femtofarads in the layout, and the common-mode sense sits on the capacitor plates, because whatever charge the switched nodes carry across the plates at each edge acts as a leak.
 
 ## Results
 
-Every figure below is a schematic figure (no block is drawn yet) from one whole `signoff run signoff/curwake.toml` in a fresh clone, the run that CI makes.
-Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and mismatch rows use 10 fixed-seed samples at tt.
-The time-domain model is not built yet, so no model figure is given, and the model rows stand open.
+The figures below come from the whole `signoff run` of commit a734bf8 (2026-12-23) in a fresh clone, the run that CI makes, on sky130A from open_pdks 1.0.493 (sky130_fd_pr afc63d2).
+Its design is the one in this tree.
+Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and the mismatch rows use 10 fixed-seed samples at tt.
+Integrator 1 is extracted in every bench that holds it (each run's cells.spice names it as extracted by Magic), and the other blocks are schematics with estimated wire loads.
+The time-domain model, the sequencer's flow and the overload detection are not built yet, so their rows are open.
 
 | row | limit | figure | bench, corners |
 |---|---|---|---|
-| enable to valid | at most 64 cycles (goal 32) | 31.6 cycles | wake, every corner |
-| bias error at valid | at most 2% | 0.20%, 0.24%, 0.30% | wake, tt, ss_cold, ff_hot |
-| power-down supply current | at most 100 nA | 0.32 nA, and 0.18 nA with the clock stopped as en falls | pdown, ff_hot |
-| active power | at most 75 uW | 16.8 uW | dc, tt |
-| stream mean error at +0.5 FS, 256 cycles | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
-| stream mean error at -0.5 FS, 256 cycles | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
-| transistor SNDR, -3 dBFS, 4096 cycles | at least 60 dB | 69.1 dB | sine, tt |
-| comparator delay at 0.1 uA | at most 20 ns | 7.0, 9.0, 6.5 ns | comparator, tt, ss_cold, ff_hot |
-| integrator 1 DC current gain | at least 30 dB | 46.2 to 48.1 dB, no hysteresis | integrator, tt, 10 samples |
-| common-mode phase margin, integrator 1 | at least 45 deg | 68.8, 71.1, 65.4 deg | stability, tt, ss_cold, ff_hot |
-| common-mode phase margin, integrator 2 | at least 45 deg | 96.5, 103.3, 88.6 deg | stability, tt, ss_cold, ff_hot |
-| bias after a 20 us supply ramp | at most 2% | 0.12%, 0.52%, 0.51% | startup, tt, ss_cold, ff_hot |
-| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | seqbench |
+| `wake_cycles` | at most 64 cycles | 31.5 cycles | wake, every corner |
+| `wake_cycles_stretch` | at most 32 cycles (goal) | 31.5 cycles | wake, every corner |
+| `wake_bias` | at most 2% | 0.97 to 1.10% | wake, every corner |
+| `powerdown_current` | at most 100 nA | 0.048 nA | pdown, ff_hot |
+| `active_power` | at most 75 uW | 15.7 uW | dc, tt |
+| `stream_mean_pos` | at most 0.03 FS | 0.008 to 0.023 FS | dc, tt, 10 samples |
+| `stream_mean_neg` | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
+| `stream_mean_pos_corners` | at most 0.03 FS | 0.008 FS | dc, every corner |
+| `stream_mean_neg_corners` | at most 0.03 FS | 0 FS | dc, every corner |
+| `transistor_sndr` | at least 60 dB | **56.7 dB, missed** | sine, tt |
+| `comparator_delay` | at most 20 ns | 8.1, 10.4, 7.9 ns (schematic comparator) | comparator, tt, ss_cold, ff_hot |
+| `integrator_gain` | at least 30 dB | 36.2 to 46.8 dB, every sample positive | integrator, tt, 10 samples |
+| `integrator_gain_corners` | at least 30 dB | 41.9, 34.5, 41.9 dB | integrator, tt, ss_cold, ff_hot |
+| `cmfb_margin_int1` | at least 45 deg | 73.2, 75.2, 71.2 deg | stability, tt, ss_cold, ff_hot |
+| `cmfb_margin_int2` | at least 45 deg | 75.0, 77.4, 72.4 deg | stability, tt, ss_cold, ff_hot |
+| `bias_startup` | at most 2% | 0.41, 0.82, 0.44% | startup, tt, ss_cold, ff_hot |
+| `sequencer_bench`, `sequencer_reset` | 0 | 0, 0 | seqbench |
+| `sndr`, `sndr_stretch`, `model_agreement` | | not built | model, agree |
+| `flow_*` | | not built | flow |
+| `powerdown_clock_stopped` (own) | at most 100 nA | 0.048 nA | pdown, ff_hot |
+| `header_drop` (own) | at most 30 mV | 1.1, 5.4, 0.6 mV | wake, tt, ss_cold, ff_hot |
+| `well_forward_run` (own) | at most 350 mV | 302, 296, 321 mV | wake, tt, ss_cold, ff_hot |
+| `well_forward_wake` (own) | at most 350 mV | 302, 296, 321 mV | wake, tt, ss_cold, ff_hot |
+| `integrator2_scale` (own) | 0.95 to 1.05 | 0.993 | g2, tt |
+| `well_forward_bias` (own, integrator 1 configuration) | at most 300 mV | **297, 279, 316 mV, missed at ff_hot** | int1_op, tt, ss_cold, ff_hot (whole run of fc02560) |
 
-The comparator delay at 10 nA and 1 uA is 7.6 and 5.5 ns at tt, and 11.8 and 6.9 ns at ss_cold.
-The iref pin sits at 0.51 V at tt and 0.54 V at ss_cold.
-Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
+The comparator delay at 10 nA and 1 uA is 9.1 and 6.5 ns at tt and 13.4 and 8.0 ns at ss_cold.
+The iref pin sits at 0.51 V at tt and 0.54 V at ss_cold (`startup` bench).
+The transistor spectrum with the extracted integrator 1 misses its limit, and the cause is open (design note "Transistor spectrum").
+The whole run of commit 9312b1b, with integrator 1 as its schematic, met `transistor_sndr` but read a signed gain of -63 dB on two of the ten `integrator_gain` samples, whose leak is so small that mismatch sets its sign, so neither netlist passes every row yet.
+Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons.
+
+### Extreme corners and crossings
+
+The sine bench is a row at tt only, and `make sines` runs it once at the extreme corners.
+On commit a734bf8 with the extracted integrator 1 it read 59.1 dB at ss_cold and 60.9 dB at ff_hot, and the schematic read 63.3 dB at ss_cold and 66.0 dB at ff_hot in one-off runs before the sense devices of integrator 1 were resized.
+Each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors, the skewed processes at the level shifter's worst) met every row, and doc/crossings.rst gives the figures.
 
 ![bitstream](doc/bitstream.png)
 
 ![spectrum](doc/spectrum.png)
 
-Both plots come from the record of that sine run and are drawn by `doc/plots.py`, which `make` runs.
+Both plots are drawn by `doc/plots.py` from the `sine` record at tt of the run of a734bf8 (extracted integrator 1, 56.7 dB).
 
 ## Ports
 
@@ -73,33 +99,59 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 
 | step | cycle | action |
 |---|---|---|
-| power-down | en or rst_n low | pd high (header off, iref path open, bias lines clamped), integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
-| power up | 0 | pd falls |
+| power-down | en or rst_n low | pd high (header off, vdd_sw discharged, iref path open, bias lines clamped), integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
+| power up | 0 | pd falls, and the header's gate falls slowly, so vdd_sw rises over 0.3 to 0.9 us |
 | release | 24 | rst_int falls, the wells are released, clk_cmp starts, chop toggles at every falling edge of clk |
 | valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
 
-Enable to valid is 31.6 cycles with the synchroniser and the edge of en inside a cycle.
+Enable to valid is 31.5 cycles with the synchroniser and the edge of en inside a cycle.
+rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
 The release count (RELEASE), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
 The chopper toggles at every DAC update, so each DAC period holds exactly one chopper edge and the 256-cycle window after valid holds whole chopper periods.
+
+
+## Layout
+
+![integrator 1 layout](doc/layout_integrator1.png)
+
+Integrator 1 with its three DAC1 units is drawn by `layout/curwake_integrator1.py` with klayout.db, which writes build/layout/curwake_integrator1.gds (`make layout`, and CI draws it before sign-off).
+The block is 110.6 um by 204.6 um.
+- The bulk-driven input pair stands in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, and the wells of one node are joined by metal. The output devices M2p and M2n sit in small wells of the same nodes beside the output chopper.
+- The chopped nodes (yp, yn) and the cascode sources under them (mp, mn, scp, scn) are short met1 links in a mirror-symmetric row, at 2.4 to 3.2 fF each, and the chopper phase lines keep at least four tracks away from the quiet nets.
+- The DAC1 tails are whole 5 um fingers in one row between two shorted dummies, in the model bin of the bias generator's reference diode.
+- The integrating capacitor is six equal 28 um by 28 um cap_mim_m3_1 units with split bottom plates, and two 20 um by 20 um units ground the plates for the common-mode loop.
+
+`signoff/curwake_integrator1.toml` (kind analog) runs Magic's and KLayout's DRC, netgen LVS and Magic's extraction on the block, with one row of its own (`int1_op`).
+In `signoff/curwake.toml` the block has its layout key, so every loop bench and the integrator rows simulate the extracted netlist, and each run's cells.spice names it as extracted by Magic.
+The other blocks are schematics with estimated wire loads.
+The comparator and the retiming flip-flop are the next blocks to be drawn.
 
 ## Use
 
 The project needs these tools, which the machine image provides:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, and the sky130A kit under `PDK_ROOT`.
-- Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest).
+- ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic and Netgen, and the sky130A kit under `PDK_ROOT`.
+- Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, and klayout for the layout script).
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole circuit at tt (the sine bench, about 40 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
-| `make test` | runs the Python tests and `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
+| `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
+| `make layout` | draws integrator 1 into build/layout/curwake_integrator1.gds |
+| `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
+| `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |
+| `make dac` | DAC cell matching, 20 mismatch samples at tt |
+| `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-## Layout
-
-No block is drawn yet. The first integrator with its DAC cells is the first block to be drawn, then the comparator and the retiming flip-flop.
+The whole `signoff run` of the models configuration takes about 120 CPU minutes, and doc/design_notes.rst lists each bench's share.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design reviews and the test or run that covers each.
-- doc/design_notes.rst: design attempts that missed, with cause and fix.
+- doc/design_notes.rst: design attempts that missed, with cause and fix, and the CPU minutes of each bench.
+- doc/crossings.rst: the short benches at the crossings of the specification's ranges.
+
+## License
+
+Apache-2.0, in LICENSE.

@@ -135,7 +135,10 @@ The gain in operation must come from a transient, and the first attempt fitted o
 It gave -63 to 50 dB over 10 samples at tt, because over the 250 nA swing needed to see the decay the transconductor's compression and a slow drift of the offset were as large as the leak, and the fitted leak took either sign.
 The bench now closes a slow servo around the block (the filtered output current is fed back to the input pins) and reads the output and net input currents, each averaged over whole chopper and DAC periods, at two input levels.
 The signed ratio of their changes is the DC gain, and the servo makes it insensitive to the offset.
-On the schematic it reads 41.6 dB at tt, 32.1 dB at ss_cold and 43.1 dB at ff_hot, and 36.6 to 43.9 dB over 10 samples at tt.
+The first version of this bench read 41.6 dB at tt, 32.1 dB at ss_cold and 43.1 dB at ff_hot on the schematic, and 36.6 to 43.9 dB over 10 samples at tt.
+With the extracted block (whole run of a734bf8) it reads 41.9, 34.5 and 41.9 dB, and 36.2 to 46.8 dB over the samples.
+On the schematic with the final sizes but no wire loads (whole run of 9312b1b) the leak is so small that two of the ten samples read -61 and -63 dB, a signed gain of about -1100 to -1400.
+A rerun with reltol 1e-4 moved one of them to +79 dB and the other to -79 dB, so the leak of those samples lies under the bench's resolution and its sign is set by mismatch, which the extracted block's wiring hides with a positive leak of its own.
 
 Integrator 1, common-mode loop at a balanced point
 --------------------------------------------------
@@ -143,7 +146,7 @@ Integrator 1, common-mode loop at a balanced point
 Once the ``stability`` bench nulled the differential state, integrator 1's common-mode loop read 32.1, 34.2 and 30.4 deg at tt, ss_cold and ff_hot, against 45 deg.
 The earlier 69 to 71 deg came from a railed point, where one sense device was nearly off and the loop gain halved.
 The loop has about 55 dB of gain and crossed unity near 15 MHz, close to the poles of the sense and correction mirrors, and with ideal bias lines the margin was still about 29 deg.
-A grounded 20 um by 20 um MIM capacitor on each plate (0.8 pF) now sets the dominant pole, and the loop crosses at 1.7 to 2.0 MHz with 82 to 84 deg.
+A grounded 20 um by 20 um MIM capacitor on each plate (0.8 pF) now sets the dominant pole, and the loop crosses at 1.7 to 2.0 MHz with 82 to 84 deg on the schematic, and 71 to 75 deg with the extracted block (whole run of a734bf8).
 They add 0.4 pF to the 9.4 pF differential capacitance.
 
 Integrator 2 fault
@@ -216,3 +219,56 @@ A one-off schematic run at tt with 0.2 pF on each input pin instead of the bench
 The extracted wells carry 52 fF each, against the devices' own capacitance on the schematic, which makes them the second suspect.
 Neither cause has been shown by a run.
 Until one is, the loop benches and the integrator rows of ``signoff/curwake.toml`` simulate integrator 1 from its schematic (``layout_in_loop`` in ``signoff/pending``), and the drawn block is judged in its own configuration.
+
+Single-finger input devices
+---------------------------
+
+The input devices, the output devices and the replica are drawn as two folded 2.5 um fingers, which puts them in another model bin than the schematic's 5 um devices.
+A one-off layout with every one of them a single 5 um finger (DRC and LVS clean once the tap contacts were put on the 5 nm grid) read 43.8, 35.4 and 44.4 dB in the ``integrator`` bench (extracted, nominal devices), against 41.9, 34.5 and 41.9 dB.
+Its ``wake`` bench at tt read 6.3% of bias error, because the replica current on vg was still 6% above its final value at valid, against 0.8% with the folded devices, and the cause of the slow vg was not found.
+That layout is not kept.
+
+Run time
+--------
+
+CPU minutes of each bench in the whole ``signoff run`` of commit 9312b1b (integrator 1 as its schematic), taken from each run's start and end, with the machine otherwise nearly idle.
+The run with the extracted block (a734bf8) took about the same per run, but the machine was shared with other runs, so its times are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes
+   * - dc
+     - 13
+     - 67.5
+   * - sine
+     - 1
+     - 34.8
+   * - integrator
+     - 13
+     - 7.3
+   * - wake
+     - 3
+     - 4.4
+   * - startup
+     - 3
+     - 3.2
+   * - comparator
+     - 3
+     - 1.8
+   * - pdown
+     - 1
+     - 1.4
+   * - stability, g2, seqbench
+     - 5
+     - under 0.5
+   * - faults (stability at three corners)
+     - 3
+     - under 0.5
+   * - integrator 1 configuration (DRC, LVS, extraction, ``int1_op``, layout fault)
+     - 3
+     - about 3
+
+The whole run is about 125 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are most of it.

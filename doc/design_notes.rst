@@ -217,8 +217,8 @@ The whole ``signoff run`` of commit a734bf8 read 56.7 dB at tt against the 60 dB
 The extracted plates couple unequally to the chopper phase lines (zp 2.6 fF to chop, zn 2.4 fF to chopb, zn 2.1 fF to cross_mid against 0.14 fF on zp), which kicks the integrator's state at every chopper edge behind the output chopper, so nothing undoes it.
 A one-off schematic run at tt with 0.2 pF on each input pin instead of the bench's 2 pF read 46.7 dB, so the input chopper's edges, where the pins and the wells trade charge, set much of the spectrum.
 The extracted wells carry 52 fF each, against the devices' own capacitance on the schematic, which makes them the second suspect.
-Neither cause has been shown by a run.
-Until one is, the loop benches and the integrator rows of ``signoff/curwake.toml`` simulate integrator 1 from its schematic (``layout_in_loop`` in ``signoff/pending``), and the drawn block is judged in its own configuration.
+Neither cause has been shown by a run, and ``transistor_sndr`` is missed at tt with the drawn block in the loop.
+Running the loop on the schematic instead was tried (whole run of 9312b1b): it met ``transistor_sndr`` but not ``integrator_gain`` (design note "Integrator 1, gain in operation"), so the loop keeps the extracted block, which is the design.
 
 Single-finger input devices
 ---------------------------

@@ -124,7 +124,7 @@ The third review read the first build (netlists, benches and the logs of its who
      - The integrator bench parked the chopper. Running at fs/2, the output chopper swaps the capacitance of yp and yn onto the other plate of C1 at every edge, about 0.2 to 0.26% of the state per cycle, so the gain in operation is near 30 dB at tt and lower at ss_cold. The complementary output chopper also shorted zp to zn through yp and yn at each edge.
      - serious
      - The common-mode sense gates moved onto the plates (zp, zn), the output chopper switches are minimum size and driven by break-before-make phases, and grounded plate capacitors set the common-mode loop's pole. The gain is now measured in operation, with the chopper toggling and DAC1 switching, as the signed ratio of output to net input current between two levels held by a slow bench servo.
-     - ``integrator`` bench (``integrator_gain`` on 10 samples, ``integrator_gain_corners``, on the schematic while ``layout_in_loop`` is open, and at every corner on the extracted block in the record of the design note "Integrator 1 layout"), ``tests/test_gain.py`` (known gains, inverted sign, either order of levels, unsettled and garbled records).
+     - ``integrator`` bench on the extracted block (``integrator_gain`` on 10 samples, ``integrator_gain_corners``), ``tests/test_gain.py`` (known gains, inverted sign, either order of levels, unsettled and garbled records). On the schematic without wire loads two samples read a negative gain (design note "Integrator 1, gain in operation").
    * - R3.2
      - The input wells reached 0.39 V (tt) and 0.50 V (ff_hot) of source-to-well forward bias at the pd edge, as vdd_sw stepped up through the header while the well hold dragged the 2 pF pins. The wake bench started from a powered macro.
      - serious
@@ -143,7 +143,7 @@ The third review read the first build (netlists, benches and the logs of its who
    * - R3.5
      - The transistor spectrum lost about five of its nine decibels of margin at ss_cold and ff_hot.
      - serious
-     - Not recovered. The schematic reads 63 to 66 dB over the three corners and the extracted integrator 1 57 to 61 dB, with odd harmonics setting the figure (design note "Transistor spectrum"). The loop runs the schematic of integrator 1 until the cause is found (``layout_in_loop`` in ``signoff/pending``).
+     - Not recovered. The schematic reads 63 to 66 dB over the three corners and the extracted integrator 1 57 to 61 dB, so ``transistor_sndr`` is missed at tt with the drawn block (design note "Transistor spectrum").
      - ``make sines`` (recorded in the README), ``sine`` bench at tt (``transistor_sndr``).
    * - R3.6
      - The comparator bench was fed by bench current sources with 100 MOhm and 0.2 pF instead of integrator 2's output.

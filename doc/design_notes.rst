@@ -226,6 +226,7 @@ Single-finger input devices
 The input devices, the output devices and the replica are drawn as two folded 2.5 um fingers, which puts them in another model bin than the schematic's 5 um devices.
 A one-off layout with every one of them a single 5 um finger (DRC and LVS clean once the tap contacts were put on the 5 nm grid) read 43.8, 35.4 and 44.4 dB in the ``integrator`` bench (extracted, nominal devices), against 41.9, 34.5 and 41.9 dB.
 Its ``wake`` bench at tt read 6.3% of bias error, because the replica current on vg was still 6% above its final value at valid, against 0.8% with the folded devices, and the cause of the slow vg was not found.
+Its ``sine`` bench at tt read 57.7 dB (extracted), against 56.7 dB with the folded devices, so the model bin of the input devices is not what costs the spectrum.
 That layout is not kept.
 
 Run time

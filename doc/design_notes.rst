@@ -218,6 +218,7 @@ The extracted plates couple unequally to the chopper phase lines (zp 2.6 fF to c
 A one-off schematic run at tt with 0.2 pF on each input pin instead of the bench's 2 pF read 46.7 dB, so the input chopper's edges, where the pins and the wells trade charge, set much of the spectrum.
 The extracted wells carry 52 fF each, against the devices' own capacitance on the schematic, which makes them the second suspect.
 Neither cause has been shown by a run, and ``transistor_sndr`` is missed at tt with the drawn block in the loop.
+The extracted loop with a 5 ns step (KLU) read 57.7 dB at tt, so the 20 ns step cap is not the cause either.
 Running the loop on the schematic instead was tried (whole run of 9312b1b): it met ``transistor_sndr`` but not ``integrator_gain`` (design note "Integrator 1, gain in operation"), so the loop keeps the extracted block, which is the design.
 
 Single-finger input devices

@@ -81,12 +81,7 @@ def drawn_blocks():
     return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
 
 
-UNLOADED = {}
-
-
-@pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=UNLOADED[path.stem]))
-    if path.stem in UNLOADED else path for path in BLOCKS], ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.stem)
 def test_every_block_includes_its_wire_loads(path):
     wires = path.with_name(path.stem + "_wires.spice")
     if path.stem in drawn_blocks():

@@ -3,11 +3,13 @@
 module curwake_seq #(
     parameter int RELEASE = 24,
     parameter int CHOP_HALF = 1,
-    parameter int SETTLE = 5
+    parameter int SETTLE = 5,
+    parameter int OVERLOAD_RUN = 64
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic bit_in,
     output logic pd,
     output logic rst_int,
     output logic clk_cmp,
@@ -18,6 +20,7 @@ module curwake_seq #(
   localparam int COUNT_WIDTH = $clog2(RELEASE + 1);
   localparam int CHOP_WIDTH = (CHOP_HALF > 1) ? $clog2(CHOP_HALF) : 1;
   localparam int SETTLE_WIDTH = $clog2(SETTLE + 2);
+  localparam int RUN_WIDTH = $clog2(OVERLOAD_RUN);
 
   // en low clears every flop at once, with or without a clock
   logic active_n;
@@ -36,12 +39,16 @@ module curwake_seq #(
     end
   end
 
-  // release count
+  // release count, restarted by an overload
   logic [COUNT_WIDTH-1:0] count;
   logic released;
+  logic tripped;
 
   always_ff @(posedge clk or negedge active_n) begin
     if (!active_n) begin
+      count    <= '0;
+      released <= 1'b0;
+    end else if (tripped) begin
       count    <= '0;
       released <= 1'b0;
     end else if (powered && !released) begin
@@ -50,14 +57,46 @@ module curwake_seq #(
     end
   end
 
+  // overload detection
+  // bit is sampled at the falling edge, before the retiming flip-flop's new
+  // decision reaches it; the first sample after release is skipped because
+  // the flip-flop holds no decision yet
+  logic gate;
+  logic primed;
+  logic last_bit;
+  logic [RUN_WIDTH-1:0] run;
+  logic overload;
+
+  assign overload = gate && primed && run == RUN_WIDTH'(OVERLOAD_RUN - 1) && bit_in == last_bit;
+
+  always_ff @(negedge clk or negedge active_n) begin
+    if (!active_n) begin
+      primed   <= 1'b0;
+      last_bit <= 1'b0;
+      run      <= '0;
+      tripped  <= 1'b0;
+    end else begin
+      tripped <= overload;
+      if (!gate || overload) begin
+        primed <= 1'b0;
+        run    <= '0;
+      end else if (!primed) begin
+        primed <= 1'b1;
+      end else if (run == '0 || bit_in != last_bit) begin
+        last_bit <= bit_in;
+        run      <= RUN_WIDTH'(1);
+      end else begin
+        run <= run + 1'b1;
+      end
+    end
+  end
+
   // comparator clock gate
   // the gate enable is taken on the falling edge, so it changes only while
   // clk is low and clk_cmp never carries a runt pulse
-  logic gate;
-
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) gate <= 1'b0;
-    else gate <= released;
+    else gate <= released && !overload;
   end
 
   assign clk_cmp = clk & gate;
@@ -74,7 +113,12 @@ module curwake_seq #(
       chop         <= 1'b0;
       settle_count <= '0;
       valid        <= 1'b0;
-    end else if (gate) begin
+    end else if (!gate || overload) begin
+      chop_count   <= '0;
+      chop         <= 1'b0;
+      settle_count <= '0;
+      valid        <= 1'b0;
+    end else begin
       if (settle_count == SETTLE_WIDTH'(SETTLE)) valid <= 1'b1;
       else settle_count <= settle_count + 1'b1;
       if (chop_count == CHOP_WIDTH'(CHOP_HALF - 1)) begin

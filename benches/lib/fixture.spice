@@ -8,7 +8,7 @@
 .param tclk = {1/2.56meg}
 Vddl vddl 0 {vddl}
 Xclkbuf clk0 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
-Xseq clk en rst_n pd rst_int clk_cmp chop valid vddl 0 curwake_seq_cosim
+Xseq clk en rst_n bit pd rst_int clk_cmp chop valid vddl 0 curwake_seq_cosim
 * the input is scaled to the delivered reference (through Vimeter), because full scale is
 * defined by iref, and the bench reference's own mismatch is not the macro's error
 Xref irefo vdda 0 bench_iref

@@ -1,12 +1,12 @@
-.subckt curwake_seq_cosim clk en rst_n pd rst_int clk_cmp chop valid vddl vss threshold={vddl/2}
+.subckt curwake_seq_cosim clk en rst_n bit pd rst_int clk_cmp chop valid vddl vss threshold={vddl/2}
 
 * input bridges
-abridge_in [clk rst_n en] [clk_d rst_n_d en_d] seq_input
+abridge_in [clk rst_n en bit] [clk_d rst_n_d en_d bit_d] seq_input
 .model seq_input adc_bridge in_low={threshold} in_high={threshold}
 
 * rtl
 * d_cosim takes the module's ports in their order of declaration
-adut [clk_d rst_n_d en_d] [pd_d rst_int_d clk_cmp_d chop_d valid_d] null seq_rtl
+adut [clk_d rst_n_d en_d bit_d] [pd_d rst_int_d clk_cmp_d chop_d valid_d] null seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/curwake_seq.vvp"]
 
 * output bridges

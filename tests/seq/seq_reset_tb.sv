@@ -7,6 +7,7 @@ module seq_reset_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b1;
+  logic bit_in = 1'bx;
   logic pd, rst_int, clk_cmp, chop, valid;
   bit running = 1'b1;
   bit watching = 1'b0;
@@ -17,6 +18,7 @@ module seq_reset_tb;
       .clk    (clk),
       .rst_n  (rst_n),
       .en     (en),
+      .bit_in (bit_in),
       .pd     (pd),
       .rst_int(rst_int),
       .clk_cmp(clk_cmp),
@@ -28,6 +30,20 @@ module seq_reset_tb;
     #(HALF);
     if (running) clk = ~clk;
   end
+
+  // bit is unknown while the macro is powered down and until its first
+  // decision, then moves after each clk_cmp pulse
+  bit pulsed = 1'b0;
+
+  always @(posedge clk_cmp) pulsed = 1'b1;
+
+  always @(negedge clk)
+    if (pulsed) begin
+      pulsed = 1'b0;
+      #5 bit_in = (bit_in === 1'b1) ? 1'b0 : 1'b1;
+    end
+
+  always @(pd) if (pd !== 1'b0) bit_in = 1'bx;
 
   task automatic sample();
     logic [4:0] outputs;

@@ -3,29 +3,35 @@
 module seq_case #(
     parameter int RELEASE = 24,
     parameter int CHOP_HALF = 1,
-    parameter int SETTLE_CYCLES = 5
+    parameter int SETTLE_CYCLES = 5,
+    parameter int OVERLOAD_RUN = 64
 ) (
     output int failures,
     output bit done
 );
 
   localparam realtime HALF = 195.3125;
+  localparam realtime PERIOD = 2 * HALF;
   localparam realtime SETTLE = 20.0;
+  localparam realtime BIT_DELAY = 5.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
+  logic bit_in = 1'b0;
   logic pd, rst_int, clk_cmp, chop, valid;
   bit running = 1'b1;
 
   curwake_seq #(
-      .RELEASE  (RELEASE),
-      .CHOP_HALF(CHOP_HALF),
-      .SETTLE   (SETTLE_CYCLES)
+      .RELEASE     (RELEASE),
+      .CHOP_HALF   (CHOP_HALF),
+      .SETTLE      (SETTLE_CYCLES),
+      .OVERLOAD_RUN(OVERLOAD_RUN)
   ) dut (
       .clk    (clk),
       .rst_n  (rst_n),
       .en     (en),
+      .bit_in (bit_in),
       .pd     (pd),
       .rst_int(rst_int),
       .clk_cmp(clk_cmp),
@@ -41,34 +47,107 @@ module seq_case #(
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL %0t RELEASE=%0d CHOP_HALF=%0d: %s", $realtime, RELEASE, CHOP_HALF, what);
+    $display("FAIL %0t RELEASE=%0d CHOP_HALF=%0d OVERLOAD_RUN=%0d: %s", $realtime, RELEASE,
+             CHOP_HALF, OVERLOAD_RUN, what);
   endtask
 
-  task automatic expect_state(input string where, input logic [4:0] want);
-    logic [4:0] seen;
-    seen = {pd, rst_int, clk_cmp, chop, valid};
-    if (seen !== want)
-      fail($sformatf("%s: pd rst_int clk_cmp chop valid = %b, expected %b", where, seen, want));
+  // reference model of the wake-up table
+  // since counts rising edges from pd falling or from an overload, and
+  // decisions counts falling edges with the comparator clocked
+  int synced, since, decisions, run;
+  bit comparing, restart, last_sample;
+  logic [4:0] model;
+
+  function automatic bit powered_on();
+    return en === 1'b1 && rst_n === 1'b1;
+  endfunction
+
+  task automatic model_clear();
+    synced = 0;
+    since = 0;
+    decisions = 0;
+    run = 0;
+    comparing = 1'b0;
+    restart = 1'b0;
   endtask
+
+  function automatic logic [4:0] model_outputs();
+    bit off, in_reset;
+    off = !powered_on() || synced < 2;
+    in_reset = off || since < RELEASE;
+    return {off, in_reset, clk === 1'b1 && comparing,
+            (decisions / CHOP_HALF) % 2 == 1, decisions > SETTLE_CYCLES};
+  endfunction
+
+  initial model_clear();
+
+  always @(negedge en or negedge rst_n) model_clear();
+
+  always @(posedge clk) begin
+    if (!powered_on()) model_clear();
+    else if (synced < 2) synced++;
+    else if (restart) begin
+      since = 0;
+      restart = 1'b0;
+    end else since++;
+  end
+
+  always @(negedge clk) begin
+    bit tripped;
+    tripped = 1'b0;
+    if (powered_on() && comparing) begin
+      decisions++;
+      // the first falling edge finds no decision in the retiming flip-flop
+      if (decisions > 1) begin
+        if (run > 0 && bit_in === last_sample) run++;
+        else begin
+          run = 1;
+          last_sample = bit_in;
+        end
+        tripped = run == OVERLOAD_RUN;
+      end
+    end
+    if (tripped) begin
+      decisions = 0;
+      run = 0;
+      restart = 1'b1;
+    end
+    comparing = powered_on() && synced == 2 && since >= RELEASE && !restart;
+  end
+
+  task automatic compare(input string where);
+    logic [4:0] seen, want;
+    seen = {pd, rst_int, clk_cmp, chop, valid};
+    want = model_outputs();
+    if (seen !== want)
+      fail($sformatf("%s: pd rst_int clk_cmp chop valid = %b, model %b", where, seen, want));
+  endtask
+
+  // the flops are not cleared before the first clock edges, because rst_n
+  // is low from time 0 and gives no falling edge
+  bit checking = 1'b0;
+
+  always @(posedge clk) #(SETTLE) if (checking) compare("clk high");
+  always @(negedge clk) #(SETTLE) if (checking) compare("clk low");
+  always @(en or rst_n) #1 if (checking) compare("after en or rst_n");
 
   task automatic expect_off(input string where);
-    expect_state(where, 5'b11000);
+    if ({pd, rst_int, clk_cmp, chop, valid} !== 5'b11000)
+      fail($sformatf("%s: pd rst_int clk_cmp chop valid = %b, expected 11000", where,
+                     {pd, rst_int, clk_cmp, chop, valid}));
   endtask
 
   // edge alignment
   // outside an asynchronous clear, pd and rst_int may only move at a rising
   // edge of clk, and chop and valid only at a falling edge
   realtime clk_rise_time = -1.0, clk_fall_time = -1.0, clear_time = -1.0;
-  int cmp_rises = 0;
 
   always @(posedge clk) clk_rise_time = $realtime;
   always @(negedge clk) clk_fall_time = $realtime;
   always @(negedge en or negedge rst_n) clear_time = $realtime;
 
-  always @(posedge clk_cmp) begin
-    cmp_rises++;
+  always @(posedge clk_cmp)
     if (clk_rise_time != $realtime) fail("clk_cmp rose away from a clk rising edge");
-  end
 
   always @(negedge clk_cmp)
     if (clk_fall_time != $realtime && clear_time != $realtime)
@@ -82,34 +161,100 @@ module seq_case #(
     if ($realtime > 0 && clk_fall_time != $realtime && clear_time != $realtime)
       fail("chop or valid moved away from a clk falling edge or a clear");
 
-  // wake-up from en, checked phase by phase against the step table
-  task automatic wake(input realtime en_offset, input int cycles);
-    logic [4:0] want;
-    int n;
+  // retimed bit
+  // bit moves shortly after each falling edge that ends a clk_cmp pulse, as
+  // the retiming flip-flop and level shifter would move it; queued bits go
+  // first, then the stream alternates or holds
+  logic queue[$];
+  bit holding = 1'b0;
+  bit pulsed = 1'b0;
+  int driven = 0;
 
-    @(posedge clk);
-    #(en_offset) en = 1'b1;
+  always @(posedge clk_cmp) pulsed = 1'b1;
 
-    @(posedge clk);
-    #(SETTLE) expect_off("first synchroniser edge");
-
-    cmp_rises = 0;
-    for (int k = 0; k < cycles; k++) begin
-      @(posedge clk);
-      #(SETTLE);
-      n = k - RELEASE - 1;
-      want = {1'b0, k < RELEASE, k > RELEASE, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE + 1 + SETTLE_CYCLES};
-      expect_state($sformatf("cycle %0d, clk high", k), want);
-
-      @(negedge clk);
-      #(SETTLE);
-      n = k - RELEASE;
-      want = {1'b0, k < RELEASE, 1'b0, (n >= 0) && ((n / CHOP_HALF) % 2 == 1), k > RELEASE + SETTLE_CYCLES};
-      expect_state($sformatf("cycle %0d, clk low", k), want);
+  always @(negedge clk)
+    if (pulsed) begin
+      pulsed = 1'b0;
+      #(BIT_DELAY);
+      if (queue.size() > 0) bit_in = queue.pop_front();
+      else if (!holding) bit_in = ~bit_in;
+      driven++;
     end
 
-    if (cmp_rises != cycles - RELEASE - 1)
-      fail($sformatf("%0d clk_cmp pulses, expected %0d", cmp_rises, cycles - RELEASE - 1));
+  // overload events and their recovery times, from the outputs alone
+  int overloads = 0;
+  realtime trip_time = -1.0, reset_cycles = -1.0, recovery_cycles = -1.0;
+
+  always @(posedge rst_int)
+    if (pd === 1'b0) begin
+      overloads++;
+      trip_time = $realtime;
+    end
+
+  always @(negedge rst_int)
+    if (trip_time >= 0 && pd === 1'b0) reset_cycles = ($realtime - trip_time) / PERIOD;
+
+  always @(posedge valid)
+    if (trip_time >= 0) begin
+      recovery_cycles = ($realtime - trip_time) / PERIOD;
+      trip_time = -1.0;
+    end
+
+  always @(negedge en or negedge rst_n) trip_time = -1.0;
+
+  // queue runs of equal bits, the first fresh against the bit now driven
+  task automatic push_run(input logic value, input int length);
+    if (queue.size() == 0 && bit_in === value) queue.push_back(~value);
+    repeat (length) queue.push_back(value);
+  endtask
+
+  // end the queued runs with one opposite bit, then wait until the sequencer
+  // has sampled the last run bit and could have reacted
+  task automatic finish_runs();
+    int target;
+    queue.push_back(~queue[$]);
+    target = driven + queue.size();
+    wait (driven >= target);
+    @(posedge clk);
+    #(SETTLE);
+  endtask
+
+  task automatic play_run(input logic value, input int length);
+    wait (queue.size() == 0);
+    @(posedge clk);
+    push_run(value, length);
+    finish_runs();
+  endtask
+
+  task automatic expect_overloads(input string where, input int want);
+    if (overloads != want)
+      fail($sformatf("%s: %0d overloads, expected %0d", where, overloads, want));
+  endtask
+
+  function automatic bit near(input realtime value, input realtime want);
+    return value > want - 0.01 && value < want + 0.01;
+  endfunction
+
+  task automatic expect_recovery(input string where);
+    wait (valid === 1'b1);
+    @(posedge clk);
+    if (!near(reset_cycles, RELEASE))
+      fail($sformatf("%s: rst_int high for %0.2f cycles, expected %0d", where, reset_cycles, RELEASE));
+    if (!near(recovery_cycles, RELEASE + SETTLE_CYCLES + 1.5))
+      fail($sformatf("%s: valid back %0.2f cycles after rst_int rose, expected %0.1f", where,
+                     recovery_cycles, RELEASE + SETTLE_CYCLES + 1.5));
+    reset_cycles = -1.0;
+    recovery_cycles = -1.0;
+  endtask
+
+  // wake-up from en, with the enable's edge at an offset from a rising edge
+  task automatic wake(input realtime en_offset, input int cycles);
+    @(posedge clk);
+    #(en_offset) en = 1'b1;
+    @(posedge clk);
+    #(SETTLE) expect_off("first synchroniser edge");
+    repeat (cycles) @(posedge clk);
+    #(SETTLE);
   endtask
 
   task automatic idle(input int cycles, input string where);
@@ -130,16 +275,22 @@ module seq_case #(
     running = 1'b1;
   endtask
 
+  task automatic wake_to_valid(input realtime en_offset);
+    wake(en_offset, RELEASE + SETTLE_CYCLES + 3);
+    if (valid !== 1'b1) fail("valid not raised after wake-up");
+  endtask
+
   initial begin
+    int seen;
+
     failures = 0;
     done = 1'b0;
 
     $timeformat(-9, 1, " ns", 12);
 
     // power-on reset, en low and high
-    // the flops are not cleared before the first clock edges, because rst_n
-    // is low from time 0 and gives no falling edge
     #(2 * HALF + SETTLE) expect_off("power-on reset");
+    checking = 1'b1;
     idle(4, "rst_n low, en low");
     en = 1'b1;
     idle(8, "rst_n low, en high");
@@ -189,7 +340,76 @@ module seq_case #(
     @(posedge clk);
     #(SETTLE) expect_off("first synchroniser edge after rst_n");
     repeat (RELEASE + 3 + SETTLE_CYCLES) @(posedge clk);
-    #(SETTLE) expect_state("valid after rst_n", {3'b001, chop, 1'b1});
+    #(SETTLE);
+    if (valid !== 1'b1) fail("valid not raised after rst_n");
+
+    // runs one short of overload, of either polarity, each broken by the
+    // first bit of the next, which must start the count again
+    seen = overloads;
+    wait (queue.size() == 0);
+    @(posedge clk);
+    push_run(1'b1, OVERLOAD_RUN - 1);
+    push_run(1'b0, OVERLOAD_RUN - 1);
+    push_run(1'b1, OVERLOAD_RUN - 1);
+    push_run(1'b0, OVERLOAD_RUN - 1);
+    finish_runs();
+    expect_overloads("runs one short", seen);
+    if (valid !== 1'b1) fail("valid fell without an overload");
+
+    // overload of either polarity, and recovery
+    play_run(1'b1, OVERLOAD_RUN);
+    expect_overloads("run of ones", seen + 1);
+    expect_recovery("ones");
+    play_run(1'b0, OVERLOAD_RUN);
+    expect_overloads("run of zeros", seen + 2);
+    expect_recovery("zeros");
+
+    // an overload that lasts trips again every RELEASE + 2 + OVERLOAD_RUN
+    // cycles, and bit stands still while clk_cmp is stopped; the hold ends
+    // half-way to a third trip
+    seen = overloads;
+    wait (queue.size() == 0);
+    holding = 1'b1;
+    repeat (OVERLOAD_RUN + 1 + 3 * (RELEASE + 2 + OVERLOAD_RUN) / 2) @(posedge clk);
+    #(SETTLE);
+    expect_overloads("held bit", seen + 2);
+    holding = 1'b0;
+    expect_recovery("held bit");
+
+    // the bit held through release equals the first decisions, and the stale
+    // sample at the end of the first clk_cmp pulse does not count
+    seen = overloads;
+    @(negedge clk);
+    #10 en = 1'b0;
+    idle(2, "before the stale-bit case");
+    holding = 1'b1;
+    @(posedge clk);
+    #30 en = 1'b1;
+    @(posedge clk_cmp);
+    repeat (OVERLOAD_RUN) @(posedge clk);
+    #(SETTLE) expect_overloads("held from release, one short", seen);
+    @(posedge clk);
+    #(SETTLE) expect_overloads("held from release", seen + 1);
+    holding = 1'b0;
+    expect_recovery("held from release");
+
+    // en and rst_n falling while an overload holds the integrators
+    play_run(1'b1, OVERLOAD_RUN);
+    repeat (RELEASE / 2) @(posedge clk);
+    #7 en = 1'b0;
+    #1 expect_off("en fell during an overload");
+    idle(3, "after disable in overload");
+    wake_to_valid(80.0);
+    play_run(1'b0, OVERLOAD_RUN);
+    repeat (2) @(posedge clk);
+    #9 rst_n = 1'b0;
+    #1 expect_off("rst_n fell during an overload");
+    idle(2, "rst_n low in overload");
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (RELEASE + SETTLE_CYCLES + 4) @(posedge clk);
+    #(SETTLE);
+    if (valid !== 1'b1) fail("valid not raised after rst_n in overload");
 
     done = 1'b1;
   end
@@ -201,7 +421,10 @@ module seq_tb;
   bit done_default, done_short;
 
   seq_case #(.RELEASE(24), .CHOP_HALF(1)) default_case (failures_default, done_default);
-  seq_case #(.RELEASE(3), .CHOP_HALF(4), .SETTLE_CYCLES(0)) short_case (failures_short, done_short);
+  seq_case #(.RELEASE(3), .CHOP_HALF(4), .SETTLE_CYCLES(0), .OVERLOAD_RUN(5)) short_case (
+      failures_short,
+      done_short
+  );
 
   initial begin
     wait (done_default && done_short);

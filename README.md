@@ -104,11 +104,18 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | release | 24 | rst_int falls, the wells are released, clk_cmp starts, chop toggles at every falling edge of clk |
 | valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
+| overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles, and valid returns 31 cycles after it fell, as after power-up |
 
 Enable to valid is 31.5 cycles with the synchroniser and the edge of en inside a cycle.
 rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
 The release count (RELEASE), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
 The chopper toggles at every DAC update, so each DAC period holds exactly one chopper edge and the 256-cycle window after valid holds whole chopper periods.
+
+The sequencer samples bit (its input bit_in, because bit is a SystemVerilog keyword) at every falling edge of clk while clk_cmp runs.
+The retiming flip-flop updates bit a few nanoseconds after that edge, so each sample is the previous decision, and the sample at the end of the first clk_cmp pulse is skipped because the flip-flop holds no decision yet.
+An overload that lasts trips again every 90 cycles (RELEASE + 2 + OVERLOAD_RUN), because bit stands still while clk_cmp is stopped.
+The trip also returns chop low and restarts the count that valid waits.
+The run length (OVERLOAD_RUN, 64) is a parameter like the others.
 
 
 ## Layout

@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout tests test signoff plots sines crossings dac junction clean
+.PHONY: all rtl layout flow tests test signoff plots sines crossings dac junction clean
 
 all: plots
 
@@ -17,6 +17,10 @@ layout: build/layout/curwake_integrator1.gds
 
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
 	$(PYTHON_EXE) $<
+
+# the sequencer through the stock OpenROAD flow, into build/flow/
+flow:
+	sh flow/run.sh
 
 tests: rtl
 	$(PYTHON) -m pytest -q tests

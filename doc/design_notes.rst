@@ -230,6 +230,13 @@ Its ``wake`` bench at tt read 6.3% of bias error, because the replica current on
 Its ``sine`` bench at tt read 57.7 dB (extracted), against 56.7 dB with the folded devices, so the model bin of the input devices is not what costs the spectrum.
 That layout is not kept.
 
+Sequencer flow, placement threads
+---------------------------------
+
+The first run of the stock flow on the sequencer used every core and took 6.5 CPU minutes (5 minutes on a quieter machine) for a block of 94 cells, against a budget of a few minutes.
+The global placer's two passes took 157 and 163 CPU seconds for about 360 iterations, because its threads spin while they wait for work.
+The flow now runs on one thread (``NUM_CORES``) and takes 1.3 CPU minutes, with the same placement, slack and routing figures.
+
 Run time
 --------
 
@@ -266,11 +273,12 @@ The run with the extracted block (a734bf8) took about the same per run, but the 
    * - stability, g2, seqbench
      - 5
      - under 0.5
-   * - faults (stability at three corners)
+   * - faults (stability at three corners, seqbench)
      - 3
      - under 0.5
    * - integrator 1 configuration (DRC, LVS, extraction, ``int1_op``, layout fault)
      - 3
      - about 3
 
-The whole run is about 125 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are most of it.
+The ``flow`` bench was timed alone with ``make flow`` at 1.3 CPU minutes, and ``seqbench`` stays under 0.1 CPU minutes with the overload cases.
+The whole run is about 127 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are most of it.

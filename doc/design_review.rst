@@ -51,7 +51,7 @@ First review
      - After an input beyond full scale the loop sits at +1 for 25 to 47 cycles while valid stays high.
      - serious
      - The sequencer drops valid after 64 equal bits, pulses rst_int and raises valid after the release count.
-     - Not covered yet. The overload detection and the ``overload`` bench are not built, and stand in ``signoff/pending``.
+     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against the wake-up table. The ``overload`` loop bench is not built and stands in ``signoff/pending``.
    * - DR8
      - The noise budget carried too little quantization and flicker noise.
      - serious

@@ -13,7 +13,7 @@ A SystemVerilog sequencer on the 1.6 to 1.95 V logic supply powers the macro up,
   DAC1 ─►┘   mirrors ─► chopper ─►│ C1, gm1, CMFB    ├─►│ C2, gm2,CMFB├─►│ TIA, latch │   └────────┘  │
    ▲                              └──────────────────┘  └─────────────┘  └────────────┘◄── DAC0 ◄────┤
    └─────────────────────────────────────────── DAC2 into integrator 2 ◄─────────────────────────────┘
-  clk, en, rst_n ─► sequencer (VDDL) ─► pd, rst_int, clk_cmp, chop, valid
+  clk, en, rst_n, bit ─► sequencer (VDDL) ─► pd, rst_int, clk_cmp, chop, valid
 ```
 
 The loop is a CIFB structure with NRZ current DACs and a noise transfer function with both zeros at DC and an out-of-band gain of 1.5.
@@ -30,7 +30,8 @@ The figures below come from the whole `signoff run` of commit a734bf8 (2026-12-2
 Its design is the one in this tree.
 Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and the mismatch rows use 10 fixed-seed samples at tt.
 Integrator 1 is extracted in every bench that holds it (each run's cells.spice names it as extracted by Magic), and the other blocks are schematics with estimated wire loads.
-The time-domain model, the sequencer's flow and the overload detection are not built yet, so their rows are open.
+The time-domain model and the overload loop bench are not built yet, so their rows are open.
+The sequencer's rows with its overload detection, and the flow rows, come from `signoff sim` runs of their benches on this tree.
 
 | row | limit | figure | bench, corners |
 |---|---|---|---|
@@ -52,7 +53,9 @@ The time-domain model, the sequencer's flow and the overload detection are not b
 | `bias_startup` | at most 2% | 0.41, 0.82, 0.44% | startup, tt, ss_cold, ff_hot |
 | `sequencer_bench`, `sequencer_reset` | 0 | 0, 0 | seqbench |
 | `sndr`, `sndr_stretch`, `model_agreement` | | not built | model, agree |
-| `flow_*` | | not built | flow |
+| `flow_setup_slow`, `flow_hold_slow` | at least 0 ns | 8.16 ns, 0.634 ns | flow, slow Liberty |
+| `flow_setup_fast`, `flow_hold_fast` | at least 0 ns | 9.29 ns, 0.159 ns | flow, fast Liberty |
+| `flow_routing` | 0 | 0 | flow |
 | `powerdown_clock_stopped` (own) | at most 100 nA | 0.048 nA | pdown, ff_hot |
 | `header_drop` (own) | at most 30 mV | 1.1, 5.4, 0.6 mV | wake, tt, ss_cold, ff_hot |
 | `well_forward_run` (own) | at most 350 mV | 302, 296, 321 mV | wake, tt, ss_cold, ff_hot |
@@ -92,6 +95,7 @@ Both plots are drawn by `doc/plots.py` from the `sine` record at tt of the run o
 | VDDA, VDDL, VSS | supply | | 0.9 to 1.1 V analog, 1.6 to 1.95 V logic, one ground |
 
 The analog top `curwake` (netlist/curwake.spice) has the ports above less clk, en, rst_n and valid, plus pd, rst_int, clk_cmp and chop from the sequencer `curwake_seq` (rtl/curwake_seq.sv), whose outputs drive the analog switches directly at VDDL levels.
+The sequencer also reads bit for its overload detection.
 
 ## Wake-up and modes
 
@@ -134,17 +138,37 @@ In `signoff/curwake.toml` the block has its layout key, so every loop bench and 
 The other blocks are schematics with estimated wire loads.
 The comparator and the retiming flip-flop are the next blocks to be drawn.
 
+## Sequencer flow
+
+`make flow` (flow/run.sh) takes `curwake_seq` through the stock OpenROAD-flow-scripts in `FLOW_HOME` on sky130hd, from synthesis through placement, clock tree and routing to the final database, in build/flow/.
+The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, which are the ends of the VDDL range, with a hold margin of 0.1 ns.
+Timing is repaired after the clock tree is built, because the port budgets count from the tree's mean clock arrival.
+flow/report.tcl then times the routed block one corner at a time on the flow's RCX parasitics (one nominal set for both corners) and prints the five figures of the flow rows.
+The block has 23 flip-flops and 94 cells after synthesis, and the whole flow takes about 1.3 CPU minutes on one thread.
+The setup figures are set by the 10 ns bound on en and rst_n, and the clocked paths keep more than 40 ns at the slow corner.
+
+| port | constraint (flow/constraint.sdc) | reason |
+|---|---|---|
+| clk | 390.625 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold | 2.56 MHz conversion clock |
+| bit_in | 2 to 60 ns after the falling edge of clk | the retiming flip-flop and the level shifter move bit only after that edge |
+| en, rst_n | at most 10 ns to every clear, no hold check | asynchronous, and they reach only the flops' clears, whose release the enable synchroniser covers |
+| pd, rst_int, clk_cmp, chop, valid | settled 150 ns before the next rising edge of clk, 50 fF load | leaves most of a half period to the chip's reader of valid and to the switches |
+
+Every cell and net is derated by 5% early and late, and every input is driven by sky130_fd_sc_hd__buf_2.
+
 ## Use
 
 The project needs these tools, which the machine image provides:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic and Netgen, and the sky130A kit under `PDK_ROOT`.
+- OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, and klayout for the layout script).
 
 | command | what it does |
 |---|---|
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
 | `make layout` | draws integrator 1 into build/layout/curwake_integrator1.gds |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
 | `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |

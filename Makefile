@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout flow tests test signoff plots sines crossings dac junction clean
+.PHONY: all rtl layout flow tests test signoff plots sines overload crossings dac junction clean
 
 all: plots
 
@@ -40,6 +40,13 @@ sines: rtl layout
 	signoff sim signoff/curwake.toml sine --corner ss_cold,ff_hot -j 2 --out build/records/sines \
 	    > build/records/sines.txt 2>&1
 	grep -E '^(row|sine )' build/records/sines.txt
+
+# the overload bench at the extreme corners, once, outside CI
+overload: rtl layout
+	mkdir -p build/records
+	signoff sim signoff/curwake.toml overload --corner ss_cold,ff_hot -j 2 --out build/records/overload \
+	    > build/records/overload.txt 2>&1
+	grep -E '^(row|overload )' build/records/overload.txt
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc sf_low fs_high

@@ -107,6 +107,8 @@ QUIET = {"xp", "xn", "mp", "mn", "yp", "yn", "scp", "scn", "sxp", "sxn", "zp", "
 PHASES = {"chop", "chopb", "straight", "cross", "straight_mid", "cross_mid", "straight_late", "cross_late",
           "nora", "norb", "q", "qb"}
 
+SUPPLIES = {"vss", "vddl", "vdd_sw"}
+
 PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "q", "qb", "chop", "rst_int",
          "vbn", "vcn", "vddl", "vdd_sw", "vss"]
 
@@ -202,7 +204,10 @@ def box(layer, x0, y0, x1, y1):
 
 
 def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    # the corner is snapped and the size added after, so that an off-grid centre
+    # never rounds a contact below its width
+    left, bottom, side = grid(x - size / 2), grid(y - size / 2), grid(size)
+    top.shapes(index[layer]).insert(db.Box(left, bottom, left + side, bottom + side))
 
 
 def pad_stack(x, y, via=True):
@@ -439,18 +444,24 @@ def plan(channels):
         for pin in channel["pins"]:
             net_channels.setdefault(pin.net, set()).add(number)
 
-    # the input nodes take their columns first, mirrored about the middle of their pins, and
-    # keep the other trunks 2.8 um away (phase lines 4.9 um), because a met4 trunk couples
-    # along its whole height; the phase lines also keep 2.1 um from the inp and inn trunks
+    # the input nodes and then the capacitor plates take their columns first, each pair mirrored
+    # about the middle of its pins, and keep the other trunks 2.8 um away (phase lines 4.9 um),
+    # because a met4 trunk couples along its whole height; the phase lines also keep 2.1 um
+    # from the inp and inn trunks
     trunks = {}
     pins = {net: [p.x for c in channels for p in c["pins"] if p.net == net] for net in net_channels}
-    axis = (statistics.mean(pins["xp"]) + statistics.mean(pins["xn"])) / 2
-    start = abs(statistics.median(pins["xp"]) - axis)
-    for step in range(400):
-        offset = start + step * 0.05
-        if all(abs(x - p) >= 0.6 for x, net in ((axis - offset, "xp"), (axis + offset, "xn")) for p in pins[net]):
-            trunks["xp"], trunks["xn"] = axis - offset, axis + offset
-            break
+    for positive, negative in (("xp", "xn"), ("zp", "zn")):
+        axis = (statistics.mean(pins[positive]) + statistics.mean(pins[negative])) / 2
+        side = -1 if statistics.median(pins[positive]) < axis else 1
+        start = abs(statistics.median(pins[positive]) - axis)
+        for step in range(800):
+            offset = start + step * 0.05
+            places = ((axis + side * offset, positive), (axis - side * offset, negative))
+            if all(abs(x - p) >= 0.6 for x, net in places for p in pins[net]) and \
+                    all(abs(x - u) >= spacing(net, other) for x, net in places for other, u in trunks.items()):
+                trunks[positive], trunks[negative] = places[0][0], places[1][0]
+                break
+        assert positive in trunks, f"no columns for {positive} and {negative}"
 
     for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
         if len(net_channels[net]) < 2 or net in trunks:
@@ -473,17 +484,18 @@ def plan(channels):
                 spans[net].append(trunks[net])
         spans = {n: (min(xs) - 0.3, max(xs) + 0.3) for n, xs in spans.items()}
 
-        # quiet nets at the bottom and phase lines at the top, with other tracks or
-        # empty ones between, because met3 still couples 25 aF/um across an empty 2 um gap
+        # quiet nets at the bottom, then the other signals, the supplies and the phase lines at
+        # the top; met3 still couples 25 aF/um across an empty 2 um gap, so the phase lines keep
+        # SHIELD tracks from the quiet nets and two from the other signals, and a supply track
+        # fills that gap where one runs
         assignment = {}
         count = 0
-        quiet = 0
-        for rank in range(3):
+        ends_of = {}
+        for rank in range(4):
             group = [n for n in spans if classify(n) == rank]
-            if rank == 1:
-                quiet = count
-            if rank == 2 and group and quiet:
-                count = max(count, quiet + SHIELD)
+            if rank == 3 and group:
+                count = max(count, ends_of.get(0, 0) + SHIELD if 0 in ends_of else 0,
+                            ends_of.get(1, 0) + 2 if 1 in ends_of else 0)
             ends = []
             for net in sorted(group, key=lambda n: spans[n]):
                 left, right = spans[net]
@@ -496,6 +508,8 @@ def plan(channels):
                     assignment[net] = count + len(ends)
                     ends.append(right)
             count += len(ends)
+            if ends:
+                ends_of[rank] = count
         channel["spans"] = spans
         channel["assignment"] = assignment
         channel["height"] = count * PITCH + 2 * channel["margin"]
@@ -506,15 +520,17 @@ SHIELD = 4
 
 
 def classify(net):
-    return 0 if net in QUIET else 2 if net in PHASES else 1
+    return 0 if net in QUIET else 3 if net in PHASES else 2 if net in SUPPLIES else 1
 
 
 def clash(a, b):
-    return (a in QUIET and b in PHASES) or (a in PHASES and b in QUIET)
+    """a phase line against any net that is neither a phase line nor a supply"""
+    kinds = {classify(a), classify(b)}
+    return 3 in kinds and bool(kinds & {0, 1})
 
 
 def spacing(a, b):
-    inputs = {a, b} & {"xp", "xn"}
+    inputs = {a, b} & {"xp", "xn", "zp", "zn"}
     sources = {a, b} & {"inp", "inn"}
     if inputs:
         return 4.9 if {a, b} & PHASES else 2.8

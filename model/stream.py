@@ -83,8 +83,8 @@ def _numeric(words):
     return True
 
 
-def sample_cycles(time, clk, bit, valid):
-    """bit and valid just before each rising edge of clk, and the clock period"""
+def clock_edges(time, clk):
+    """times of the rising edges of clk, and its swing's midpoint"""
     low, high = np.min(clk), np.max(clk)
     if high - low < 0.5:
         raise RecordError(f"clk swings {high - low:.3g} V only")
@@ -96,13 +96,25 @@ def sample_cycles(time, clk, bit, valid):
         raise RecordError(f"clk has {len(crossing)} rising edges")
     before, after = crossing, crossing + 1
     edges = time[before] + (threshold - clk[before]) * (time[after] - time[before]) / (clk[after] - clk[before])
+    return edges, threshold
+
+
+def sample_times(time, clk):
+    """the moment at which each cycle is sampled, and the clock period"""
+    edges, _ = clock_edges(time, clk)
     period = float(np.median(np.diff(edges)))
 
     # sample 2% of a period ahead of the edge, before anything that the edge moves
     moments = edges - 0.02 * period
-    keep = moments > time[0]
-    bits = np.interp(moments[keep], time, bit) > threshold
-    valids = np.interp(moments[keep], time, valid) > threshold
+    return moments[moments > time[0]], period
+
+
+def sample_cycles(time, clk, bit, valid):
+    """bit and valid just before each rising edge of clk, and the clock period"""
+    _, threshold = clock_edges(time, clk)
+    moments, period = sample_times(time, clk)
+    bits = np.interp(moments, time, bit) > threshold
+    valids = np.interp(moments, time, valid) > threshold
     return bits, valids, period
 
 
@@ -158,6 +170,31 @@ def sndr_db(stream, period, frequency=None):
     return 10 * np.log10(np.sum(power[in_band & signal]) / noise)
 
 
+def overload_figures(moments, bits, valids, start, end, cycles, target):
+    """cycles from the start of an overload to the fall of valid, cycles from its end to
+    the first valid cycle, and the mean error over the window that begins there"""
+    if not moments[0] < start < end < moments[-1]:
+        raise RecordError(f"the overload from {start:g} s to {end:g} s is not inside the record")
+    first = int(np.searchsorted(moments, start))
+    last = int(np.searchsorted(moments, end))
+
+    falls = [n for n in range(max(first, 1), len(valids)) if valids[n - 1] and not valids[n]]
+    if not falls:
+        raise RecordError("valid never falls after the overload starts")
+    if not valids[first - 1]:
+        raise RecordError("valid is low when the overload starts")
+
+    back = np.nonzero(valids[last:])[0]
+    if len(back) == 0:
+        raise RecordError("valid never returns after the overload")
+    begin = last + int(back[0])
+    window = valids[begin:begin + cycles]
+    if len(window) < cycles or not np.all(window):
+        raise RecordError(f"valid does not stay high for {cycles} cycles after it returns")
+    stream = 2.0 * bits[begin:begin + cycles] - 1.0
+    return falls[0] - first, begin - last, mean_error(stream, target)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Stream figures from a wrdata record of v(clk) v(bit) v(valid).")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -176,8 +213,23 @@ def main(arguments=None):
     sndr.add_argument("--name", default="sndr_db")
     sndr.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
 
+    overload = commands.add_parser("overload", help="detection and recovery around an input beyond full scale")
+    overload.add_argument("file")
+    overload.add_argument("--start", type=float, required=True, help="time the overload starts, s")
+    overload.add_argument("--end", type=float, required=True, help="time the input returns, s")
+    overload.add_argument("--target", type=float, required=True)
+    overload.add_argument("--cycles", type=int, default=MEAN_CYCLES)
+
     options = parser.parse_args(arguments)
     try:
+        if options.command == "overload":
+            time, clk, bit, valid = read_record(options.file)
+            moments, _ = sample_times(time, clk)
+            bits, valids, _ = sample_cycles(time, clk, bit, valid)
+            fall, recovery, error = overload_figures(moments, bits, valids, options.start, options.end,
+                                                     options.cycles, options.target)
+            print(f"fall_cycles = {fall}\nrecovery_cycles = {recovery}\nmean_error = {error:.6g}")
+            return 0
         bits, valids, period = sample_cycles(*read_record(options.file))
         if options.burst < 1:
             raise RecordError("--burst counts from 1")

@@ -235,3 +235,81 @@ def test_record_with_equal_print_times():
     bits, valids, period = stream.sample_cycles(time, clk, bit, valid)
     assert len(bits) == 6 and np.all(valids)
     assert period == pytest.approx(PERIOD, rel=1e-3)
+
+
+# overload detection and recovery
+
+def overload_record(fall=116, back=150, count=420):
+    """valid from cycle 10, an overload of ones from cycle 50 to 140, valid low from the
+    given fall to the given return, then three ones in four (mean +0.5)"""
+    bits = np.tile([1, 1, 0, 1], count // 4)
+    bits[50:140] = 1
+    valids = np.arange(count) >= 10
+    valids[fall:back] = False
+    return bits, valids
+
+
+def overload_figures(tmp_path, bits, valids, start=50, end=140, target=0.5):
+    path = write(tmp_path, "o.txt", record(bits, valids))
+    time, clk, bit, valid = stream.read_record(path)
+    moments, _ = stream.sample_times(time, clk)
+    sampled, sampled_valid, _ = stream.sample_cycles(time, clk, bit, valid)
+    return stream.overload_figures(moments, sampled, sampled_valid, start * PERIOD, end * PERIOD, 256, target)
+
+
+def test_overload_known_answer(tmp_path):
+    fall, recovery, error = overload_figures(tmp_path, *overload_record())
+    assert (fall, recovery) == (66, 10)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overload_window_starts_at_the_end_if_valid_came_back_early(tmp_path):
+    bits, valids = overload_record(fall=60, back=100)
+    fall, recovery, error = overload_figures(tmp_path, bits, valids)
+    assert (fall, recovery) == (10, 0)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overload_mean_error_against_the_target(tmp_path):
+    _, _, error = overload_figures(tmp_path, *overload_record(), target=0.25)
+    assert error == pytest.approx(0.25)
+    _, _, error = overload_figures(tmp_path, *overload_record(), target=-0.5)
+    assert error == pytest.approx(1.0)
+
+
+def test_overload_stale_window_counts(tmp_path):
+    bits, valids = overload_record()
+    bits[150:170] = 1
+    _, _, error = overload_figures(tmp_path, bits, valids)
+    assert error == pytest.approx(2 * 5 / 256)
+
+
+@pytest.mark.parametrize("case", ["never_falls", "never_returns", "short_window", "low_at_start", "outside"])
+def test_overload_refuses(tmp_path, case):
+    bits, valids = overload_record()
+    start, end = 50, 140
+    if case == "never_falls":
+        valids[116:150] = True
+    elif case == "never_returns":
+        valids[116:] = False
+    elif case == "short_window":
+        valids[300:310] = False
+    elif case == "low_at_start":
+        valids[:60] = False
+    else:
+        start, end = 50, 500
+    with pytest.raises(stream.RecordError):
+        overload_figures(tmp_path, bits, valids, start=start, end=end)
+
+
+def test_overload_command_prints_three_figures(tmp_path, capsys):
+    bits, valids = overload_record()
+    path = write(tmp_path, "o.txt", record(bits, valids))
+    code = stream.main(["overload", str(path), "--start", str(50 * PERIOD), "--end", str(140 * PERIOD), "--target", "0.5"])
+    assert code == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["fall_cycles = 66", "recovery_cycles = 10", "mean_error = 0"]
+
+
+def test_overload_command_fails_on_a_garbled_record(tmp_path):
+    path = write(tmp_path, "o.txt", "time v(clk)\n0 0\nx y\n")
+    assert stream.main(["overload", str(path), "--start", "1e-6", "--end", "2e-6", "--target", "0.5"]) == 1

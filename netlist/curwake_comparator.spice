@@ -1,5 +1,4 @@
 .subckt curwake_comparator inp inn clk_cmp d vbn vcn vdd_sw vss
-.include netlist/curwake_comparator_wires.spice
 
 * vcn is left open because the reference diode sits near 0.2 V at ss_cold,
 * too low for a cascode under the bias unit
@@ -20,15 +19,21 @@ XMS8 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 p
 XMS9 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMS10 inn vbp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* transimpedance loads, about 20 uS each at the 1.2 uA mean
-XMD1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ holds the input at 0.41 to 0.55 V and 40 to 100 kOhm
-XMD2 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* transimpedance loads, about 20 uS a side at the 1.2 uA mean, two fingers a side for the
+* common-centroid layout
+XMD1 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ w = 5 a side holds the input at 0.41 to 0.55 V and 40 to 100 kOhm
+XMD2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMD3 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMD4 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
-* latch input pair at twice the load's w/l, for speed
-XMI1 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ twice the load w/l, for speed
-XMI2 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* tail switch, driven at vddl levels
-XMT tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ minimum length, fast tail switch
+* latch input pair at twice the load's w/l, for speed, also in two fingers a side
+XMI1 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ twice the load w/l, for speed
+XMI2 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMI3 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMI4 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* tail switch, driven at vddl levels, in two halves for a symmetric latch
+XMT1 tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ minimum length, fast tail switch, w = 3 in all
+XMT2 tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * regeneration, minimum size
 XMN1 xa xb pa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum size, low regeneration capacitance

@@ -1,0 +1,100 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from devices import Block, mirror, part  # noqa: E402
+
+OUT = "build/layout/curwake_comparator.gds"
+
+# devices: kind, drain, gate, source, body, w, l (as netlist/curwake_comparator.spice)
+DEVICES = {
+    "XMB1": ("n", "vbp", "vbn", "vss", "vss", 5, 16),
+    "XMB2": ("p", "vbp", "vbp", "vdd_sw", "vdd_sw", 8, 8),
+    **{f"XMS{i}": ("p", "inp", "vbp", "vdd_sw", "vdd_sw", 8, 8) for i in range(1, 6)},
+    **{f"XMS{i}": ("p", "inn", "vbp", "vdd_sw", "vdd_sw", 8, 8) for i in range(6, 11)},
+    "XMD1": ("n", "inp", "inp", "vss", "vss", 2.5, 4),
+    "XMD2": ("n", "inp", "inp", "vss", "vss", 2.5, 4),
+    "XMD3": ("n", "inn", "inn", "vss", "vss", 2.5, 4),
+    "XMD4": ("n", "inn", "inn", "vss", "vss", 2.5, 4),
+    "XMI1": ("n", "pa", "inp", "tail", "vss", 2.5, 2),
+    "XMI2": ("n", "pa", "inp", "tail", "vss", 2.5, 2),
+    "XMI3": ("n", "pb", "inn", "tail", "vss", 2.5, 2),
+    "XMI4": ("n", "pb", "inn", "tail", "vss", 2.5, 2),
+    "XMT1": ("n", "tail", "clk_cmp", "vss", "vss", 1.5, 0.15),
+    "XMT2": ("n", "tail", "clk_cmp", "vss", "vss", 1.5, 0.15),
+    "XMN1": ("n", "xa", "xb", "pa", "vss", 1, 0.15),
+    "XMN2": ("n", "xb", "xa", "pb", "vss", 1, 0.15),
+    "XMP1": ("p", "xa", "xb", "vdd_sw", "vdd_sw", 1, 0.35),
+    "XMP2": ("p", "xb", "xa", "vdd_sw", "vdd_sw", 1, 0.35),
+    "XMR1": ("p", "xa", "clk_cmp", "vdd_sw", "vdd_sw", 0.42, 0.35),
+    "XMR2": ("p", "xb", "clk_cmp", "vdd_sw", "vdd_sw", 0.42, 0.35),
+    "XMF1": ("p", "ya", "xa", "vdd_sw", "vdd_sw", 0.42, 0.35),
+    "XMF2": ("n", "ya", "xa", "vss", "vss", 0.42, 0.15),
+    "XMF3": ("p", "yb", "xb", "vdd_sw", "vdd_sw", 0.42, 0.35),
+    "XMF4": ("n", "yb", "xb", "vss", "vss", 0.42, 0.15),
+    "XMA1": ("p", "na", "yb", "vdd_sw", "vdd_sw", 1, 0.35),
+    "XMA2": ("p", "d", "db", "na", "vdd_sw", 1, 0.35),
+    "XMA3": ("n", "d", "yb", "vss", "vss", 0.42, 0.15),
+    "XMA4": ("n", "d", "db", "vss", "vss", 0.42, 0.15),
+    "XMA5": ("p", "nb", "ya", "vdd_sw", "vdd_sw", 1, 0.35),
+    "XMA6": ("p", "db", "d", "nb", "vdd_sw", 1, 0.35),
+    "XMA7": ("n", "db", "ya", "vss", "vss", 0.42, 0.15),
+    "XMA8": ("n", "db", "d", "vss", "vss", 0.42, 0.15),
+}
+
+PORTS = ["inp", "inn", "clk_cmp", "d", "vbn", "vcn", "vdd_sw", "vss"]
+
+# the sr latch's series nodes are met1 links inside their row
+LOCAL = {"na", "nb"}
+
+# tracks from the bottom of each channel: the latch's nodes nearest their pads, then the quiet
+# input and bias nets and the supplies; the matched pairs keep an empty track between their two
+# nets, and no complementary pair of the sr latch is side by side, because that coupling counts
+# twice
+RANKS = [{"xa", "xb"}, {"pa", "pb"}, ["ya", "d", "yb", "db"], {"clk_cmp", "tail"}, {"inp", "inn", "vbp"}, None]
+QUIET = RANKS[4]
+
+
+def spacing(a, b):
+    if ({a, b} & QUIET) and not ({a, b} <= QUIET or {a, b} & {"vss", "vdd_sw", "vbn"}):
+        return 2.1
+    return 0.69
+
+
+def folded(name, flip=False, dummy=False):
+    return part(name, flip=flip, fold=True, dummy=dummy)
+
+
+# source units in one row around the reference, inp units (XMS1 to XMS5) at slots -5, -4, 1, 3
+# and 5 and inn units at -3, -2, -1, 2 and 4, whose centroids coincide with the taps counted in
+SOURCES = [
+    folded("XMS1", dummy=True), folded("XMS1"), folded("XMS2"), "tap",
+    folded("XMS6"), folded("XMS7"), folded("XMS8"), "tap",
+    folded("XMB2"), "tap",
+    folded("XMS3", True), folded("XMS9", True), folded("XMS4", True), "tap",
+    folded("XMS10", True), folded("XMS5", True), folded("XMS1", True, True),
+]
+
+# the loads, the latch input pair and the tail switch in one group, each in common centroid
+# about its middle
+LOADS = [part("XMD1", dummy=True), "XMD1", "XMD3", "tap", "XMI1", "XMI3", "XMT1"] + \
+    mirror([part("XMD2", dummy=True), "XMD2", "XMD4", "tap", "XMI2", "XMI4", "XMT2"])
+LATCH_N = [part("XMN1", dummy=True), "XMF2", "XMN1"] + mirror([part("XMN2", dummy=True), "XMF4", "XMN2"])
+LATCH_P = [part("XMP1", dummy=True), "XMF1", "XMR1", "XMP1"] + mirror([part("XMP2", dummy=True), "XMF3", "XMR2", "XMP2"])
+SR_N = ["XMA3", "XMA4"] + mirror(["XMA7", "XMA8"])
+SR_P = ["XMA1", "XMA2"] + mirror(["XMA5", "XMA6"])
+
+# rows from the bottom up, each a list of (well net or None for substrate, members, centred)
+ROWS = [
+    [("vdd_sw", SOURCES, True), (None, ["XMB1"])],
+    [(None, LOADS, True)],
+    [(None, SR_N), (None, LATCH_N, True)],
+    [("vdd_sw", SR_P), ("vdd_sw", LATCH_P, True)],
+]
+
+block = Block("curwake_comparator", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=1, pair_gap=1,
+              pairs=[("inp", "inn"), ("pa", "pb"), ("xa", "xb")], centred=["clk_cmp", "tail"],
+              spacing=spacing)
+block.draw(ROWS, unwired=["vcn"])
+block.write(OUT)

@@ -1,0 +1,438 @@
+import os
+import statistics
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+# device cell: gate across x, far contact row at the bottom, near row at the top,
+# gate contact on the left and the far row brought out on the right
+GATE_X, DIFF_X = 0.6, 1.05
+TAP_WIDTH = 1.4
+GROUP_GAP = 2.4
+PITCH, TRACK = 0.8, 0.4
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def cell_height(l, fingers):
+    return 0.6 + l if fingers == 1 else 0.91 + 2 * l
+
+
+def cell_width(w):
+    return w + 1.95
+
+
+class Pin:
+    def __init__(self, x, y, net):
+        self.x, self.y, self.net = x, y, net
+
+
+def part(name, flip=False, fold=False, dummy=False):
+    """a group member: flip draws the mirror image in the same slot, fold draws two fingers of
+    half the width on one drain, dummy draws a device of that size with every terminal on the body"""
+    return {"name": name, "flip": flip, "fold": fold, "dummy": dummy}
+
+
+def mirror(members):
+    """the right-hand image of a left-hand list of members"""
+    image = []
+    for member in reversed(members):
+        if member == "tap":
+            image.append(member)
+            continue
+        if isinstance(member, str):
+            member = part(member)
+        image.append(dict(member, flip=not member["flip"]))
+    return image
+
+
+class Block:
+    """rows of device groups from the bottom up, a met3 channel above each row, met2 risers from
+    the pads to the channel tracks and met4 trunks between channels
+
+    Every row is shifted so that its centred group (the third element of a group, True) stands on
+    one axis. Matched pairs get trunks and tracks mirrored about that axis, pair_gap empty tracks
+    apart, and a centred net gets
+    two trunks mirrored about it, so that both sides of the axis see the same wiring. Tracks are
+    stacked by rank from the bottom of each channel, with gap empty tracks between ranks. A rank
+    given as a list takes one track for each of its nets, in its order."""
+
+    def __init__(self, name, devices, ports, local=(), ranks=(None,), gap=1, pairs=(), pair_gap=0,
+                 centred=(), spacing=None):
+        self.name = name
+        self.devices = devices
+        self.ports = list(ports)
+        self.local = set(local)
+        self.ranks = list(ranks)
+        self.gap = gap
+        self.pairs = list(pairs)
+        self.pair_gap = pair_gap
+        self.centred = list(centred)
+        self.spacing = spacing or (lambda a, b: 0.69)
+        self.axis = None
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {layer: self.layout.layer(*pair) for layer, pair in LAYERS.items()}
+
+    # shapes
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(
+            db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, net, x0, y0, x1, y1):
+        self.box("met3_pin", x0, y0, x1, y1)
+        centre = db.Trans(db.Vector(grid((x0 + x1) / 2), grid((y0 + y1) / 2)))
+        for layer in ("met3_pin", "met3_label"):
+            self.top.shapes(self.index[layer]).insert(db.Text(net, centre))
+
+    def pad_stack(self, x, y, via=True):
+        """mcon, met1 and via1 on a li landing"""
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.32)
+        if via:
+            self.square("via1", x, y, 0.15)
+
+    # devices
+
+    def mos(self, x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1):
+        """one device, or two fingers of width w around a shared near row (its pin in the middle)"""
+        height = cell_height(l, fingers)
+        width = cell_width(w)
+
+        def X(v):
+            return x0 + width - (v - x0) if flip else v
+
+        def xbox(layer, a, b, c, d):
+            self.box(layer, X(a), b, X(c), d)
+
+        def xsquare(layer, x, y, size):
+            self.square(layer, X(x), y, size)
+
+        dx = x0 + DIFF_X
+        xbox("diff", dx, y0, dx + w, y0 + height)
+
+        gx = x0 + GATE_X
+        gates = [y0 + 0.3] if fingers == 1 else [y0 + 0.3, y0 + 0.61 + l]
+        for bottom in gates:
+            xbox("poly", gx - 0.185, bottom, dx + w + 0.13, bottom + l)
+        yg = (gates[0] + gates[-1] + l) / 2
+        xbox("poly", gx - 0.185, gates[0], gx + 0.185, gates[-1] + l)
+        xsquare("poly", gx, yg, 0.37)
+        xsquare("npc", gx, yg, 0.37)
+        xsquare("licon", gx, yg, 0.17)
+        xsquare("li", gx, yg, 0.33)
+        self.pad_stack(X(gx), yg, gate not in self.local)
+
+        count = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
+        span = (count - 1) * 0.34 + 0.17
+        start = dx + (w - span) / 2
+        fx = dx + w + 0.4
+        nx = dx + w / 2
+        far_rows = [y0 + 0.145, y0 + height - 0.145] if fingers == 2 else [y0 + 0.145]
+        near_y = y0 + height - 0.145 if fingers == 1 else y0 + 0.3 + l + 0.155
+        for i in range(count):
+            cx = start + i * 0.34
+            for row in far_rows + [near_y]:
+                xbox("licon", cx, row - 0.085, cx + 0.17, row + 0.085)
+        for row in far_rows:
+            xbox("li", start - 0.08, row - 0.125, fx + 0.165, row + 0.125)
+        if fingers == 2:
+            xbox("li", fx - 0.165, far_rows[0], fx + 0.165, far_rows[1])
+        xbox("li", start - 0.08, near_y - 0.125, start + span + 0.08, near_y + 0.125)
+        self.pad_stack(X(fx), y0 + 0.145, far not in self.local)
+        self.pad_stack(X(nx), near_y, near not in self.local)
+
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
+        self.box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
+        pins = [Pin(X(gx), yg, gate), Pin(X(nx), near_y, near), Pin(X(fx), y0 + 0.145, far)]
+        return width, pins
+
+    def tap(self, x0, y0, kind, net, height=0.6):
+        self.box("tap", x0 + 0.4, y0, x0 + 1.0, y0 + height)
+
+        # contacts up the whole tap, because the latch-up rules measure from a contact and a
+        # tall row would leave the far corners of its diffusion out of reach
+        count = max(1, int((height - 0.6) / 0.5) + 1)
+        step = (height - 0.6) / (count - 1) if count > 1 else 0.0
+        for i in range(count):
+            self.square("licon", x0 + 0.7, y0 + 0.3 + i * step, 0.17)
+        self.box("li", x0 + 0.535, y0 + 0.135, x0 + 0.865, y0 + 0.465 + (count - 1) * step)
+        self.pad_stack(x0 + 0.7, y0 + 0.3)
+        self.box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + TAP_WIDTH, y0 + height + 0.2)
+        return TAP_WIDTH, [Pin(x0 + 0.7, y0 + 0.3, net)]
+
+    # rows
+
+    def parts(self, members, body):
+        """(kind, w, l, gate, near, far, flip, fingers) for every member, None for a tap"""
+        drawn = []
+        for member in members:
+            if member == "tap":
+                drawn.append(None)
+                continue
+            if isinstance(member, str):
+                member = part(member)
+            kind, drain, gate, source, _, w, l = self.devices[member["name"]]
+            fingers = 2 if member["fold"] else 1
+            if member["dummy"]:
+                drain = gate = source = body
+            drawn.append((kind, w / fingers, l, gate, drain, source, member["flip"], fingers))
+        return drawn
+
+    def group_width(self, members):
+        drawn = self.parts(members, "vss")
+        return 2 * TAP_WIDTH + sum(TAP_WIDTH if d is None else cell_width(d[1]) for d in drawn)
+
+    def row_offset(self, groups):
+        """distance from the left end of a row to the middle of its centred group"""
+        x = 0.0
+        for group in groups:
+            if group[0] == "gap":
+                x += group[1]
+                continue
+            width = self.group_width(group[1])
+            if len(group) > 2 and group[2]:
+                return x + width / 2
+            x += width + GROUP_GAP
+        return (x - GROUP_GAP) / 2
+
+    def place(self, rows, heights):
+        """draw the rows from the bottom up, each channel given its height; return the channels"""
+        offsets = [self.row_offset(groups) for groups in rows]
+        self.axis = round(max(offsets), 2)
+        channels = []
+        y = 0.0
+        for groups, offset, height in zip(rows, offsets, heights):
+
+            # taps run the height of their group and stand at both ends of it, and each
+            # well is cut to its own group
+            x = round(self.axis - offset, 2)
+            row_y = y + 0.8
+            pins = []
+            tallest = 0.6
+            for well, members, *_ in groups:
+                if well == "gap":
+                    x += members
+                    continue
+                kind = "p" if well else "n"
+                body = well or "vss"
+                drawn = self.parts(members, body)
+                rise = max(cell_height(d[2], d[7]) for d in drawn if d)
+                tallest = max(tallest, rise)
+                start = x
+                for device in [None] + drawn + [None]:
+                    if device is None:
+                        size, found = self.tap(x, row_y, kind, body, rise)
+                    else:
+                        size, found = self.mos(x, row_y, *device)
+                    pins += found
+                    x += size
+                if well:
+                    self.box("nwell", start - 0.4, row_y - 0.6, x + 0.4, row_y + rise + 0.6)
+                x += GROUP_GAP
+
+            # local nets: a riser from every pad to one met1 link just over the highest pad,
+            # with no overlap between links and no taller pad under one
+            spans = []
+            for net in sorted({p.net for p in pins if p.net in self.local}):
+                xs = [p.x for p in pins if p.net == net]
+                link_y = max(p.y for p in pins if p.net == net) + 0.45
+                left, right = min(xs), max(xs)
+                assert all(r + 0.3 < left or right + 0.3 < l for l, r in spans), f"{net} link overlaps another"
+                assert all(p.y + 0.37 < link_y for p in pins
+                           if p.net != net and left - 0.3 < p.x < right + 0.3), f"{net} link crosses a taller pad"
+                spans.append((left, right))
+                for pin in pins:
+                    if pin.net == net:
+                        self.box("met1", pin.x - 0.07, pin.y, pin.x + 0.07, link_y + 0.07)
+                self.box("met1", left - 0.07, link_y - 0.07, right + 0.07, link_y + 0.07)
+            pins = [p for p in pins if p.net not in self.local]
+
+            xs = sorted(p.x for p in pins)
+            for a, b in zip(xs, xs[1:]):
+                assert b - a > 0.449, f"pins too close at x = {a:.3f} and {b:.3f}"
+
+            y = row_y + tallest + 0.7
+            channels.append({"y0": y, "margin": 0.5, "pins": pins})
+            y += height
+        return channels
+
+    # routing
+
+    def rank(self, net):
+        for number, nets in enumerate(self.ranks):
+            if nets is not None and net in nets:
+                return number
+        return self.ranks.index(None)
+
+    def partner(self, net):
+        for left, right in self.pairs:
+            if net == left:
+                return right
+            if net == right:
+                return left
+        return None
+
+    def free(self, net, columns, trunks, pins):
+        return all(abs(x - p) >= 0.6 for x in columns for p in pins[net]) and \
+            all(abs(x - u) >= self.spacing(net, other) for x in columns for other, us in trunks.items() for u in us)
+
+    def plan(self, channels):
+        """trunk columns and track numbers; only the x of every pin matters here"""
+        net_channels = {}
+        for number, channel in enumerate(channels):
+            for pin in channel["pins"]:
+                net_channels.setdefault(pin.net, set()).add(number)
+        pins = {net: [p.x for c in channels for p in c["pins"] if p.net == net] for net in net_channels}
+        axis = self.axis
+
+        # mirrored columns first: a pair at axis -+ offset, a centred net on both
+        trunks = {}
+        for left_net, right_net in self.pairs + [(net, net) for net in self.centred]:
+            if len(net_channels.get(left_net, ())) < 2:
+                continue
+            start = min(abs(statistics.median(pins[left_net]) - axis), 20.0)
+            for step in range(800):
+                offset = start + step * 0.05 if step < 400 else start - (step - 399) * 0.05
+                if offset < 0.35:
+                    continue
+                columns = {left_net: [axis - offset], right_net: [axis + offset]}
+                if left_net == right_net:
+                    columns = {left_net: [axis - offset, axis + offset]}
+                if all(self.free(net, xs, trunks, pins) for net, xs in columns.items()):
+                    trunks.update(columns)
+                    break
+
+        for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
+            if len(net_channels[net]) < 2 or net in trunks:
+                continue
+            want = statistics.median(pins[net])
+            for k in sorted(range(1, 400), key=lambda k: abs(k * 0.7 - want)):
+                if self.free(net, [k * 0.7], trunks, pins):
+                    trunks[net] = [k * 0.7]
+                    break
+        missing = {n for n in net_channels if len(net_channels[n]) > 1} - set(trunks)
+        assert not missing, f"no trunk column for {sorted(missing)}"
+
+        for channel in channels:
+            spans = {}
+            for pin in channel["pins"]:
+                spans.setdefault(pin.net, []).append(pin.x)
+            for net in spans:
+                spans[net] += trunks.get(net, [])
+            spans = {n: (min(xs) - 0.3, max(xs) + 0.3) for n, xs in spans.items()}
+
+            # the tracks of a pair are mirror images and those of a centred net symmetric
+            for net in spans:
+                image = self.partner(net) or (net if net in self.centred else None)
+                if image in spans:
+                    left = min(spans[net][0], 2 * axis - spans[image][1])
+                    right = max(spans[net][1], 2 * axis - spans[image][0])
+                    spans[net] = (left, right)
+                    spans[image] = (2 * axis - right, 2 * axis - left)
+
+            # a pair takes two tracks of its own, pair_gap apart; other nets share a track
+            # where their spans leave room
+            assignment = {}
+            count = 0
+            for rank in range(len(self.ranks)):
+                group = [n for n in spans if self.rank(n) == rank]
+                if not group:
+                    continue
+                if count:
+                    count += self.gap
+                for left, right in self.pairs:
+                    if left in group and right in group:
+                        assignment[left], assignment[right] = count, count + 1 + self.pair_gap
+                        count += 2 + self.pair_gap
+                if isinstance(self.ranks[rank], (list, tuple)):
+                    for net in self.ranks[rank]:
+                        if net in group:
+                            assignment[net] = count
+                            count += 1
+                    continue
+                ends = []
+                for net in sorted((n for n in group if n not in assignment), key=lambda n: spans[n]):
+                    left, right = spans[net]
+                    for k, end in enumerate(ends):
+                        if end + 0.6 < left:
+                            ends[k] = right
+                            assignment[net] = count + k
+                            break
+                    else:
+                        assignment[net] = count + len(ends)
+                        ends.append(right)
+                count += len(ends)
+            channel["spans"] = spans
+            channel["assignment"] = assignment
+            channel["height"] = count * PITCH + 2 * channel["margin"]
+        return trunks
+
+    def route(self, channels, trunks):
+        trunk_ys = {}
+        for channel in channels:
+            base = channel["y0"] + channel["margin"] + PITCH / 2
+            ys = {net: base + k * PITCH for net, k in channel["assignment"].items()}
+            channel["ys"] = ys
+            for net, (left, right) in channel["spans"].items():
+                self.box("met3", left, ys[net] - TRACK / 2, right, ys[net] + TRACK / 2)
+                for x in trunks.get(net, []):
+                    self.square("via3", x, ys[net], 0.2)
+                if net in trunks:
+                    trunk_ys.setdefault(net, []).append(ys[net])
+            for pin in channel["pins"]:
+                low, high = sorted((pin.y, ys[pin.net]))
+                self.box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
+                self.square("via2", pin.x, ys[pin.net], 0.2)
+        for net, ys in trunk_ys.items():
+            for x in trunks[net]:
+                self.box("met4", x - 0.17, min(ys) - 0.2, x + 0.17, max(ys) + 0.2)
+
+        labelled = set()
+        for channel in channels:
+            for net, y in channel["ys"].items():
+                if net in self.ports and net not in labelled:
+                    left, right = channel["spans"][net]
+                    self.label(net, left, y - TRACK / 2, right, y + TRACK / 2)
+                    labelled.add(net)
+        return labelled
+
+    def draw(self, rows, unwired=()):
+        """place, plan, then place again with the channel heights and route; a port in unwired
+        has no device in the block and gets a labelled met3 stub over the top channel"""
+        channels = self.place(rows, [0.0] * len(rows))
+        trunks = self.plan(channels)
+        heights = [c["height"] for c in channels]
+        self.top.clear()
+        channels = self.place(rows, heights)
+        self.plan(channels)
+        labelled = self.route(channels, trunks)
+
+        y = channels[-1]["y0"] + channels[-1]["height"] + 0.5
+        for number, net in enumerate(unwired):
+            self.box("met3", number * 3.0, y, number * 3.0 + 2.0, y + TRACK)
+            self.label(net, number * 3.0, y, number * 3.0 + 2.0, y + TRACK)
+            labelled.add(net)
+        missing = set(self.ports) - labelled
+        assert not missing, f"ports without a track: {sorted(missing)}"
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+        extent = self.top.dbbox()
+        print(f"{path}: {extent.width():.1f} x {extent.height():.1f} um, {extent.width() * extent.height():.0f} um2")

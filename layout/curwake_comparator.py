@@ -48,12 +48,17 @@ PORTS = ["inp", "inn", "clk_cmp", "d", "vbn", "vcn", "vdd_sw", "vss"]
 # the sr latch's series nodes are met1 links inside their row
 LOCAL = {"na", "nb"}
 
-# tracks from the bottom of each channel: the latch's nodes nearest their pads, then the quiet
-# input and bias nets and the supplies; the matched pairs keep an empty track between their two
-# nets, and no complementary pair of the sr latch is side by side, because that coupling counts
-# twice
-RANKS = [{"xa", "xb"}, {"pa", "pb"}, ["ya", "d", "yb", "db"], {"clk_cmp", "tail"}, {"inp", "inn", "vbp"}, None]
-QUIET = RANKS[4]
+# tracks from the bottom of each channel. The matched pairs come first, each between two supply
+# tracks, because a femtofarad more on one latch node (xa or pa) moves the offset by 50 to 70 nA.
+RANKS = [
+    [("shield", "vss"), "pa", "pb", ("shield", "vdd_sw"), "inp", "inn", ("shield", "vdd_sw")],
+    ["d", "ya", "yb", "db"],
+    [("shield", "vss"), "xa", "xb", "vdd_sw"],
+    ["clk_cmp", "tail"],
+    {"vbp"},
+    None,
+]
+QUIET = {"inp", "inn", "vbp"}
 
 
 def spacing(a, b):
@@ -76,25 +81,34 @@ SOURCES = [
     folded("XMS10", True), folded("XMS5", True), folded("XMS1", True, True),
 ]
 
-# the loads, the latch input pair and the tail switch in one group, each in common centroid
-# about its middle
-LOADS = [part("XMD1", dummy=True), "XMD1", "XMD3", "tap", "XMI1", "XMI3", "XMT1"] + \
-    mirror([part("XMD2", dummy=True), "XMD2", "XMD4", "tap", "XMI2", "XMI4", "XMT2"])
-LATCH_N = [part("XMN1", dummy=True), "XMF2", "XMN1"] + mirror([part("XMN2", dummy=True), "XMF4", "XMN2"])
-LATCH_P = [part("XMP1", dummy=True), "XMF1", "XMR1", "XMP1"] + mirror([part("XMP2", dummy=True), "XMF3", "XMR2", "XMP2"])
+# the loads and the latch input pair as cross-coupled quads over two rows, so that each side has
+# the other's mirror image and both share one centroid; the tail switch halves stand in the middle
+# of the first row and shorted copies of them in the second
+CROSS_UPPER = [part("XMD1", dummy=True), "XMD1", "XMI1", "XMT1", "tap"] + \
+    mirror([part("XMD3", dummy=True), "XMD3", "XMI3", "XMT2"])
+CROSS_LOWER = [part("XMD4", dummy=True), "XMD4", "XMI4", part("XMT1", dummy=True), "tap"] + \
+    mirror([part("XMD2", dummy=True), "XMD2", "XMI2", part("XMT2", dummy=True)])
+
+# the latch and the sr latch in an nmos row and a pmos row on either side of one channel, each
+# latch pmos device upside down over the nmos device that shares its gate and drain
+LATCH_N = ["XMF2", "XMN1"] + mirror(["XMF4", "XMN2"])
+LATCH_P = ["XMR1", "XMF1", "XMP1"] + mirror(["XMR2", "XMF3", "XMP2"])
 SR_N = ["XMA3", "XMA4"] + mirror(["XMA7", "XMA8"])
 SR_P = ["XMA1", "XMA2"] + mirror(["XMA5", "XMA6"])
 
-# rows from the bottom up, each a list of (well net or None for substrate, members, centred)
+# rows from the bottom up, each a list of (well net or None for substrate, members, centred), or
+# ("down", groups) for a row whose pins go down into the channel of the row below, or ("split",
+# groups) for one whose sources and taps go down
 ROWS = [
     [("vdd_sw", SOURCES, True), (None, ["XMB1"])],
-    [(None, LOADS, True)],
-    [(None, SR_N), (None, LATCH_N, True)],
-    [("vdd_sw", SR_P), ("vdd_sw", LATCH_P, True)],
+    [(None, CROSS_LOWER, True)],
+    [(None, CROSS_UPPER, True)],
+    ("split", [(None, SR_N), (None, LATCH_N, True)]),
+    ("down", [("vdd_sw", SR_P, {"upside"}), ("vdd_sw", LATCH_P, {"centred", "upside"})]),
 ]
 
-block = Block("curwake_comparator", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=1, pair_gap=1,
-              pairs=[("inp", "inn"), ("pa", "pb"), ("xa", "xb")], centred=["clk_cmp", "tail"],
-              spacing=spacing)
+block = Block("curwake_comparator", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=0,
+              pairs=[("inp", "inn"), ("pa", "pb"), ("xa", "xb")],
+              centred=["clk_cmp", "tail", "vss", "vdd_sw"], spacing=spacing, pitch=0.7)
 block.draw(ROWS, unwired=["vcn"])
 block.write(OUT)

@@ -32,8 +32,9 @@ def cell_width(w):
 
 
 class Pin:
-    def __init__(self, x, y, net):
-        self.x, self.y, self.net = x, y, net
+    def __init__(self, x, y, net, role, above=False):
+        self.x, self.y, self.net, self.role, self.above = x, y, net, role, above
+        self.upside = False
 
 
 def part(name, flip=False, fold=False, dummy=False):
@@ -63,16 +64,19 @@ class Block:
     one axis. Matched pairs get trunks and tracks mirrored about that axis, pair_gap empty tracks
     apart, and a centred net gets
     two trunks mirrored about it, so that both sides of the axis see the same wiring. Tracks are
-    stacked by rank from the bottom of each channel, with gap empty tracks between ranks. A rank
-    given as a list takes one track for each of its nets, in its order."""
+    stacked by rank from the bottom of each channel (channel_ranks can give a channel its own),
+    with gap empty tracks between ranks. A rank given as a list takes one track for each of its
+    nets, in its order."""
 
-    def __init__(self, name, devices, ports, local=(), ranks=(None,), gap=1, pairs=(), pair_gap=0,
-                 centred=(), spacing=None):
+    def __init__(self, name, devices, ports, local=(), ranks=(None,), channel_ranks=None, gap=1, pairs=(),
+                 pair_gap=0, centred=(), spacing=None, pitch=PITCH):
         self.name = name
         self.devices = devices
         self.ports = list(ports)
         self.local = set(local)
         self.ranks = list(ranks)
+        self.channel_ranks = channel_ranks or {}
+        self.pitch = pitch
         self.gap = gap
         self.pairs = list(pairs)
         self.pair_gap = pair_gap
@@ -108,19 +112,23 @@ class Block:
 
     # devices
 
-    def mos(self, x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1):
-        """one device, or two fingers of width w around a shared near row (its pin in the middle)"""
+    def mos(self, x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1, upside=False):
+        """one device, or two fingers of width w around a shared near row (its pin in the middle);
+        flip mirrors the cell in x and upside in y"""
         height = cell_height(l, fingers)
         width = cell_width(w)
 
         def X(v):
             return x0 + width - (v - x0) if flip else v
 
+        def Y(v):
+            return y0 + height - (v - y0) if upside else v
+
         def xbox(layer, a, b, c, d):
-            self.box(layer, X(a), b, X(c), d)
+            self.box(layer, X(a), Y(b), X(c), Y(d))
 
         def xsquare(layer, x, y, size):
-            self.square(layer, X(x), y, size)
+            self.square(layer, X(x), Y(y), size)
 
         dx = x0 + DIFF_X
         xbox("diff", dx, y0, dx + w, y0 + height)
@@ -135,7 +143,7 @@ class Block:
         xsquare("npc", gx, yg, 0.37)
         xsquare("licon", gx, yg, 0.17)
         xsquare("li", gx, yg, 0.33)
-        self.pad_stack(X(gx), yg, gate not in self.local)
+        self.pad_stack(X(gx), Y(yg), gate not in self.local)
 
         count = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
         span = (count - 1) * 0.34 + 0.17
@@ -153,13 +161,14 @@ class Block:
         if fingers == 2:
             xbox("li", fx - 0.165, far_rows[0], fx + 0.165, far_rows[1])
         xbox("li", start - 0.08, near_y - 0.125, start + span + 0.08, near_y + 0.125)
-        self.pad_stack(X(fx), y0 + 0.145, far not in self.local)
-        self.pad_stack(X(nx), near_y, near not in self.local)
+        self.pad_stack(X(fx), Y(y0 + 0.145), far not in self.local)
+        self.pad_stack(X(nx), Y(near_y), near not in self.local)
 
         implant = "nsdm" if kind == "n" else "psdm"
         self.box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
         self.box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
-        pins = [Pin(X(gx), yg, gate), Pin(X(nx), near_y, near), Pin(X(fx), y0 + 0.145, far)]
+        pins = [Pin(X(gx), Y(yg), gate, "gate"), Pin(X(nx), Y(near_y), near, "near"),
+                Pin(X(fx), Y(y0 + 0.145), far, "far")]
         return width, pins
 
     def tap(self, x0, y0, kind, net, height=0.6):
@@ -174,7 +183,7 @@ class Block:
         self.box("li", x0 + 0.535, y0 + 0.135, x0 + 0.865, y0 + 0.465 + (count - 1) * step)
         self.pad_stack(x0 + 0.7, y0 + 0.3)
         self.box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + TAP_WIDTH, y0 + height + 0.2)
-        return TAP_WIDTH, [Pin(x0 + 0.7, y0 + 0.3, net)]
+        return TAP_WIDTH, [Pin(x0 + 0.7, y0 + 0.3, net, "tap")]
 
     # rows
 
@@ -198,26 +207,47 @@ class Block:
         drawn = self.parts(members, "vss")
         return 2 * TAP_WIDTH + sum(TAP_WIDTH if d is None else cell_width(d[1]) for d in drawn)
 
-    def row_offset(self, groups):
+    @staticmethod
+    def unpack(row):
+        """(direction, groups) of a row, which is a list of groups, ("down", groups) or
+        ("split", groups)"""
+        if row and row[0] in ("down", "split"):
+            return row[0], row[1]
+        return "up", row
+
+    @staticmethod
+    def options(group):
+        """a group's third element: True for centred, or a set of "centred" and "upside"""
+        if len(group) < 3 or not group[2]:
+            return set()
+        return {"centred"} if group[2] is True else set(group[2])
+
+    def row_offset(self, row):
         """distance from the left end of a row to the middle of its centred group"""
+        _, groups = self.unpack(row)
         x = 0.0
         for group in groups:
             if group[0] == "gap":
                 x += group[1]
                 continue
             width = self.group_width(group[1])
-            if len(group) > 2 and group[2]:
+            if "centred" in self.options(group):
                 return x + width / 2
             x += width + GROUP_GAP
         return (x - GROUP_GAP) / 2
 
     def place(self, rows, heights):
-        """draw the rows from the bottom up, each channel given its height; return the channels"""
-        offsets = [self.row_offset(groups) for groups in rows]
+        """draw the rows from the bottom up, each channel given its height; return the channels.
+        A row's pins go up to a channel of its own, or down into the channel of the row below, or
+        split, with the far and tap pads down and the others up.
+        The far pads of a group's body net join a met1 rail under the group."""
+        offsets = [self.row_offset(row) for row in rows]
         self.axis = round(max(offsets), 2)
         channels = []
         y = 0.0
-        for groups, offset, height in zip(rows, offsets, heights):
+        for row, offset in zip(rows, offsets):
+            direction, groups = self.unpack(row)
+            assert direction == "up" or channels, "a row whose pins go down needs a channel below it"
 
             # taps run the height of their group and stand at both ends of it, and each
             # well is cut to its own group
@@ -225,41 +255,63 @@ class Block:
             row_y = y + 0.8
             pins = []
             tallest = 0.6
-            for well, members, *_ in groups:
+            for group in groups:
+                well, members = group[:2]
                 if well == "gap":
                     x += members
                     continue
+                upside = "upside" in self.options(group)
                 kind = "p" if well else "n"
                 body = well or "vss"
                 drawn = self.parts(members, body)
                 rise = max(cell_height(d[2], d[7]) for d in drawn if d)
                 tallest = max(tallest, rise)
                 start = x
+                found_here = []
                 for device in [None] + drawn + [None]:
                     if device is None:
                         size, found = self.tap(x, row_y, kind, body, rise)
                     else:
-                        size, found = self.mos(x, row_y, *device)
-                    pins += found
+                        size, found = self.mos(x, row_y, *device, upside=upside)
+                    for pin in found:
+                        pin.upside = upside
+                    found_here += found
                     x += size
                 if well:
                     self.box("nwell", start - 0.4, row_y - 0.6, x + 0.4, row_y + rise + 0.6)
                 x += GROUP_GAP
 
-            # local nets: a riser from every pad to one met1 link just over the highest pad,
-            # with no overlap between links and no taller pad under one
+                # body rail under the group (over it when upside); the taps still reach the channel
+                rail = [p for p in found_here if p.net == body and p.role == "far"]
+                taps = [p for p in found_here if p.net == body and p.role == "tap"]
+                if rail:
+                    rail_y = row_y + rise + 0.45 if upside else row_y - 0.45
+                    for pin in rail + taps:
+                        self.box("met1", pin.x - 0.07, min(rail_y, pin.y) - 0.07, pin.x + 0.07, max(rail_y, pin.y) + 0.07)
+                    for pin in rail:
+                        self.square("met2", pin.x, pin.y, 0.32)
+                    xs = [p.x for p in rail + taps]
+                    self.box("met1", min(xs) - 0.07, rail_y - 0.07, max(xs) + 0.07, rail_y + 0.07)
+                pins += [p for p in found_here if p not in rail]
+
+            # local nets: a riser from every pad to one met1 link just over the highest pad (under
+            # the lowest in an upside group), with no overlap between links and no pad beyond one
             spans = []
             for net in sorted({p.net for p in pins if p.net in self.local}):
                 xs = [p.x for p in pins if p.net == net]
-                link_y = max(p.y for p in pins if p.net == net) + 0.45
+                upside = all(p.upside for p in pins if p.net == net)
+                if upside:
+                    link_y = min(p.y for p in pins if p.net == net) - 0.45
+                else:
+                    link_y = max(p.y for p in pins if p.net == net) + 0.45
                 left, right = min(xs), max(xs)
                 assert all(r + 0.3 < left or right + 0.3 < l for l, r in spans), f"{net} link overlaps another"
-                assert all(p.y + 0.37 < link_y for p in pins
-                           if p.net != net and left - 0.3 < p.x < right + 0.3), f"{net} link crosses a taller pad"
+                assert all(abs(p.y - link_y) > 0.37 and (p.y > link_y) == upside for p in pins
+                           if p.net != net and left - 0.3 < p.x < right + 0.3), f"{net} link crosses a pad"
                 spans.append((left, right))
                 for pin in pins:
                     if pin.net == net:
-                        self.box("met1", pin.x - 0.07, pin.y, pin.x + 0.07, link_y + 0.07)
+                        self.box("met1", pin.x - 0.07, min(pin.y, link_y) - 0.07, pin.x + 0.07, max(pin.y, link_y) + 0.07)
                 self.box("met1", left - 0.07, link_y - 0.07, right + 0.07, link_y + 0.07)
             pins = [p for p in pins if p.net not in self.local]
 
@@ -268,17 +320,26 @@ class Block:
                 assert b - a > 0.449, f"pins too close at x = {a:.3f} and {b:.3f}"
 
             y = row_y + tallest + 0.7
+            if direction != "up":
+                low = [p for p in pins if direction == "down" or p.role in ("far", "tap")]
+                for pin in low:
+                    pin.above = True
+                channels[-1]["pins"] += low
+                pins = [p for p in pins if p not in low]
+                if not pins:
+                    continue
             channels.append({"y0": y, "margin": 0.5, "pins": pins})
-            y += height
+            y += heights[len(channels) - 1]
         return channels
 
     # routing
 
-    def rank(self, net):
-        for number, nets in enumerate(self.ranks):
+    @staticmethod
+    def rank(net, ranks):
+        for number, nets in enumerate(ranks):
             if nets is not None and net in nets:
                 return number
-        return self.ranks.index(None)
+        return ranks.index(None)
 
     def partner(self, net):
         for left, right in self.pairs:
@@ -291,6 +352,44 @@ class Block:
     def free(self, net, columns, trunks, pins):
         return all(abs(x - p) >= 0.6 for x in columns for p in pins[net]) and \
             all(abs(x - u) >= self.spacing(net, other) for x in columns for other, us in trunks.items() for u in us)
+
+    @staticmethod
+    def apart(a, b):
+        return a[1] + 0.6 < b[0] or b[1] + 0.6 < a[0]
+
+    def stack(self, order, spans, trunks, assignment, count):
+        """an ordered rank: one track for each net present, in order, and a shield track of a
+        supply, ("shield", net), between nets; a shield spans every net of its rank"""
+        present = [item for item in order if isinstance(item, tuple) or item in spans]
+        items = []
+        for item in present:
+            if not (isinstance(item, tuple) and items and isinstance(items[-1], tuple)):
+                items.append(item)
+        nets = [item for item in items if not isinstance(item, tuple)]
+        if not nets:
+            return count
+        left = min(spans[n][0] for n in nets)
+        right = max(spans[n][1] for n in nets)
+        previous = None
+        for item in items:
+            if isinstance(item, tuple):
+                net = item[1]
+                assert net in trunks, f"shield net {net} has no trunk"
+                xs = [x for x in trunks[net]]
+                spans[("shield", net, count)] = (min([left] + [x - 0.3 for x in xs]), max([right] + [x + 0.3 for x in xs]))
+                assignment[("shield", net, count)] = count
+                count += 1
+                previous = None
+                continue
+            partner = self.partner(item)
+            if previous is not None and partner == previous and self.apart(spans[item], spans[previous]):
+                assignment[item] = assignment[previous]
+                previous = None
+                continue
+            assignment[item] = count
+            count += 1
+            previous = item
+        return count
 
     def plan(self, channels):
         """trunk columns and track numbers; only the x of every pin matters here"""
@@ -329,7 +428,8 @@ class Block:
         missing = {n for n in net_channels if len(net_channels[n]) > 1} - set(trunks)
         assert not missing, f"no trunk column for {sorted(missing)}"
 
-        for channel in channels:
+        for number, channel in enumerate(channels):
+            ranks = self.channel_ranks.get(number, self.ranks)
             spans = {}
             for pin in channel["pins"]:
                 spans.setdefault(pin.net, []).append(pin.x)
@@ -346,26 +446,27 @@ class Block:
                     spans[net] = (left, right)
                     spans[image] = (2 * axis - right, 2 * axis - left)
 
-            # a pair takes two tracks of its own, pair_gap apart; other nets share a track
-            # where their spans leave room
+            # ranks from the bottom up; a pair shares one track where its mirrored spans leave
+            # room and takes two of its own otherwise
             assignment = {}
             count = 0
-            for rank in range(len(self.ranks)):
-                group = [n for n in spans if self.rank(n) == rank]
+            for rank in range(len(ranks)):
+                group = [n for n in spans if isinstance(n, str) and self.rank(n, ranks) == rank]
                 if not group:
                     continue
                 if count:
                     count += self.gap
+                if isinstance(ranks[rank], (list, tuple)):
+                    count = self.stack(ranks[rank], spans, trunks, assignment, count)
+                    continue
                 for left, right in self.pairs:
                     if left in group and right in group:
-                        assignment[left], assignment[right] = count, count + 1 + self.pair_gap
-                        count += 2 + self.pair_gap
-                if isinstance(self.ranks[rank], (list, tuple)):
-                    for net in self.ranks[rank]:
-                        if net in group:
-                            assignment[net] = count
+                        if self.apart(spans[left], spans[right]):
+                            assignment[left] = assignment[right] = count
                             count += 1
-                    continue
+                        else:
+                            assignment[left], assignment[right] = count, count + 1 + self.pair_gap
+                            count += 2 + self.pair_gap
                 ends = []
                 for net in sorted((n for n in group if n not in assignment), key=lambda n: spans[n]):
                     left, right = spans[net]
@@ -380,25 +481,52 @@ class Block:
                 count += len(ends)
             channel["spans"] = spans
             channel["assignment"] = assignment
-            channel["height"] = count * PITCH + 2 * channel["margin"]
+            channel["height"] = count * self.pitch + 2 * channel["margin"]
         return trunks
 
     def route(self, channels, trunks):
         trunk_ys = {}
         for channel in channels:
-            base = channel["y0"] + channel["margin"] + PITCH / 2
-            ys = {net: base + k * PITCH for net, k in channel["assignment"].items()}
+            base = channel["y0"] + channel["margin"] + self.pitch / 2
+            ys = {key: base + k * self.pitch for key, k in channel["assignment"].items()}
             channel["ys"] = ys
-            for net, (left, right) in channel["spans"].items():
-                self.box("met3", left, ys[net] - TRACK / 2, right, ys[net] + TRACK / 2)
+            for key, (left, right) in channel["spans"].items():
+                net = key[1] if isinstance(key, tuple) else key
+                self.box("met3", left, ys[key] - TRACK / 2, right, ys[key] + TRACK / 2)
                 for x in trunks.get(net, []):
-                    self.square("via3", x, ys[net], 0.2)
+                    if left <= x <= right:
+                        self.square("via3", x, ys[key], 0.2)
                 if net in trunks:
-                    trunk_ys.setdefault(net, []).append(ys[net])
+                    trunk_ys.setdefault(net, []).append(ys[key])
+
+            # a pair's risers all reach the farther of its two tracks, so that both nets carry
+            # the same met2
+            risers = []
             for pin in channel["pins"]:
-                low, high = sorted((pin.y, ys[pin.net]))
-                self.box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
-                self.square("via2", pin.x, ys[pin.net], 0.2)
+                reach = [pin.y, ys[pin.net]]
+                partner = self.partner(pin.net)
+                if partner in ys:
+                    reach.append(ys[partner])
+                low, high = min(reach) - 0.185, max(reach) + 0.185
+                self.box("met2", pin.x - 0.14, low, pin.x + 0.14, high)
+
+                # a riser from the far side within a via of one of its own net shares that via
+                twin = [other for other, *_ in risers if other.net == pin.net and other.above != pin.above
+                        and abs(other.x - pin.x) < 0.45]
+                if twin:
+                    track = ys[pin.net]
+                    self.box("met2", min(pin.x, twin[0].x) - 0.14, track - 0.185, max(pin.x, twin[0].x) + 0.14,
+                             track + 0.185)
+                else:
+                    self.square("via2", pin.x, ys[pin.net], 0.2)
+                risers.append((pin, low, high))
+
+            # risers from the rows on both sides of a shared channel must not meet
+            meetings = [f"{pin.net} and {other.net} at x = {pin.x:.2f}"
+                        for pin, low, high in risers for other, other_low, other_high in risers
+                        if not pin.above and other.above and pin.net != other.net and
+                        abs(pin.x - other.x) < 0.45 and high + 0.14 > other_low]
+            assert not meetings, "risers meet: " + ", ".join(meetings)
         for net, ys in trunk_ys.items():
             for x in trunks[net]:
                 self.box("met4", x - 0.17, min(ys) - 0.2, x + 0.17, max(ys) + 0.2)

@@ -96,7 +96,7 @@ LATCH_P = ["XMR1", "XMF1", "XMP1"] + mirror(["XMR2", "XMF3", "XMP2"])
 SR_N = ["XMA3", "XMA4"] + mirror(["XMA7", "XMA8"])
 SR_P = ["XMA1", "XMA2"] + mirror(["XMA5", "XMA6"])
 
-# rows from the bottom up, each a list of (well net or None for substrate, members, centred), or
+# rows from the bottom up, each a list of (well net or None for substrate, members, options), or
 # ("down", groups) for a row whose pins go down into the channel of the row below, or ("split",
 # groups) for one whose sources and taps go down
 ROWS = [
@@ -109,6 +109,7 @@ ROWS = [
 
 block = Block("curwake_comparator", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=0,
               pairs=[("inp", "inn"), ("pa", "pb"), ("xa", "xb")],
-              centred=["clk_cmp", "tail", "vss", "vdd_sw"], spacing=spacing, pitch=0.7)
+              centred=["clk_cmp", "tail", "vss", "vdd_sw"], spacing=spacing, pitch=0.7, margin=0.2,
+              row_gaps=(0.6, 0.6))
 block.draw(ROWS, unwired=["vcn"])
 block.write(OUT)

@@ -57,19 +57,18 @@ def mirror(members):
 
 
 class Block:
-    """rows of device groups from the bottom up, a met3 channel above each row, met2 risers from
-    the pads to the channel tracks and met4 trunks between channels
+    """rows of device groups from the bottom up, met3 channels between rows, met2 risers from the
+    pads to the channel tracks and met4 trunks between channels
 
-    Every row is shifted so that its centred group (the third element of a group, True) stands on
-    one axis. Matched pairs get trunks and tracks mirrored about that axis, pair_gap empty tracks
-    apart, and a centred net gets
-    two trunks mirrored about it, so that both sides of the axis see the same wiring. Tracks are
-    stacked by rank from the bottom of each channel (channel_ranks can give a channel its own),
-    with gap empty tracks between ranks. A rank given as a list takes one track for each of its
-    nets, in its order."""
+    Every row is shifted so that its centred group stands on one axis. Matched pairs get trunks
+    and tracks mirrored about that axis, and a centred net gets two trunks mirrored about it, so
+    that both sides of the axis see the same wiring. Tracks are stacked by rank from the bottom of
+    each channel (channel_ranks can give a channel its own), with gap empty tracks between ranks.
+    A rank given as a list takes one track for each of its nets, in its order; one given as a set
+    packs its nets and puts a pair's two tracks pair_gap apart."""
 
     def __init__(self, name, devices, ports, local=(), ranks=(None,), channel_ranks=None, gap=1, pairs=(),
-                 pair_gap=0, centred=(), spacing=None, pitch=PITCH):
+                 pair_gap=0, centred=(), spacing=None, pitch=PITCH, margin=0.5, row_gaps=(0.8, 0.7)):
         self.name = name
         self.devices = devices
         self.ports = list(ports)
@@ -77,12 +76,15 @@ class Block:
         self.ranks = list(ranks)
         self.channel_ranks = channel_ranks or {}
         self.pitch = pitch
+        self.margin = margin
+        self.spacing_below, self.spacing_above = row_gaps
         self.gap = gap
         self.pairs = list(pairs)
         self.pair_gap = pair_gap
         self.centred = list(centred)
         self.spacing = spacing or (lambda a, b: 0.69)
         self.axis = None
+        self.bodies = {"vss"}
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -217,7 +219,7 @@ class Block:
 
     @staticmethod
     def options(group):
-        """a group's third element: True for centred, or a set of "centred" and "upside"""
+        """a group's third element, True for centred or a set of the words centred and upside"""
         if len(group) < 3 or not group[2]:
             return set()
         return {"centred"} if group[2] is True else set(group[2])
@@ -252,7 +254,7 @@ class Block:
             # taps run the height of their group and stand at both ends of it, and each
             # well is cut to its own group
             x = round(self.axis - offset, 2)
-            row_y = y + 0.8
+            row_y = y + self.spacing_below
             pins = []
             tallest = 0.6
             for group in groups:
@@ -319,7 +321,7 @@ class Block:
             for a, b in zip(xs, xs[1:]):
                 assert b - a > 0.449, f"pins too close at x = {a:.3f} and {b:.3f}"
 
-            y = row_y + tallest + 0.7
+            y = row_y + tallest + self.spacing_above
             if direction != "up":
                 low = [p for p in pins if direction == "down" or p.role in ("far", "tap")]
                 for pin in low:
@@ -328,7 +330,7 @@ class Block:
                 pins = [p for p in pins if p not in low]
                 if not pins:
                     continue
-            channels.append({"y0": y, "margin": 0.5, "pins": pins})
+            channels.append({"y0": y, "margin": self.margin, "pins": pins})
             y += heights[len(channels) - 1]
         return channels
 
@@ -437,9 +439,10 @@ class Block:
                 spans[net] += trunks.get(net, [])
             spans = {n: (min(xs) - 0.3, max(xs) + 0.3) for n, xs in spans.items()}
 
-            # the tracks of a pair are mirror images and those of a centred net symmetric
+            # the tracks of a pair are mirror images and those of a centred net other than a
+            # supply symmetric
             for net in spans:
-                image = self.partner(net) or (net if net in self.centred else None)
+                image = self.partner(net) or (net if net in self.centred and net not in self.bodies else None)
                 if image in spans:
                     left = min(spans[net][0], 2 * axis - spans[image][1])
                     right = max(spans[net][1], 2 * axis - spans[image][0])
@@ -543,6 +546,7 @@ class Block:
     def draw(self, rows, unwired=()):
         """place, plan, then place again with the channel heights and route; a port in unwired
         has no device in the block and gets a labelled met3 stub over the top channel"""
+        self.bodies |= {group[0] for row in rows for group in self.unpack(row)[1] if group[0] not in (None, "gap")}
         channels = self.place(rows, [0.0] * len(rows))
         trunks = self.plan(channels)
         heights = [c["height"] for c in channels]

@@ -1,0 +1,262 @@
+"""Block simulations of one corner for the loop model, and the model's figures from them.
+
+The decks run in the signoff run folder, on the cells and models that signoff configured
+for the bench (cells.spice and the header of run.sp), so each run simulates its own blocks.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+from model import loop  # noqa: E402
+import gain  # noqa: E402
+from stream import RecordError, read_table  # noqa: E402
+
+DECKS = ["model", "integrator", "g2", "comparator"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+# integrator bench windows, as its post line in signoff/curwake.toml reads them
+GAIN_FIRST = 39.5e-6
+GAIN_SECOND = 89.5e-6
+GAIN_WINDOW = 1.5625e-6
+GAIN_COUNT = 8
+
+NOISE_BAND = (10.0, 200e3)
+
+# phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
+# pins and reads the current that it draws from integrator 2's wells, which lags by 90
+# degrees, and the g2 bench feeds integrator 2's wells and reads the current it draws from
+# the comparator, which leads by 90 degrees
+INT1_PHASE = -90.0
+INT2_PHASE = 90.0
+ADMITTANCE_FREQUENCY = 100e3
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise BlockError("SIGNOFF_DIR is not set, so there is no run folder")
+    return Path(path)
+
+
+def header(work):
+    """models, corner and cells of this run, from the deck signoff wrote"""
+    named = os.environ.get("SIGNOFF_HEADER")
+    if named and Path(named).is_file():
+        return Path(named).read_text().splitlines() + [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines = (work / "run.sp").read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".include cells.spice":
+            return lines[:index + 1]
+    raise BlockError("run.sp holds no '.include cells.spice' line")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def run_deck(work, name):
+    """run benches/NAME.sp on this run's header and cells, return what it printed"""
+    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
+    deck = work / f"block_{name}.sp"
+    deck.write_text("\n".join(header(work) + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / f"block_{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise BlockError(f"the {name} deck failed ({reason}); see {deck.with_suffix('.log')}")
+    return figures(log)
+
+
+def need(found, deck, *names):
+    values = []
+    for name in names:
+        value = found.get(name)
+        if value is None or not math.isfinite(value):
+            raise BlockError(f"the {deck} deck printed no {name}")
+        values.append(value)
+    return values
+
+
+def read_columns(path, count):
+    """the scale and count vectors of a wrdata file"""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
+        raise BlockError(f"{path} does not hold {count} finite vectors")
+    return table[:, 0], table[:, 1::2]
+
+
+def unity_crossing(frequency, magnitude):
+    """first frequency at which a falling magnitude crosses 1, interpolated in log-log"""
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if len(below) == 0:
+        raise BlockError("the response never falls through unity")
+    k = below[0]
+    x = np.log(frequency[k:k + 2])
+    y = np.log(magnitude[k:k + 2])
+    return float(np.exp(x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def integrator_sign(phase_deg, design_deg):
+    """+1 where an integrator's phase lies on the side of the design's, -1 where it is inverted"""
+    return 1.0 if phase_deg * design_deg > 0 else -1.0
+
+
+def integrator_lag(phase_deg):
+    """phase lag against an ideal integrator of either sign, degrees"""
+    return 90 - phase_deg if phase_deg > 0 else -90 - phase_deg
+
+
+def fit_flicker(frequency, density):
+    """white and 1/f parts of a one-sided density, fitted with equal relative weight"""
+    keep = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+    f, s = frequency[keep], density[keep]
+    if len(f) < 4:
+        raise BlockError("too few noise points in the fit band")
+    matrix = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(f)), rcond=None)
+    return max(white, 0.0), max(flicker, 0.0)
+
+
+def integrator1(work, reference):
+    """k1, input pole, well share, own pole and noise of integrator 1 from the model deck's files"""
+    frequency, columns = read_columns(work / "model_ac.txt", 6)
+    response = columns[:, 0] + 1j * columns[:, 1]
+    voltage = columns[:, 2] + 1j * columns[:, 3]
+    current = columns[:, 4] + 1j * columns[:, 5]
+    omega = 2 * np.pi * frequency
+
+    # the pins' whole admittance and the macro's own, per differential unit
+    total = 1 / voltage
+    macro = current / voltage
+    point = int(np.argmin(np.abs(frequency - ADMITTANCE_FREQUENCY)))
+    resistance = 1 / macro[0].real
+    capacitance = total[point].imag / omega[point]
+    well = macro[point].imag / omega[point]
+    if not (resistance > 0 and capacitance > 0 and 0 <= well < capacitance):
+        raise BlockError(f"input admittance out of range: {resistance:g} Ohm, {capacitance:g} F, {well:g} F")
+    tau = resistance * capacitance
+
+    unity = unity_crossing(frequency, np.abs(response))
+    phase = float(np.degrees(np.angle(np.interp(np.log(unity), np.log(frequency), response.real)
+                                      + 1j * np.interp(np.log(unity), np.log(frequency), response.imag))))
+    w_unity = 2 * np.pi * unity
+    lag_input = math.degrees(math.atan(w_unity * tau))
+    lag_rest = integrator_lag(phase) - lag_input
+    ts = 1 / loop.CLOCK
+    pole = w_unity * ts / math.tan(math.radians(lag_rest)) if lag_rest > 0.5 else math.inf
+    k1 = integrator_sign(phase, INT1_PHASE) * 3 * loop.K2 * w_unity * math.sqrt(1 + (w_unity * tau) ** 2) * ts
+
+    # input-referred noise: integrator 1's output noise over its response
+    noise_frequency, noise = read_columns(work / "model_noise.txt", 1)
+    magnitude = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(response))))
+    thermal, flicker = fit_flicker(noise_frequency, (noise[:, 0] / magnitude) ** 2)
+    dac_frequency, dac_noise = read_columns(work / "model_dac_noise.txt", 1)
+    _, dac_flicker = fit_flicker(dac_frequency, dac_noise[:, 0] ** 2)
+
+    scale = (reference * 1e-9) ** 2
+    return {
+        "k1": k1, "input_tau": tau / ts, "well_share": well / capacitance, "pole1": pole,
+        "thermal": thermal / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
+        "int1_unity_khz": unity / 1e3, "int1_unity_deg": phase, "input_resistance_kohm": resistance / 1e3,
+        "input_capacitance_pf": capacitance * 1e12, "well_capacitance_ff": well * 1e15,
+    }
+
+
+def integrator1_gain(work):
+    try:
+        time, output, drive = read_table(work / "integrator.txt", ["iout", "inet"])
+        levels = []
+        for start in (GAIN_FIRST, GAIN_SECOND):
+            means = gain.window_means(time, [output, drive], start, GAIN_WINDOW, GAIN_COUNT)
+            levels.append(gain.settled_level(*means, 1e-9))
+        return gain.dc_gain(*levels)
+    except RecordError as error:
+        raise BlockError(f"integrator 1's gain in operation: {error}") from None
+
+
+def measure(work, done=()):
+    """run the block decks (those not in done) and return (Blocks, printed block figures)"""
+    printed = {}
+    for name in DECKS:
+        printed[name] = figures((work / "run.log").read_text()) if name in done else run_deck(work, name)
+
+    reference, servo_high, servo_low, dac2_high, dac2_low, dac0_high, dac0_low = need(
+        printed["model"], "model", "reference_na", "servo_high_na", "servo_low_na",
+        "dac2_na", "dac2_low_na", "dac0_na", "dac0_low_na")
+    if not reference > 0:
+        raise BlockError(f"the reference delivers {reference:g} nA")
+    unit = reference / 3
+    first = integrator1(work, reference)
+    gain1 = integrator1_gain(work)
+
+    g2, unity2, deg2, gain2_db = need(printed["g2"], "g2", "g2", "int2_unity_khz", "int2_unity_deg", "int2_dc_gain_db")
+    lag2 = integrator_lag(deg2)
+    w2 = 2 * math.pi * unity2 * 1e3 / loop.CLOCK
+    pole2 = w2 / math.tan(math.radians(lag2)) if lag2 > 0.5 else math.inf
+
+    delay, delay_1u, retime, offset = need(printed["comparator"], "comparator",
+                                           "delay_ns", "delay_1u_ns", "retime_ns", "offset_na")
+    regeneration = max(delay - delay_1u, 0.0) / math.log(10)
+
+    blocks = loop.Blocks(
+        k1=first["k1"], g2=integrator_sign(deg2, INT2_PHASE) * g2, gain1=gain1, gain2=10 ** (gain2_db / 20), pole1=first["pole1"], pole2=pole2,
+        input_tau=first["input_tau"], well_share=first["well_share"],
+        dac1=(servo_high - servo_low) / reference, dac2=(dac2_high - dac2_low) / 2 / unit,
+        dac0=(dac0_high - dac0_low) / 2 / unit, delay=0.5 + retime * 1e-9 * loop.CLOCK,
+        offset=3 * loop.K0 * offset / reference, regeneration=regeneration * 1e-9 * loop.CLOCK,
+        decision=delay_1u * 1e-9 * loop.CLOCK, thermal=first["thermal"], flicker=0.0,
+        dac_flicker=first["dac_flicker"],
+    )
+    try:
+        blocks.check()
+    except ValueError as error:
+        raise BlockError(str(error)) from None
+
+    report = {
+        "reference_na": reference, "int1_gain_db": math.copysign(20 * math.log10(abs(gain1)), gain1),
+        "int1_unity_khz": first["int1_unity_khz"], "int1_unity_deg": first["int1_unity_deg"],
+        "input_resistance_kohm": first["input_resistance_kohm"],
+        "input_capacitance_pf": first["input_capacitance_pf"], "well_capacitance_ff": first["well_capacitance_ff"],
+        "int2_unity_khz": unity2, "int2_unity_deg": deg2, "int2_gain_db": gain2_db,
+        "comparator_delay_ns": delay, "comparator_delay_1u_ns": delay_1u, "retime_ns": retime,
+        "comparator_offset_na": offset,
+        "thermal_pa_rthz": 1e3 * math.sqrt(first["thermal"]) * reference,
+        "dac1_flicker_pa_at_1khz": 1e3 * math.sqrt(first["dac_flicker"] / 1e3) * reference,
+        "chopped_flicker_pa_at_1khz": 1e3 * math.sqrt(first["flicker_chopped"] / 1e3) * reference,
+    }
+    return blocks, report
+
+
+def print_blocks(blocks, report):
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in vars(blocks).items():
+        if math.isfinite(value):
+            print(f"model_{name} = {value:.6g}")
+    print("note: thermal_pa_rthz and dac1_flicker_pa_at_1khz are estimates from .noise with the chopper "
+          "at rest; the flicker of the chopped devices is left out of the model")

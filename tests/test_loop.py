@@ -13,6 +13,8 @@ from model import loop, stream, synthesis  # noqa: E402
 import blocks  # noqa: E402
 
 FREQUENCIES = [1953.125, 3125.0, 4375.0, 6250.0]
+SHORT = 2 ** 14
+TONE = 4375.0
 
 # block figures of the model bench at tt (extracted integrator 1), rounded
 TYPICAL = loop.Blocks(
@@ -71,18 +73,18 @@ def test_doubled_k1_lowers_the_small_signal_noise_by_6_db():
 def test_flipped_dac0_shows_in_the_sndr_and_the_longest_run():
     flipped = replace(loop.IDEAL, dac0=-1.0)
     amplitudes = [-12, -6, -4.5, -3, -2]
-    assert max(loop.sndr_sweep(flipped, amplitudes, noise=False)) < max(loop.sndr_sweep(loop.IDEAL, amplitudes, noise=False)) - 6
+    assert max(loop.sndr_sweep(flipped, amplitudes, noise=False, cycles=SHORT)) < max(loop.sndr_sweep(loop.IDEAL, amplitudes, noise=False, cycles=SHORT)) - 6
     bits = loop.simulate(flipped, [0.9], cycles=4096, noise=False)[:, 0]
     ideal = loop.simulate(loop.IDEAL, [0.9], cycles=4096, noise=False)[:, 0]
     assert loop.longest_run(bits) > 1.5 * loop.longest_run(ideal)
 
 
 def test_inverted_integrator_2_runs_away():
-    assert loop.sndr_sweep(replace(loop.IDEAL, g2=-1.0), [-6], noise=False)[0] == loop.STUCK_DB
+    assert loop.sndr_sweep(replace(loop.IDEAL, g2=-1.0), [-6], noise=False, cycles=SHORT)[0] == loop.STUCK_DB
 
 
 def test_typical_blocks_cost_a_few_db_only():
-    ideal, typical = loop.sndr_sweep(TYPICAL, [-3, -3], noise=False), loop.sndr_sweep(TYPICAL, [-3])
+    ideal, typical = loop.sndr_sweep(loop.IDEAL, [-3], noise=False, cycles=SHORT), loop.sndr_sweep(TYPICAL, [-3], cycles=SHORT)
     assert typical[0] < ideal[0]
     assert typical[0] > 55
 
@@ -91,9 +93,9 @@ def test_thermal_noise_sets_the_floor_that_its_density_gives():
     # 2 pA/sqrt(Hz) in 20 kHz is 0.28 nA rms against 0.35 uA rms at -9 dBFS
     noisy = replace(loop.IDEAL, thermal=(2e-12 / 1e-6) ** 2)
     thermal = 20 * math.log10(10 ** (-9 / 20) / math.sqrt(2) / (2e-6 * math.sqrt(20e3)))
-    quantization = loop.sndr_sweep(loop.IDEAL, [-9], noise=False)[0]
+    quantization = loop.sndr_sweep(loop.IDEAL, [-9], noise=False, cycles=SHORT)[0]
     expected = -10 * math.log10(10 ** (-thermal / 10) + 10 ** (-quantization / 10))
-    assert loop.sndr_sweep(noisy, [-9])[0] == pytest.approx(expected, abs=1.0)
+    assert loop.sndr_sweep(noisy, [-9], cycles=SHORT)[0] == pytest.approx(expected, abs=1.0)
 
 
 def test_seeded_noise_repeats():

@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout tests test signoff plots sines crossings dac junction clean
+.PHONY: all rtl layout tests test signoff plots sines crossings model-records dac junction clean
 
 all: plots
 
@@ -48,6 +48,21 @@ crossings: rtl layout
 	        --out build/records/crossings_$$corner > build/records/crossings_$$corner.txt 2>&1; \
 	    grep -E '^(row|[a-z]+ $$corner)' build/records/crossings_$$corner.txt; \
 	done
+
+# the model's longer records from each corner's block simulations, once, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records: rtl layout
+	mkdir -p build/records
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	    rm -rf build/records/model_$$corner; \
+	    signoff sim signoff/curwake.toml model --corner $$corner --out build/records/model_$$corner \
+	        > build/records/model_$$corner.txt 2>&1 || status=1; \
+	    grep -E '^(row|model $$corner)' build/records/model_$$corner.txt; \
+	done; \
+	$(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/model_$(corner)) \
+	    --text build/records/model_records.txt --plots doc || status=1; \
+	exit $$status
 
 dac:
 	signoff sim signoff/curwake.toml dac --corner tt --samples 20

@@ -28,7 +28,7 @@ GAIN_SECOND = 89.5e-6
 GAIN_WINDOW = 1.5625e-6
 GAIN_COUNT = 8
 
-NOISE_BAND = (10.0, 200e3)
+NOISE_BAND = (10.0, 300e3)
 
 # phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
 # pins and reads the current that it draws from integrator 2's wells, which lags by 90
@@ -131,15 +131,16 @@ def integrator_lag(phase_deg):
     return 90 - phase_deg if phase_deg > 0 else -90 - phase_deg
 
 
-def fit_flicker(frequency, density):
-    """white and 1/f parts of a one-sided density, fitted with equal relative weight"""
+def fit_noise(frequency, density):
+    """white, 1/f and f^2 parts of a one-sided density, fitted with equal relative weight;
+    the f^2 part is the noise behind integrator 1 referred back through its gain"""
     keep = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
     f, s = frequency[keep], density[keep]
-    if len(f) < 4:
+    if len(f) < 6:
         raise BlockError("too few noise points in the fit band")
-    matrix = np.column_stack([1 / s, 1 / (f * s)])
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(f)), rcond=None)
-    return max(white, 0.0), max(flicker, 0.0)
+    matrix = np.column_stack([1 / s, 1 / (f * s), f ** 2 / s])
+    parts, *_ = np.linalg.lstsq(matrix, np.ones(len(f)), rcond=None)
+    return tuple(max(part, 0.0) for part in parts)
 
 
 def integrator1(work, reference):
@@ -174,14 +175,15 @@ def integrator1(work, reference):
     # input-referred noise: integrator 1's output noise over its response
     noise_frequency, noise = read_columns(work / "model_noise.txt", 1)
     magnitude = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(response))))
-    thermal, flicker = fit_flicker(noise_frequency, (noise[:, 0] / magnitude) ** 2)
+    thermal, flicker, behind = fit_noise(noise_frequency, (noise[:, 0] / magnitude) ** 2)
     dac_frequency, dac_noise = read_columns(work / "model_dac_noise.txt", 1)
-    _, dac_flicker = fit_flicker(dac_frequency, dac_noise[:, 0] ** 2)
+    _, dac_flicker, _ = fit_noise(dac_frequency, dac_noise[:, 0] ** 2)
 
     scale = (reference * 1e-9) ** 2
     return {
         "k1": k1, "input_tau": tau / ts, "well_share": well / capacitance, "pole1": pole,
         "thermal": thermal / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
+        "behind": behind / scale,
         "int1_unity_khz": unity / 1e3, "int1_unity_deg": phase, "input_resistance_kohm": resistance / 1e3,
         "input_capacitance_pf": capacitance * 1e12, "well_capacitance_ff": well * 1e15,
     }
@@ -248,6 +250,7 @@ def measure(work, done=()):
         "thermal_pa_rthz": 1e3 * math.sqrt(first["thermal"]) * reference,
         "dac1_flicker_pa_at_1khz": 1e3 * math.sqrt(first["dac_flicker"] / 1e3) * reference,
         "chopped_flicker_pa_at_1khz": 1e3 * math.sqrt(first["flicker_chopped"] / 1e3) * reference,
+        "behind_pa_at_20khz": 1e3 * math.sqrt(first["behind"]) * 20e3 * reference,
     }
     return blocks, report
 
@@ -258,5 +261,6 @@ def print_blocks(blocks, report):
     for name, value in vars(blocks).items():
         if math.isfinite(value):
             print(f"model_{name} = {value:.6g}")
-    print("note: thermal_pa_rthz and dac1_flicker_pa_at_1khz are estimates from .noise with the chopper "
-          "at rest; the flicker of the chopped devices is left out of the model")
+    print("note: the noise figures are estimates from .noise with the chopper at rest. The model takes "
+          "thermal_pa_rthz at the input and dac1_flicker_pa_at_1khz steered by the bit, and leaves out the "
+          "flicker of the chopped devices and the noise behind integrator 1, which is shaped out of band")

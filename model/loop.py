@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Time-domain model of the loop with the blocks as built.
 
 Time is in clock periods and currents in full scale (FS, the delivered reference), so
@@ -25,7 +24,7 @@ Between edges the loop is linear, and each sub-step is taken with its exact tran
 matrix, so the integration error is that of holding u and n over a sub-step.
 """
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.linalg import expm
@@ -33,7 +32,6 @@ from scipy.linalg import expm
 from . import stream, synthesis
 
 CLOCK = 2.56e6
-OSR = 64
 RECORD = 2 ** 16
 SETTLE = 512
 SUBSTEPS = 8
@@ -53,22 +51,31 @@ K0, K1, K2 = design_coefficients()
 
 @dataclass(frozen=True)
 class Blocks:
-    """block figures of one corner, in the loop's units"""
+    """block figures of one corner; times in clock periods, rates per period, currents in FS"""
+    # integrators
     k1: float = K1
     g2: float = 1.0
     gain1: float = math.inf
     gain2: float = math.inf
     pole1: float = math.inf
     pole2: float = math.inf
+
+    # input pins and chopper
     input_tau: float = 0.0
     well_share: float = 0.0
+
+    # dacs against their nominal currents
     dac1: float = 1.0
     dac2: float = 1.0
     dac0: float = 1.0
+
+    # comparator and retiming
     delay: float = 0.5
     offset: float = 0.0
     regeneration: float = 0.0
     decision: float = 0.0
+
+    # one-sided densities in FS^2/Hz, flicker at 1 Hz
     thermal: float = 0.0
     flicker: float = 0.0
     dac_flicker: float = 0.0

@@ -58,7 +58,7 @@ model-records: rtl layout
 	    rm -rf build/records/model_$$corner; \
 	    signoff sim signoff/curwake.toml model --corner $$corner --out build/records/model_$$corner \
 	        > build/records/model_$$corner.txt 2>&1 || status=1; \
-	    grep -E '^(row|model $$corner)' build/records/model_$$corner.txt; \
+	    grep -E "^(row|model $$corner)" build/records/model_$$corner.txt; \
 	done; \
 	$(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/model_$(corner)) \
 	    --text build/records/model_records.txt --plots doc || status=1; \

@@ -30,7 +30,8 @@ The figures below come from the whole `signoff run` of commit a734bf8 (2026-12-2
 Its design is the one in this tree.
 Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and the mismatch rows use 10 fixed-seed samples at tt.
 Integrator 1 is extracted in every bench that holds it (each run's cells.spice names it as extracted by Magic), and the other blocks are schematics with estimated wire loads.
-The time-domain model, the sequencer's flow and the overload detection are not built yet, so their rows are open.
+The sequencer's flow and the overload detection are not built yet, so their rows are open.
+The model rows come from `signoff sim` runs and are given under "Loop model".
 
 | row | limit | figure | bench, corners |
 |---|---|---|---|
@@ -51,7 +52,7 @@ The time-domain model, the sequencer's flow and the overload detection are not b
 | `cmfb_margin_int2` | at least 45 deg | 75.0, 77.4, 72.4 deg | stability, tt, ss_cold, ff_hot |
 | `bias_startup` | at most 2% | 0.41, 0.82, 0.44% | startup, tt, ss_cold, ff_hot |
 | `sequencer_bench`, `sequencer_reset` | 0 | 0, 0 | seqbench |
-| `sndr`, `sndr_stretch`, `model_agreement` | | not built | model, agree |
+| `sndr`, `sndr_stretch`, `model_agreement` | | see "Loop model" | model, agree |
 | `flow_*` | | not built | flow |
 | `powerdown_clock_stopped` (own) | at most 100 nA | 0.048 nA | pdown, ff_hot |
 | `header_drop` (own) | at most 30 mV | 1.1, 5.4, 0.6 mV | wake, tt, ss_cold, ff_hot |
@@ -77,6 +78,48 @@ Each block's shortest bench at the crossings of the ranges (slow and cold, fast 
 ![spectrum](doc/spectrum.png)
 
 Both plots are drawn by `doc/plots.py` from the `sine` record at tt of the run of a734bf8 (extracted integrator 1, 56.7 dB).
+
+## Loop model
+
+`model/loop.py` integrates the normalized loop of `model/synthesis.py` in continuous time with the blocks as built.
+Each clock period is taken in eight sub-steps with the exact transition matrix of the linear loop, so only the input and the noise are held over a sub-step.
+The comparator decides at the rising clock edge and the DACs follow Ts/2 plus the retiming delay later, when the input chopper also swaps the pins between the mirror's wells.
+The wells hold a share of the input node's capacitance, and the input node keeps 1 - 2 x share of its differential state at each edge.
+With ideal blocks the model gives exactly the bit stream of the synthesis' own loop.
+
+The block figures come from simulations at the same corner, which the `model` and `agree` benches run in their own run folder on the cells that signoff configured (integrator 1 extracted).
+
+| model figure | block simulation |
+|---|---|
+| DAC1, DAC2 and DAC0 against the delivered reference | operating points of `benches/model.sp` at both DAC states, DAC1 from the servo that holds integrator 1 |
+| k1 = 3 k2 2 pi f_u Ts, with its sign | unity current-gain frequency and phase of integrator 1 with every load (AC of `benches/model.sp`) |
+| input pole, wells' share of the input capacitance | admittance of the input pins, with and without the bench source's 2 pF per pin (same AC) |
+| leak of integrator 1 | signed DC gain in operation (`benches/integrator.sp`) |
+| g2 with its sign, leak and input pole of integrator 2 | `benches/g2.sp` |
+| DAC update delay, comparator offset, late decisions | retiming delay, untrimmed offset and delays at 0.1 and 1 uA (`benches/comparator.sp`) |
+| thermal noise at the input, DAC1 flicker steered by the bit | .noise of integrator 1 with DAC1 and of one DAC cell |
+
+The noise figures are estimates.
+.noise runs with the chopper at rest, so the flicker of the devices ahead of the output chopper is taken as chopped out of band, and the noise behind integrator 1, which rises as f^2 when referred to the input, is left out.
+The `model` bench prints `sndr_db`, the best in-band SNDR of ten amplitudes from -20 to -1 dBFS at 4375 Hz over 2^16 cycles with a Hann window and fixed noise seeds.
+The `agree` bench runs the transistor loop at +0.5 FS from enable, as the first half of the `dc` bench, and compares its stream mean over the 256 cycles after valid with the noiseless model's over 256 cycles from the sixth decision after release.
+
+| corner | `sndr_db` | `mean_gap` | f_u of integrator 1 (k1) | integrator 1 gain | thermal noise |
+|---|---|---|---|---|---|
+| tt | 62.1 dB | 0 FS | 31.2 kHz (0.180) | 41.9 dB | 2.4 pA/sqrt(Hz) |
+| ss_cold | 61.8 dB | 0 FS | 28.7 kHz (0.166) | 34.5 dB | 2.4 pA/sqrt(Hz) |
+| ff_hot | 61.9 dB | 0 FS | 30.3 kHz (0.175) | 41.9 dB | 2.5 pA/sqrt(Hz) |
+
+The figures come from `signoff sim` runs of the `model` and `agree` benches on commit 24d3326, with integrator 1 extracted and the other blocks as schematics.
+Thermal noise sets the peak: the tt blocks without noise give 66.3 dB, so the 66 dB stretch goal would need about a twentieth of the thermal noise power.
+Integrator 1 reaches 28.7 to 31.2 kHz against the 39.9 kHz of the synthesis, so k1 is 22 to 28% low, which costs about 0.5 dB at tt.
+`make model-records` runs the model bench at the three corners and draws the curves below from its block figures, with the text record in build/records/model_records.txt.
+Detection at 64 equal bits never fires below 0.95 FS (at most 35 bits at tt), and the stream mean error over 4096 cycles is a gain error of -0.3% at tt and -0.6% at ss_cold.
+
+![model SNDR against amplitude](doc/model_sndr_amplitude.png)
+![model SNDR against input frequency](doc/model_sndr_frequency.png)
+![model stream mean error](doc/model_stream_mean.png)
+![model longest run of equal bits](doc/model_longest_run.png)
 
 ## Ports
 
@@ -141,6 +184,7 @@ The project needs these tools, which the machine image provides:
 | `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |
+| `make model-records` | runs the model bench at tt, ss_cold and ff_hot and draws the model's curves into doc/model_*.png, with the record in build/records/ (about 5 CPU minutes) |
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 

@@ -15,6 +15,10 @@ module seq_case #(
   localparam realtime SETTLE = 20.0;
   localparam realtime BIT_DELAY = 5.0;
 
+  // with an alternating stream the first change is seen at the third
+  // decision, so valid cannot come earlier
+  localparam int FIRST_VALID = (SETTLE_CYCLES > 3) ? SETTLE_CYCLES : 3;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
@@ -54,8 +58,10 @@ module seq_case #(
   // reference model of the wake-up table
   // since counts rising edges from pd falling or from an overload, and
   // decisions counts falling edges with the comparator clocked
+  // changed is set when bit first differs from the sample before it, and
+  // valid follows the value it had before each falling edge
   int synced, since, decisions, run;
-  bit comparing, restart, last_sample;
+  bit comparing, restart, last_sample, changed, changed_before;
   logic [4:0] model;
 
   function automatic bit powered_on();
@@ -69,6 +75,8 @@ module seq_case #(
     run = 0;
     comparing = 1'b0;
     restart = 1'b0;
+    changed = 1'b0;
+    changed_before = 1'b0;
   endtask
 
   function automatic logic [4:0] model_outputs();
@@ -76,7 +84,7 @@ module seq_case #(
     off = !powered_on() || synced < 2;
     in_reset = off || since < RELEASE;
     return {off, in_reset, clk === 1'b1 && comparing,
-            (decisions / CHOP_HALF) % 2 == 1, decisions > SETTLE_CYCLES};
+            (decisions / CHOP_HALF) % 2 == 1, decisions > SETTLE_CYCLES && changed_before};
   endfunction
 
   initial model_clear();
@@ -97,10 +105,12 @@ module seq_case #(
     tripped = 1'b0;
     if (powered_on() && comparing) begin
       decisions++;
+      changed_before = changed;
       // the first falling edge finds no decision in the retiming flip-flop
       if (decisions > 1) begin
         if (run > 0 && bit_in === last_sample) run++;
         else begin
+          if (run > 0) changed = 1'b1;
           run = 1;
           last_sample = bit_in;
         end
@@ -110,6 +120,8 @@ module seq_case #(
     if (tripped) begin
       decisions = 0;
       run = 0;
+      changed = 1'b0;
+      changed_before = 1'b0;
       restart = 1'b1;
     end
     comparing = powered_on() && synced == 2 && since >= RELEASE && !restart;
@@ -240,9 +252,9 @@ module seq_case #(
     @(posedge clk);
     if (!near(reset_cycles, RELEASE))
       fail($sformatf("%s: rst_int high for %0.2f cycles, expected %0d", where, reset_cycles, RELEASE));
-    if (!near(recovery_cycles, RELEASE + SETTLE_CYCLES + 1.5))
+    if (!near(recovery_cycles, RELEASE + FIRST_VALID + 1.5))
       fail($sformatf("%s: valid back %0.2f cycles after rst_int rose, expected %0.1f", where,
-                     recovery_cycles, RELEASE + SETTLE_CYCLES + 1.5));
+                     recovery_cycles, RELEASE + FIRST_VALID + 1.5));
     reset_cycles = -1.0;
     recovery_cycles = -1.0;
   endtask
@@ -276,7 +288,7 @@ module seq_case #(
   endtask
 
   task automatic wake_to_valid(input realtime en_offset);
-    wake(en_offset, RELEASE + SETTLE_CYCLES + 3);
+    wake(en_offset, RELEASE + FIRST_VALID + 3);
     if (valid !== 1'b1) fail("valid not raised after wake-up");
   endtask
 
@@ -322,13 +334,13 @@ module seq_case #(
     idle(3, "after early disable");
 
     // clock stopped together with en, at either level, then woken again
-    wake(100.0, RELEASE + 6 + SETTLE_CYCLES);
+    wake(100.0, RELEASE + 6 + FIRST_VALID);
     stop_and_disable(1'b1);
     idle(3, "clock restarted high");
-    wake(250.0, RELEASE + 6 + SETTLE_CYCLES);
+    wake(250.0, RELEASE + 6 + FIRST_VALID);
     stop_and_disable(1'b0);
     idle(3, "clock restarted low");
-    wake(10.0, RELEASE + 6 + SETTLE_CYCLES);
+    wake(10.0, RELEASE + 6 + FIRST_VALID);
 
     // power-on reset during conversion
     @(posedge clk);
@@ -339,7 +351,7 @@ module seq_case #(
     rst_n = 1'b1;
     @(posedge clk);
     #(SETTLE) expect_off("first synchroniser edge after rst_n");
-    repeat (RELEASE + 3 + SETTLE_CYCLES) @(posedge clk);
+    repeat (RELEASE + 3 + FIRST_VALID) @(posedge clk);
     #(SETTLE);
     if (valid !== 1'b1) fail("valid not raised after rst_n");
 
@@ -374,7 +386,12 @@ module seq_case #(
     #(SETTLE);
     expect_overloads("held bit", seen + 2);
     holding = 1'b0;
-    expect_recovery("held bit");
+
+    // valid waits for the stream to move once the hold ends, which the
+    // reference model checks edge by edge
+    wait (valid === 1'b1);
+    reset_cycles = -1.0;
+    recovery_cycles = -1.0;
 
     // the bit held through release equals the first decisions, and the stale
     // sample at the end of the first clk_cmp pulse does not count
@@ -407,7 +424,7 @@ module seq_case #(
     idle(2, "rst_n low in overload");
     @(negedge clk);
     rst_n = 1'b1;
-    repeat (RELEASE + SETTLE_CYCLES + 4) @(posedge clk);
+    repeat (RELEASE + FIRST_VALID + 4) @(posedge clk);
     #(SETTLE);
     if (valid !== 1'b1) fail("valid not raised after rst_n in overload");
 

@@ -66,9 +66,10 @@ module curwake_seq #(
   logic last_bit;
   logic [RUN_WIDTH-1:0] run;
   logic overload;
-  logic changed;
+  logic moved;
 
   assign overload = gate && primed && run == RUN_WIDTH'(OVERLOAD_RUN - 1) && bit_in == last_bit;
+  assign moved = gate && primed && run != '0 && bit_in != last_bit;
 
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) begin
@@ -76,17 +77,14 @@ module curwake_seq #(
       last_bit <= 1'b0;
       run      <= '0;
       tripped  <= 1'b0;
-      changed  <= 1'b0;
     end else begin
       tripped <= overload;
       if (!gate || overload) begin
-        primed  <= 1'b0;
-        run     <= '0;
-        changed <= 1'b0;
+        primed <= 1'b0;
+        run    <= '0;
       end else if (!primed) begin
         primed <= 1'b1;
       end else if (run == '0 || bit_in != last_bit) begin
-        if (run != '0) changed <= 1'b1;
         last_bit <= bit_in;
         run      <= RUN_WIDTH'(1);
       end else begin
@@ -108,8 +106,8 @@ module curwake_seq #(
   // chopper and valid, on the falling edges of clk_cmp
   // valid waits SETTLE decisions after the first, because the first dac
   // edges kick the bias lines by a few percent for about a microsecond, and
-  // until bit has changed once, so that a loop still saturated by an
-  // overload is not flagged valid
+  // then until bit changes, so that a loop still saturated by an overload
+  // is not flagged valid
   logic [CHOP_WIDTH-1:0] chop_count;
   logic [SETTLE_WIDTH-1:0] settle_count;
 
@@ -125,7 +123,7 @@ module curwake_seq #(
       settle_count <= '0;
       valid        <= 1'b0;
     end else begin
-      if (settle_count == SETTLE_WIDTH'(SETTLE)) valid <= changed;
+      if (settle_count == SETTLE_WIDTH'(SETTLE)) valid <= valid || moved;
       else settle_count <= settle_count + 1'b1;
       if (chop_count == CHOP_WIDTH'(CHOP_HALF - 1)) begin
         chop_count <= '0;

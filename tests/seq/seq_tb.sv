@@ -17,7 +17,7 @@ module seq_case #(
 
   // with an alternating stream the first change is seen at the third
   // decision, so valid cannot come earlier
-  localparam int FIRST_VALID = (SETTLE_CYCLES > 3) ? SETTLE_CYCLES : 3;
+  localparam int FIRST_VALID = (SETTLE_CYCLES > 2) ? SETTLE_CYCLES : 2;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -58,10 +58,10 @@ module seq_case #(
   // reference model of the wake-up table
   // since counts rising edges from pd falling or from an overload, and
   // decisions counts falling edges with the comparator clocked
-  // changed is set when bit first differs from the sample before it, and
-  // valid follows the value it had before each falling edge
+  // after the settling decisions, valid rises at the first sample of bit
+  // that differs from the one before it
   int synced, since, decisions, run;
-  bit comparing, restart, last_sample, changed, changed_before;
+  bit comparing, restart, last_sample, flagged;
   logic [4:0] model;
 
   function automatic bit powered_on();
@@ -75,8 +75,7 @@ module seq_case #(
     run = 0;
     comparing = 1'b0;
     restart = 1'b0;
-    changed = 1'b0;
-    changed_before = 1'b0;
+    flagged = 1'b0;
   endtask
 
   function automatic logic [4:0] model_outputs();
@@ -84,7 +83,7 @@ module seq_case #(
     off = !powered_on() || synced < 2;
     in_reset = off || since < RELEASE;
     return {off, in_reset, clk === 1'b1 && comparing,
-            (decisions / CHOP_HALF) % 2 == 1, decisions > SETTLE_CYCLES && changed_before};
+            (decisions / CHOP_HALF) % 2 == 1, flagged};
   endfunction
 
   initial model_clear();
@@ -105,12 +104,11 @@ module seq_case #(
     tripped = 1'b0;
     if (powered_on() && comparing) begin
       decisions++;
-      changed_before = changed;
       // the first falling edge finds no decision in the retiming flip-flop
       if (decisions > 1) begin
         if (run > 0 && bit_in === last_sample) run++;
         else begin
-          if (run > 0) changed = 1'b1;
+          if (run > 0 && decisions > SETTLE_CYCLES) flagged = 1'b1;
           run = 1;
           last_sample = bit_in;
         end
@@ -120,8 +118,7 @@ module seq_case #(
     if (tripped) begin
       decisions = 0;
       run = 0;
-      changed = 1'b0;
-      changed_before = 1'b0;
+      flagged = 1'b0;
       restart = 1'b1;
     end
     comparing = powered_on() && synced == 2 && since >= RELEASE && !restart;

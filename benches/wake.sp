@@ -23,6 +23,7 @@ set num_threads=1
 option klu
 save v(clk) v(en) v(pd) v(valid) v(vdda) v(xdut.vdd_sw) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.x1p) v(xdut.x1n) i(Vrn) i(Vrc) i(Vrg)
 tran 10n 60u
+wrdata wake.txt v(en) v(pd) v(valid) v(vdda) v(xdut.vdd_sw) v(xdut.x1p) v(xdut.x1n)
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_valid when v(valid)=0.9 rise=1
 let cycles = (t_valid - t_en)*2.56e6

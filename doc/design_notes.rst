@@ -214,11 +214,35 @@ None of the reverted changes recovers the figure, and the solver settings alone 
 
 With the extracted integrator 1 in the loop the figure falls further.
 The whole ``signoff run`` of commit a734bf8 read 56.7 dB at tt against the 60 dB limit, and ``make sines`` on the same commit read 59.1 dB at ss_cold and 60.9 dB at ff_hot, with the fifth harmonic at -59.9 and -60.8 dBc.
-The extracted plates couple unequally to the chopper phase lines (zp 2.6 fF to chop, zn 2.4 fF to chopb, zn 2.1 fF to cross_mid against 0.14 fF on zp), which kicks the integrator's state at every chopper edge behind the output chopper, so nothing undoes it.
-A one-off schematic run at tt with 0.2 pF on each input pin instead of the bench's 2 pF read 46.7 dB, so the input chopper's edges, where the pins and the wells trade charge, set much of the spectrum.
-The extracted wells carry 52 fF each, against the devices' own capacitance on the schematic, which makes them the second suspect.
-Neither cause has been shown by a run, and ``transistor_sndr`` is missed at tt with the drawn block in the loop.
-The extracted loop with a 5 ns step (KLU) read 57.7 dB at tt, so the 20 ns step cap is not the cause either.
+The extracted loop with a 5 ns step (KLU) read 57.7 dB at tt, so the 20 ns step cap is not the cause.
+
+To find the cause, one-off ``sine`` runs at tt took the extracted netlist of a734bf8 with groups of its parasitic capacitors removed, run in place of the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors removed from the extracted integrator 1
+     - SNDR
+   * - none (the extracted block as it is)
+     - 57.3 dB
+   * - every one (extracted devices only)
+     - 65.1 dB
+   * - every capacitor on the input wells xp and xn (54 of them)
+     - 57.6 dB
+   * - every coupling of the plates zp and zn to another signal
+     - 57.7 dB
+   * - every coupling of a chopper phase line to zp, zn, yp or yn
+     - 60.6 dB
+
+The extracted devices and the 52 fF wells cost nothing, and the 0.2 pF pin run above is a different case.
+The chopper phase lines swing 1.8 V at every DAC update, and their couplings set most of the loss.
+Besides the plates they coupled 3.3 fF into the cascode bias vcn, 5.7 fF into the correction mirror's gate c, and 1 to 2 fF into each input pin.
+The kick on vcn moves every DAC1 cascode at fs/2, which folds the stream's energy near fs/2 into the band.
+The met4 trunks of zp and inp stood 0.7 um apart, and those of chop and chopb 2.1 um from the plates'.
+The layout now places the plate trunks as a mirrored pair after xp and xn, with other trunks 2.8 um away and phase lines 4.9 um away, keeps every phase trunk 2.1 um from any signal trunk, and orders each channel as quiet nets, other signals, supplies and phase lines, so that a supply track shields the phase lines where one runs.
+Over the whole block the phase lines' couplings to signal nets fell from 43 fF to 29 fF.
+One-off ``sine`` runs at tt with the new layout read 63.9 dB with the schematic comparator and 62.8 dB with the drawn comparator (both extracted), and the old extraction with every phase-line coupling to a signal net removed read 64.7 dB.
+
 Running the loop on the schematic instead was tried (whole run of 9312b1b): it met ``transistor_sndr`` but not ``integrator_gain`` (design note "Integrator 1, gain in operation"), so the loop keeps the extracted block, which is the design.
 
 Single-finger input devices
@@ -236,6 +260,39 @@ Sequencer flow, placement threads
 The first run of the stock flow on the sequencer used every core and took 6.5 CPU minutes (5 minutes on a quieter machine) for a block of 94 cells, against a budget of a few minutes.
 The global placer's two passes took 157 and 163 CPU seconds for about 360 iterations, because its threads spin while they wait for work.
 The flow now runs on one thread (``NUM_CORES``) and takes 1.3 CPU minutes, with the same placement, slack and routing figures.
+
+Comparator layout
+-----------------
+
+The comparator's delay is most sensitive to the latch nodes and the transimpedance outputs.
+On the schematic at ss_cold (comparator alone, ``comparator_cell`` deck, 9.5 ns) 9 fF on xa and xb gave 15.1 ns, 9 fF on pa and pb 11.5 ns, and 10 to 12 fF on ya, yb, d and db 13.5 ns.
+The offset is as sensitive, because 1 fF on one side of xa moved it by 50 nA and 1 fF on pa by 70 nA.
+
+The first drawing used integrator 1's router, one channel above each row with trunks between channels.
+It was clean in DRC and LVS, but the latch nodes carried 9 to 17 fF, the ``comparator`` bench read 18.8 ns at tt and 25.1 ns at ss_cold, and the offset of -90 nA kept the 10 nA step from resolving, because paired nets sat on different tracks with unequal risers.
+A second drawing put the latch and the SR latch in one mixed row with shield tracks, symmetric to 0.02 fF, but its 31 um tracks gave 27.0 ns at ss_cold.
+A shared channel between the nmos and pmos latch rows gave 20.7 ns, a shield track between xa and xb 21.0 ns, and the SR latch in a row of its own 21.4 ns.
+The kept drawing turns the pmos rows upside down over a shared channel, with a 0.7 um track pitch, 0.2 um channel margins and 0.6 um row gaps, and reads 14.3, 19.4 and 12.9 ns at tt, ss_cold and ff_hot (``comparator_cell``, extracted), and 14.0 ns at tt and 19.2 ns at ss_cold in the ``comparator`` bench.
+The margin at ss_cold is thin because the schematic's latch was sized for about 1 fF of wiring per node and the drawn one carries about 8 fF.
+The latch core has no dummies.
+
+Loop model
+----------
+
+The ideal model at one tone (4375 Hz) read 67.2 dB against 68.6 dB for the discrete-time modulator with the same NTF, a scatter of one record, while other tones agreed within 0.7 dB, so the known-answer test compares the mean of four tones.
+A doubled k1 judged at -6 dBFS raised the SNDR (69.3 against 66.4 dB), because the in-band NTF goes as 1/(k1 g2) while the loop overloads sooner, so the test checks the noise at -20 dBFS and the drop at -3 dBFS.
+An inverted integrator 2 made the SNDR step fail on a stuck stream, which is a crash and not a catch, and a stuck stream now reports -100 dB.
+The first thermal fit of integrator 1's ``.noise`` (white and 1/f up to 200 kHz) read 2.9 pA/sqrt(Hz), inflated by the rising part behind integrator 1, and a fit with white, 1/f and f^2 terms reads 2.4 pA/sqrt(Hz) and raised the estimate at tt from 61.5 to 62.1 dB.
+The model bench's SNDR is near 62 dB at every corner, set by the thermal noise estimate, so ``sndr_stretch`` (66 dB) is missed and printed; the blocks of tt without noise give 66.3 dB.
+Integrator 1's unity current-gain frequency is 22 to 28% under the 39.9 kHz target in the model's block runs, which costs about 0.5 dB, and its cause is not looked into.
+
+Overload recovery
+-----------------
+
+The first ``overload`` run at tt read 67 cycles from the start of the 1.5 FS input to the fall of valid, and 0.031 FS of stream mean error over the 256 cycles from the end of the overload, against 0.03 FS.
+With 200 cycles of overload, the detector trips twice, and valid returns 12 cycles before the input does, so the window opens on the integrators still saturated from the last 20 cycles of overload, and about 20 cycles of ones follow.
+A second attempt held valid after a release until bit had changed once, but the first decisions after a release flip once (a pair of zeros in the record), even at 1.5 FS, so the figure stayed at 0.031 FS.
+The sequencer now raises valid, after its settling decisions, only at the first change of bit, so valid stays low while the loop is saturated and rises once the integrators have come back into range.
 
 Run time
 --------

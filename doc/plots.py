@@ -21,7 +21,10 @@ def main():
     parser.add_argument("record", nargs="?", default=RECORD)
     parser.add_argument("--out", default="doc")
     parser.add_argument("--netlist", default="integrator 1 extracted", help="what the run simulated, for the titles")
+    parser.add_argument("--wake", help="a wake bench record (wake.txt), drawn into wakeup.png instead")
     options = parser.parse_args()
+    if options.wake:
+        return wake(options.wake, Path(options.out), options.netlist)
 
     time, clk, bit, valid = stream.read_record(options.record)
     bits, valids, period = stream.sample_cycles(time, clk, bit, valid)
@@ -60,6 +63,28 @@ def main():
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=100)
     print(f"sndr_db = {sndr:.2f}")
+    return 0
+
+
+def wake(record, out, netlist):
+    names = ["v(en)", "v(pd)", "v(valid)", "v(vdda)", "v(xdut.vdd_sw)", "v(xdut.x1p)", "v(xdut.x1n)"]
+    time, en, pd, valid, vdda, vdd_sw, x1p, x1n = stream.read_table(record, names)
+    micro = time * 1e6
+    figure, (logic, analog) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    for offset, (trace, label) in enumerate([(en, "en"), (pd, "pd"), (valid, "valid")]):
+        logic.plot(micro, trace / max(np.max(trace), 1e-9) * 0.8 + 1.2 * (2 - offset), linewidth=0.8, label=label)
+    logic.set_yticks([2.8, 1.6, 0.4], ["en", "pd", "valid"])
+    logic.set_title(f"Curwake wake-up from a discharged macro, {netlist}, tt, wake bench")
+    analog.plot(micro, vdda, linewidth=0.8, label="VDDA")
+    analog.plot(micro, vdd_sw, linewidth=0.8, label="vdd_sw")
+    analog.plot(micro, x1p, linewidth=0.6, label="x1p (integrator 1 out)")
+    analog.plot(micro, x1n, linewidth=0.6, label="x1n")
+    analog.set_xlabel("time (us)")
+    analog.set_ylabel("V")
+    analog.set_xlim(0, 20)
+    analog.legend(loc="lower right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "wakeup.png", dpi=100)
     return 0
 
 

@@ -1,0 +1,118 @@
+# Curwake datasheet
+
+Curwake is a second-order continuous-time delta-sigma modulator for biopotential front ends.
+It takes a differential input current of ±1 uA full scale in a 20 kHz band and delivers a 1-bit stream at 2.56 MHz (OSR 64).
+The analog part runs from a single 0.9 to 1.1 V supply in SKY130 on low-threshold devices, and a sequencer on the 1.6 to 1.95 V logic supply powers it up, releases it and flags the stream as valid.
+The macro draws about 16 uW at 1.0 V while converting and under 0.1 nA in power-down.
+
+## Block diagram
+
+```
+  iref ─►[sw]─► bias ── vbn, vcn ───────────┬────────────────┬───────────────┐
+  VDDA ─[header]─► vdd_sw (all analog)      ▼                ▼               ▼
+  inp ──►┐                        ┌──────────────────┐  ┌─────────────┐  ┌────────────┐ d ┌────────┐ q,qb
+  inn ──►┤ chopper ─► bulk-driven │ integrator 1     │  │ integrator 2│  │ comparator │──►│ retime │──┬─► level shift ─► bit
+  DAC1 ─►┘   mirrors ─► chopper ─►│ C1, gm1, CMFB    ├─►│ C2, gm2,CMFB├─►│ TIA, latch │   └────────┘  │
+   ▲                              └──────────────────┘  └─────────────┘  └────────────┘◄── DAC0 ◄────┤
+   └─────────────────────────────────────────── DAC2 into integrator 2 ◄─────────────────────────────┘
+  clk, en, rst_n, bit ─► sequencer (VDDL) ─► pd, rst_int, clk_cmp, chop, valid
+```
+
+The loop is a CIFB structure with NRZ current DACs, both NTF zeros at DC and an out-of-band gain of 1.5.
+The comparator decides at the rising edge of clk_cmp and the retiming flip-flop updates the DACs at the falling edge, so the excess loop delay is half a period, and a direct path (DAC0 into the comparator input) compensates it.
+The coefficients are k1 = 0.229, k2 = 0.781 and k0 = 0.362 (`model/synthesis.py`).
+Integrator 1 takes the input on the n-wells of bulk-driven PMOS mirrors, which keeps the input pins within about 0.3 V of the analog supply.
+Its input mirrors sit between an input chopper and an output chopper that toggle at every DAC update, so their offset and flicker noise leave the band.
+
+## Ports and supplies
+
+| port | direction | domain | description |
+|---|---|---|---|
+| inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA; source impedance at least 100 MOhm, up to 2 pF per pin |
+| iref | in | analog | 1 uA reference from a cascoded source of at least 1 GOhm; the pin sits at 0.51 V at tt and 0.54 V at ss_cold and is opened in power-down |
+| clk | in | VDDL | 2.56 MHz conversion clock, 50% duty cycle |
+| en | in | VDDL | enable, asynchronous |
+| rst_n | in | VDDL | power-on reset, active low |
+| bit | out | VDDL | modulator output, one bit per clock, high for +FS feedback |
+| valid | out | VDDL | high while bit is trustworthy |
+| VDDA | supply | | 0.9 to 1.1 V analog supply |
+| VDDL | supply | | 1.6 to 1.95 V logic supply |
+| VSS | supply | | common ground |
+
+Full scale is defined by the delivered reference current, so a gain error of the reference source is not an error of the macro.
+
+## Integration
+
+The conversion clock must run whenever en is high.
+bit changes after the falling edge of clk and is read at the rising edge.
+rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
+Dropping en powers the macro down at once, with or without a clock, and valid falls with it.
+Samples are trustworthy only while valid is high, and a reader should discard the stream while valid is low.
+
+An input beyond full scale saturates integrator 1, and the loop would then sit at one level for tens of cycles after the input returns.
+The sequencer watches bit, and 64 equal bits in a row drop valid, reset both integrators for the release count and raise valid again 31 cycles after it fell.
+In an ideal loop with this NTF the longest run of equal bits is 42 at 0.95 FS, 61 at 0.96 FS and 86 at 0.97 FS, so the detector's onset lies between 0.96 and 0.97 FS of DC input, and it never fires below 0.95 FS (the loop model gives at most 35 bits below 0.95 FS at tt).
+
+## Modes and wake-up
+
+Counts are clock cycles after en is seen high by the two-stage synchroniser.
+
+| step | cycle | action |
+|---|---|---|
+| power-down | en or rst_n low | header off, vdd_sw discharged, iref path open, integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
+| power up | 0 | pd falls, and vdd_sw rises over 0.3 to 0.9 us through the slow header gate |
+| release | 24 | rst_int falls, the wells are released, clk_cmp starts and chop toggles at every falling edge of clk |
+| valid | 30 | valid rises with the sixth retimed decision after release |
+| overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 31 cycles after it fell |
+| disable | any | en low forces power-down at once |
+
+Enable to valid is 31.5 cycles, with the synchroniser and the edge of en inside a cycle.
+
+![wake-up](wakeup.png)
+
+## Characteristics
+
+The table lists every row of the specification and the project's own rows (own), with the least, the typical (tt, nominal devices) and the greatest figure over the corners and mismatch samples that the row names.
+Corners are tt (1.0 V, 27 C, VDDL 1.8 V), ss_cold (0.9 V, 0 C, high R and C, VDDL 1.6 V) and ff_hot (1.1 V, 70 C, low R and C, VDDL 1.95 V), and the mismatch rows use 10 fixed-seed samples at tt.
+Integrator 1 and the comparator are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads, so signoff calls a loop figure a schematic one.
+The model rows (`sndr`, `sndr_stretch`) are estimates, because their noise comes from `.noise` at the blocks' operating point with the chopper at rest.
+The margin is the distance of the worst figure from the limit, in the row's unit.
+
+<!-- rows: generated by doc/datasheet.py, do not edit by hand -->
+<!-- end of rows -->
+
+## Curves
+
+![transistor spectrum](spectrum.png)
+
+![transistor bitstream](bitstream.png)
+
+The transistor spectrum and bitstream are drawn by `doc/plots.py` from the `sine` record at tt.
+
+![model SNDR against amplitude](model_sndr_amplitude.png)
+
+![model SNDR against input frequency](model_sndr_frequency.png)
+
+![model stream mean error against DC input](model_stream_mean.png)
+
+![model longest run of equal bits against DC input](model_longest_run.png)
+
+The model curves are drawn by `model/records.py` (`make model-records`) from the block figures of the `model` bench at each corner, and their noise is an estimate.
+
+## Layout
+
+![integrator 1](layout_integrator1.png)
+
+![comparator](layout_comparator.png)
+
+Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, and the comparator is 98.3 um by 60.6 um.
+Both are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
+
+## Not simulated
+
+- The retiming flip-flop, the level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are not drawn, so their wiring is an estimate.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor run carries noise, and the noise in the model comes from `.noise` with the chopper at rest.
+- The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot.
+- The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot.
+- Mismatch is simulated at tt only, on 10 samples.
+- The sequencer's flow times both Liberty corners on one nominal RC extraction.

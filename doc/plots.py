@@ -74,7 +74,7 @@ def wake(record, out, netlist):
     for offset, (trace, label) in enumerate([(en, "en"), (pd, "pd"), (valid, "valid")]):
         logic.plot(micro, trace / max(np.max(trace), 1e-9) * 0.8 + 1.2 * (2 - offset), linewidth=0.8, label=label)
     logic.set_yticks([2.8, 1.6, 0.4], ["en", "pd", "valid"])
-    logic.set_title(f"Curwake wake-up from a discharged macro, {netlist}, tt, wake bench")
+    logic.set_title(f"Wake-up from a discharged macro, tt, {netlist}", fontsize=9)
     analog.plot(micro, vdda, linewidth=0.8, label="VDDA")
     analog.plot(micro, vdd_sw, linewidth=0.8, label="vdd_sw")
     analog.plot(micro, x1p, linewidth=0.6, label="x1p (integrator 1 out)")

@@ -8,11 +8,12 @@ Bsig inn inp i = 0.25*i(Vimeter)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
 Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 
+* 160 us leaves room for an overload trip and its recovery before the 256 cycles
 .control
 set num_threads=1
 option klu
 save v(clk) v(bit) v(valid)
-tran 20n 115u
+tran 20n 160u
 wrdata stream.txt v(clk) v(bit) v(valid)
 .endc
 .end

@@ -294,6 +294,15 @@ With 200 cycles of overload, the detector trips twice, and valid returns 12 cycl
 A second attempt held valid after a release until bit had changed once, but the first decisions after a release flip once (a pair of zeros in the record), even at 1.5 FS, so the figure stayed at 0.031 FS.
 The sequencer now raises valid, after its settling decisions, only at the first change of bit, so valid stays low while the loop is saturated and rises once the integrators have come back into range.
 
+Saturated start after release
+-----------------------------
+
+In the whole run of the drawn comparator's merge (2026-12-23, sequencer before the change of valid), the ``agree`` bench at +0.5 FS read a run of 53 zeros right after release at tt, and a run of ones at ff_hot that the overload detector ended after 64 bits.
+The ``dc`` bench of the same run, which drives the same input up to 115 us, started cleanly at every corner, so the loop can leave reset into a saturated state or not depending on small differences in the solution.
+The cause in the loop is not found.
+valid rose with the sixth decision regardless, so ``model_agreement`` read a gap of 0.27 FS at tt, and at ff_hot the record was too short for 256 valid cycles after the trip.
+Since the sequencer raises valid only at the first change of bit after its settling decisions, a saturated start keeps valid low until the loop is back in range, and the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
+
 Run time
 --------
 

@@ -60,7 +60,7 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	        --out build/records/crossings_$$corner > build/records/crossings_$$corner.txt 2>&1; \
-	    grep -E '^(row|[a-z]+ $$corner)' build/records/crossings_$$corner.txt; \
+	    grep -E "^(row|[a-z]+ $$corner)" build/records/crossings_$$corner.txt; \
 	done
 
 # the model's longer records from each corner's block simulations, once, outside CI

@@ -51,12 +51,12 @@ First review
      - After an input beyond full scale the loop sits at +1 for 25 to 47 cycles while valid stays high.
      - serious
      - The sequencer drops valid after 64 equal bits, pulses rst_int and raises valid after the release count.
-     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against the wake-up table. The ``overload`` loop bench is not built and stands in ``signoff/pending``.
+     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against a reference model of the wake-up table, and the planted fault ``seq_overload_one_short`` must fail it. The ``overload`` loop bench (1.5 FS for 200 cycles, then 0.5 FS) holds the own rows ``overload_detect`` and ``overload_recovery`` at tt, and ``make overload`` runs it at ss_cold and ff_hot. After its settling decisions valid waits for bit to change, so a saturated loop is not flagged valid (design note "Overload recovery").
    * - DR8
      - The noise budget carried too little quantization and flicker noise.
      - serious
      - Chopping removes the input mirrors' flicker noise, and the budget carries 0.18 nA of quantization noise.
-     - Not covered yet. The time-domain model and its ``.noise`` inputs are not built (``sndr`` row pending).
+     - ``model`` bench at every corner (``sndr``, with the noise of integrator 1 and DAC1 from ``.noise`` as an estimate), ``make model-records``.
    * - DR9
      - A 2048-cycle sine at -6 dBFS leaves too little margin against 60 dB.
      - serious
@@ -143,7 +143,7 @@ The third review read the first build (netlists, benches and the logs of its who
    * - R3.5
      - The transistor spectrum lost about five of its nine decibels of margin at ss_cold and ff_hot.
      - serious
-     - Not recovered. The schematic reads 63 to 66 dB over the three corners and the extracted integrator 1 57 to 61 dB, so ``transistor_sndr`` is missed at tt with the drawn block (design note "Transistor spectrum").
+     - The extracted loss came from the chopper phase lines' coupling into the plates, the cascode bias and the correction mirror, shown by runs with groups of extracted capacitors removed. The layout now keeps the phase lines from every signal trunk and track, and the extracted loop reads about 63 dB at tt (design note "Transistor spectrum"). The schematic's own 4 dB below the first build is not explained.
      - ``make sines`` (recorded in the README), ``sine`` bench at tt (``transistor_sndr``).
    * - R3.6
      - The comparator bench was fed by bench current sources with 100 MOhm and 0.2 pF instead of integrator 2's output.

@@ -26,52 +26,15 @@ The output chopper takes break-before-make phases, its switched nodes are kept t
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit a734bf8 (2026-12-23) in a fresh clone, the run that CI makes, on sky130A from open_pdks 1.0.493 (sky130_fd_pr afc63d2).
-Its design is the one in this tree.
-Corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C), and the mismatch rows use 10 fixed-seed samples at tt.
-Integrator 1 is extracted in every bench that holds it (each run's cells.spice names it as extracted by Magic), and the other blocks are schematics with estimated wire loads.
-The model rows come from `signoff sim` runs and are given under "Loop model", and the sequencer's rows and the flow rows from `signoff sim` runs of their benches on this tree.
-
-| row | limit | figure | bench, corners |
-|---|---|---|---|
-| `wake_cycles` | at most 64 cycles | 31.5 cycles | wake, every corner |
-| `wake_cycles_stretch` | at most 32 cycles (goal) | 31.5 cycles | wake, every corner |
-| `wake_bias` | at most 2% | 0.97 to 1.10% | wake, every corner |
-| `powerdown_current` | at most 100 nA | 0.048 nA | pdown, ff_hot |
-| `active_power` | at most 75 uW | 15.7 uW | dc, tt |
-| `stream_mean_pos` | at most 0.03 FS | 0.008 to 0.023 FS | dc, tt, 10 samples |
-| `stream_mean_neg` | at most 0.03 FS | 0 to 0.016 FS | dc, tt, 10 samples |
-| `stream_mean_pos_corners` | at most 0.03 FS | 0.008 FS | dc, every corner |
-| `stream_mean_neg_corners` | at most 0.03 FS | 0 FS | dc, every corner |
-| `transistor_sndr` | at least 60 dB | **56.7 dB, missed** | sine, tt |
-| `comparator_delay` | at most 20 ns | 8.1, 10.4, 7.9 ns (schematic comparator) | comparator, tt, ss_cold, ff_hot |
-| `integrator_gain` | at least 30 dB | 36.2 to 46.8 dB, every sample positive | integrator, tt, 10 samples |
-| `integrator_gain_corners` | at least 30 dB | 41.9, 34.5, 41.9 dB | integrator, tt, ss_cold, ff_hot |
-| `cmfb_margin_int1` | at least 45 deg | 73.2, 75.2, 71.2 deg | stability, tt, ss_cold, ff_hot |
-| `cmfb_margin_int2` | at least 45 deg | 75.0, 77.4, 72.4 deg | stability, tt, ss_cold, ff_hot |
-| `bias_startup` | at most 2% | 0.41, 0.82, 0.44% | startup, tt, ss_cold, ff_hot |
-| `sequencer_bench`, `sequencer_reset` | 0 | 0, 0 | seqbench |
-| `sndr`, `sndr_stretch`, `model_agreement` | | see "Loop model" | model, agree |
-| `flow_setup_slow`, `flow_hold_slow` | at least 0 ns | 8.16 ns, 0.634 ns | flow, slow Liberty |
-| `flow_setup_fast`, `flow_hold_fast` | at least 0 ns | 9.29 ns, 0.159 ns | flow, fast Liberty |
-| `flow_routing` | 0 | 0 | flow |
-| `powerdown_clock_stopped` (own) | at most 100 nA | 0.048 nA | pdown, ff_hot |
-| `header_drop` (own) | at most 30 mV | 1.1, 5.4, 0.6 mV | wake, tt, ss_cold, ff_hot |
-| `well_forward_run` (own) | at most 350 mV | 302, 296, 321 mV | wake, tt, ss_cold, ff_hot |
-| `well_forward_wake` (own) | at most 350 mV | 302, 296, 321 mV | wake, tt, ss_cold, ff_hot |
-| `integrator2_scale` (own) | 0.95 to 1.05 | 0.993 | g2, tt |
-| `well_forward_bias` (own, integrator 1 configuration) | at most 300 mV | **297, 279, 316 mV, missed at ff_hot** | int1_op, tt, ss_cold, ff_hot (whole run of fc02560) |
-
-The comparator delay at 10 nA and 1 uA is 9.1 and 6.5 ns at tt and 13.4 and 8.0 ns at ss_cold.
-The iref pin sits at 0.51 V at tt and 0.54 V at ss_cold (`startup` bench).
-The transistor spectrum with the extracted integrator 1 misses its limit, and the cause is open (design note "Transistor spectrum").
-The whole run of commit 9312b1b, with integrator 1 as its schematic, met `transistor_sndr` but read a signed gain of -63 dB on two of the ten `integrator_gain` samples, whose leak is so small that mismatch sets its sign, so neither netlist passes every row yet.
-Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons.
+The whole `signoff run` of commit 7e90132 (2026-12-23) in a fresh clone, the run that CI makes, signs off `curwake` and `curwake_comparator` (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`).
+Integrator 1 and the comparator are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads.
+doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
+The transistor spectrum reads 62.8 dB at tt, and the model estimates 61.8 to 62.4 dB over the corners, so the 66 dB stretch goal is missed.
 
 ### Extreme corners and crossings
 
 The sine bench is a row at tt only, and `make sines` runs it once at the extreme corners.
-On commit a734bf8 with the extracted integrator 1 it read 59.1 dB at ss_cold and 60.9 dB at ff_hot, and the schematic read 63.3 dB at ss_cold and 66.0 dB at ff_hot in one-off runs before the sense devices of integrator 1 were resized.
+On commit 7e90132 (`make sines`, extracted integrator 1 and comparator) it read 62.0 dB at ss_cold and 63.0 dB at ff_hot, and `make overload` read 67 and 69 cycles to the fall of valid and 0.016 and 0.008 FS after recovery at ss_cold and ff_hot.
 Each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors, the skewed processes at the level shifter's worst) met every row, and doc/crossings.rst gives the figures.
 
 ![bitstream](doc/bitstream.png)
@@ -168,16 +131,20 @@ The run length (OVERLOAD_RUN, 64) is a parameter like the others.
 ![integrator 1 layout](doc/layout_integrator1.png)
 
 Integrator 1 with its three DAC1 units is drawn by `layout/curwake_integrator1.py` with klayout.db, which writes build/layout/curwake_integrator1.gds (`make layout`, and CI draws it before sign-off).
-The block is 110.6 um by 204.6 um.
+The block is 110.6 um by 208.6 um.
 - The bulk-driven input pair stands in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, and the wells of one node are joined by metal. The output devices M2p and M2n sit in small wells of the same nodes beside the output chopper.
-- The chopped nodes (yp, yn) and the cascode sources under them (mp, mn, scp, scn) are short met1 links in a mirror-symmetric row, at 2.4 to 3.2 fF each, and the chopper phase lines keep at least four tracks away from the quiet nets.
+- The chopped nodes (yp, yn) and the cascode sources under them (mp, mn, scp, scn) are short met1 links in a mirror-symmetric row, at 2.4 to 3.2 fF each. The chopper phase lines keep at least four tracks from the quiet nets and two from every other signal, with supply tracks between where they run, and their met4 trunks keep 2.1 um from every signal trunk and 4.9 um from the input wells' and the plates' mirrored trunks.
 - The DAC1 tails are whole 5 um fingers in one row between two shorted dummies, in the model bin of the bias generator's reference diode.
 - The integrating capacitor is six equal 28 um by 28 um cap_mim_m3_1 units with split bottom plates, and two 20 um by 20 um units ground the plates for the common-mode loop.
 
 `signoff/curwake_integrator1.toml` (kind analog) runs Magic's and KLayout's DRC, netgen LVS and Magic's extraction on the block, with one row of its own (`int1_op`).
 In `signoff/curwake.toml` the block has its layout key, so every loop bench and the integrator rows simulate the extracted netlist, and each run's cells.spice names it as extracted by Magic.
-The other blocks are schematics with estimated wire loads.
-The comparator and the retiming flip-flop are the next blocks to be drawn.
+![comparator layout](doc/layout_comparator.png)
+
+The comparator is drawn by `layout/curwake_comparator.py` on the primitives of `layout/devices.py` (98.3 um by 60.6 um).
+Its input pair and transimpedance loads stand in common centroid as cross-coupled quads over two rows, and the latch and the SR latch are mirror-symmetric in an nmos row and an upside-down pmos row around one shared channel, which keeps the latch nodes near 8 fF.
+`signoff/curwake_comparator.toml` (kind analog) checks it with one row of its own, the delay of the cell alone (`comparator_cell` deck), and its layout key in `signoff/curwake.toml` makes `comparator_delay` an extracted figure.
+The retiming flip-flop, the level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
 
 ## Sequencer flow
 
@@ -208,10 +175,11 @@ The project needs these tools, which the machine image provides:
 | command | what it does |
 |---|---|
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
-| `make layout` | draws integrator 1 into build/layout/curwake_integrator1.gds |
+| `make layout` | draws integrator 1 and the comparator into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
 | `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
+| `make overload` | runs the overload bench once at ss_cold and ff_hot into build/records/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |
 | `make model-records` | runs the model bench at tt, ss_cold and ff_hot and draws the model's curves into doc/model_*.png, with the record in build/records/ (about 5 CPU minutes) |
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
@@ -221,6 +189,7 @@ The whole `signoff run` of the models configuration takes about 127 CPU minutes 
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with every row over the corners and the run that made it.
 - doc/design_review.rst: the findings of the design reviews and the test or run that covers each.
 - doc/design_notes.rst: design attempts that missed, with cause and fix, and the CPU minutes of each bench.
 - doc/crossings.rst: the short benches at the crossings of the specification's ranges.

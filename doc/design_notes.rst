@@ -306,8 +306,8 @@ Since the sequencer raises valid only at the first change of bit after its settl
 Run time
 --------
 
-CPU minutes of each bench in the whole ``signoff run`` of commit 9312b1b (integrator 1 as its schematic), taken from each run's start and end, with the machine otherwise nearly idle.
-The run with the extracted block (a734bf8) took about the same per run, but the machine was shared with other runs, so its times are not listed.
+CPU minutes of each bench deck in the whole ``signoff run`` of commit 7e90132 (integrator 1 and the comparator extracted), taken from each run's start and end on a shared 8-core machine, so they are upper figures.
+The ``model`` and ``agree`` benches also run their block decks in the post step, which these times leave out, at about 1.3 CPU minutes per run.
 
 .. list-table::
    :header-rows: 1
@@ -317,34 +317,42 @@ The run with the extracted block (a734bf8) took about the same per run, but the 
      - CPU minutes
    * - dc
      - 13
-     - 67.5
+     - 75.5
    * - sine
      - 1
-     - 34.8
+     - 33.2
    * - integrator
      - 13
-     - 7.3
+     - 9.8
+   * - agree (deck only)
+     - 3
+     - 9.4
    * - wake
      - 3
-     - 4.4
+     - 5.2
+   * - overload
+     - 1
+     - 4.0
    * - startup
      - 3
-     - 3.2
+     - 3.5
    * - comparator
      - 3
-     - 1.8
+     - 2.2
    * - pdown
      - 1
-     - 1.4
-   * - stability, g2, seqbench
-     - 5
-     - under 0.5
-   * - faults (stability at three corners, seqbench)
+     - 1.6
+   * - block decks of model and agree (post steps)
+     - 6
+     - about 8
+   * - faults (stability, model at tt, seqbench)
      - 3
-     - under 0.5
-   * - integrator 1 configuration (DRC, LVS, extraction, ``int1_op``, layout fault)
-     - 3
+     - 2.8
+   * - stability, g2, seqbench, flow
+     - 8
+     - about 1.5
+   * - integrator 1 and comparator configurations
+     - 2
      - about 3
 
-The ``flow`` bench was timed alone with ``make flow`` at 1.3 CPU minutes, and ``seqbench`` stays under 0.1 CPU minutes with the overload cases.
-The whole run is about 127 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are most of it.
+The whole run is about 160 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are nearly half of it.

@@ -185,7 +185,7 @@ The project needs these tools, which the machine image provides:
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-The whole `signoff run` of the models configuration takes about 127 CPU minutes with the flow, and doc/design_notes.rst lists each bench's share.
+The whole `signoff run` takes about 160 CPU minutes (run of 7e90132), and doc/design_notes.rst lists each bench's share.
 
 ## Documents
 

@@ -110,7 +110,7 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | power-down | en or rst_n low | pd high (header off, vdd_sw discharged, iref path open, bias lines clamped), integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
 | power up | 0 | pd falls, and the header's gate falls slowly, so vdd_sw rises over 0.3 to 0.9 us |
 | release | 24 | rst_int falls, the wells are released, clk_cmp starts, chop toggles at every falling edge of clk |
-| valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release |
+| valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release, or at the first later change of bit if bit has not changed by then |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
 | overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles, and valid returns 31 cycles after it fell, as after power-up |
 

@@ -62,7 +62,7 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | power-down | en or rst_n low | header off, vdd_sw discharged, iref path open, integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
 | power up | 0 | pd falls, and vdd_sw rises over 0.3 to 0.9 us through the slow header gate |
 | release | 24 | rst_int falls, the wells are released, clk_cmp starts and chop toggles at every falling edge of clk |
-| valid | 30 | valid rises with the sixth retimed decision after release |
+| valid | 30 | valid rises with the sixth retimed decision after release, or at the first later change of bit, so a loop still saturated is not flagged valid |
 | overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 31 cycles after it fell |
 | disable | any | en low forces power-down at once |
 

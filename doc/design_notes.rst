@@ -276,6 +276,16 @@ The kept drawing turns the pmos rows upside down over a shared channel, with a 0
 The margin at ss_cold is thin because the schematic's latch was sized for about 1 fF of wiring per node and the drawn one carries about 8 fF.
 The latch core has no dummies.
 
+Retiming flip-flop layout
+-------------------------
+
+The first drawing put the nmos and pmos rows around one shared channel, as the comparator's latch does, but the two rows' gate, drain and source pads stand at nearly the same x in every column, and the script refused it because the risers of different nets met in nine places.
+The kept drawing gives each row a channel of its own, with met4 trunks for the nets of both rows.
+Its first check in ``signoff/curwake_retime.toml`` failed the latch-up rules (LU.2 and LU.3) on the devices in the middle of each 40 um row, with taps at the ends only, and a tap after every four devices cleared them.
+The ``retime_cell`` deck at first measured nothing at tt, because the flip-flop starts in an undefined state and its first edge did not move q; d now stays low for the first period.
+The cell's own bound of 10 ns comes from the loop model: with the block figures of tt (as in ``tests/test_loop.py``), no noise and 2^14 cycles, the peak SNDR over -9 to -2 dBFS read 66.2, 66.2, 65.8, 66.6 and 65.3 dB for 0, 3.35, 10, 20 and 40 ns of retiming delay (a one-off script, not committed), all within the model's scatter of about 1 dB between records.
+The extracted cell reads 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
+
 Loop model
 ----------
 

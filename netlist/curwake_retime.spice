@@ -1,5 +1,4 @@
 .subckt curwake_retime d clk_cmp q qb vdd_sw vss
-.include netlist/curwake_retime_wires.spice
 
 * clock at vdd_sw levels
 XMC1 clkb clk_cmp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clock buffer, vddl-level gate on a vdd_sw inverter

@@ -27,7 +27,7 @@ The output chopper takes break-before-make phases, its switched nodes are kept t
 ## Results
 
 The whole `signoff run` of commit 7e90132 (2026-12-23) in a fresh clone, the run that CI makes, signs off `curwake` and `curwake_comparator` (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`).
-Integrator 1 and the comparator are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads.
+Integrator 1, the comparator and the retiming flip-flop are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads.
 doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
 The transistor spectrum reads 62.8 dB at tt, and the model estimates 61.8 to 62.4 dB over the corners, so the 66 dB stretch goal is missed.
 
@@ -144,7 +144,11 @@ In `signoff/curwake.toml` the block has its layout key, so every loop bench and 
 The comparator is drawn by `layout/curwake_comparator.py` on the primitives of `layout/devices.py` (98.3 um by 60.6 um).
 Its input pair and transimpedance loads stand in common centroid as cross-coupled quads over two rows, and the latch and the SR latch are mirror-symmetric in an nmos row and an upside-down pmos row around one shared channel, which keeps the latch nodes near 8 fF.
 `signoff/curwake_comparator.toml` (kind analog) checks it with one row of its own, the delay of the cell alone (`comparator_cell` deck), and its layout key in `signoff/curwake.toml` makes `comparator_delay` an extracted figure.
-The retiming flip-flop, the level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
+![retiming flip-flop layout](doc/layout_retime.png)
+
+The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
+`signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
+The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
 
 ## Sequencer flow
 

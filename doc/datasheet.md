@@ -74,7 +74,7 @@ Enable to valid is 31.5 cycles, with the synchroniser and the edge of en inside 
 
 The table lists every row of the specification and the project's own rows (own), with the least, the typical (tt, nominal devices) and the greatest figure over the corners and mismatch samples that the row names.
 Corners are tt (1.0 V, 27 C, VDDL 1.8 V), ss_cold (0.9 V, 0 C, high R and C, VDDL 1.6 V) and ff_hot (1.1 V, 70 C, low R and C, VDDL 1.95 V), and the mismatch rows use 10 fixed-seed samples at tt.
-Integrator 1 and the comparator are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads, so signoff calls a loop figure a schematic one.
+Integrator 1, the comparator and the retiming flip-flop are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads, so signoff calls a loop figure a schematic one.
 The model rows (`sndr`, `sndr_stretch`) are estimates, because their noise comes from `.noise` at the blocks' operating point with the chopper at rest.
 The margin is the distance of the worst figure from the limit, in the row's unit.
 
@@ -144,12 +144,14 @@ The model curves are drawn by `model/records.py` (`make model-records`) from the
 
 ![comparator](layout_comparator.png)
 
-Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, and the comparator is 98.3 um by 60.6 um.
-Both are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
+![retiming flip-flop](layout_retime.png)
+
+Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, the comparator is 98.3 um by 60.6 um, and the retiming flip-flop is 46.4 um by 21.4 um.
+All three are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
 
 ## Not simulated
 
-- The retiming flip-flop, the level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are not drawn, so their wiring is an estimate.
+- The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are not drawn, so their wiring is an estimate.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor run carries noise, and the noise in the model comes from `.noise` with the chopper at rest.
 - The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot.
 - The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot.

@@ -310,6 +310,8 @@ Saturated start after release
 In the whole run of the drawn comparator's merge (2026-12-23, sequencer before the change of valid), the ``agree`` bench at +0.5 FS read a run of 53 zeros right after release at tt, and a run of ones at ff_hot that the overload detector ended after 64 bits.
 The ``dc`` bench of the same run, which drives the same input up to 115 us, started cleanly at every corner, so the loop can leave reset into a saturated state or not depending on small differences in the solution.
 The cause in the loop is not found.
+Copies of the ``agree`` deck that saved the integrator outputs, the pins and q over the first 40 us (one-off runs on the drawn retiming flip-flop's commit, not committed) started cleanly at tt, ss_cold and ff_hot: the first decisions after release alternate and integrator 1's differential output stays within 160 mV.
+They show that q holds an arbitrary level through reset (low at tt and ss_cold, high at ff_hot), so the first half period after release feeds DAC1, DAC2 and DAC0 with a decision that no comparator made; this is one candidate for the saturated starts and is not confirmed.
 valid rose with the sixth decision regardless, so ``model_agreement`` read a gap of 0.27 FS at tt, and at ff_hot the record was too short for 256 valid cycles after the trip.
 Since the sequencer raises valid only at the first change of bit after its settling decisions, a saturated start keeps valid low until the loop is back in range, and the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
 

@@ -4,16 +4,18 @@ Curwake dc bench, +0.5 FS then -0.5 FS, 256 cycles after valid each
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 
 * i(inp) - i(inn) = 2 x the floating source, so +-0.25 iref is +-0.5 FS
-Vsign sign 0 pwl(0 1 115u 1 115.1u -1)
+* each burst leaves about 25 cycles after its 256 valid ones, because valid may wait a few
+* cycles for the first change of bit after its settling decisions
+Vsign sign 0 pwl(0 1 125u 1 125.1u -1)
 Bsig inn inp i = 0.25*i(Vimeter)*v(sign)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
-Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 115u {vddl} 115.001u 0 120u 0 120.001u {vddl})
+Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 125u {vddl} 125.001u 0 130u 0 130.001u {vddl})
 
 .control
 set num_threads=1
 option klu
 save v(clk) v(bit) v(valid) v(vdda) i(Vdda)
-tran 20n 235u
+tran 20n 252u
 wrdata stream.txt v(clk) v(bit) v(valid)
 let pdda = -i(Vdda)*v(vdda)
 meas tran pavg avg pdda from=20u to=110u

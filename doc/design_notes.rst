@@ -308,12 +308,21 @@ Saturated start after release
 -----------------------------
 
 In the whole run of the drawn comparator's merge (2026-12-23, sequencer before the change of valid), the ``agree`` bench at +0.5 FS read a run of 53 zeros right after release at tt, and a run of ones at ff_hot that the overload detector ended after 64 bits.
-The ``dc`` bench of the same run, which drives the same input up to 115 us, started cleanly at every corner, so the loop can leave reset into a saturated state or not depending on small differences in the solution.
+The ``dc`` bench of the same run, which then drove the same input up to 115 us, started cleanly at every corner, so the loop can leave reset into a saturated state or not depending on small differences in the solution.
 The cause in the loop is not found.
 Copies of the ``agree`` deck that saved the integrator outputs, the pins and q over the first 40 us (one-off runs on the drawn retiming flip-flop's commit, not committed) started cleanly at tt, ss_cold and ff_hot: the first decisions after release alternate and integrator 1's differential output stays within 160 mV.
 They show that q holds an arbitrary level through reset (low at tt and ss_cold, high at ff_hot), so the first half period after release feeds DAC1, DAC2 and DAC0 with a decision that no comparator made; this is one candidate for the saturated starts and is not confirmed.
 valid rose with the sixth decision regardless, so ``model_agreement`` read a gap of 0.27 FS at tt, and at ff_hot the record was too short for 256 valid cycles after the trip.
 Since the sequencer raises valid only at the first change of bit after its settling decisions, a saturated start keeps valid low until the loop is back in range, and the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
+
+DC bench record length
+----------------------
+
+The project's CI run of 3ca7f7a failed in the ``curwake`` configuration; the part of its output that could be read showed only the two block configurations after it, so the failing item was not seen.
+A whole ``.ci/run`` of the same commit here (fresh clone, empty HOME, two cores) passed, but its ``dc`` runs left 0 to 2 valid cycles to spare after the 256 that the first burst needs (tt sample 5: none), because the first burst ended at 115 us and valid, since it waits for the first change of bit after its settling decisions, may rise up to three cycles later than before.
+Loop figures also move between machines: the ``agree`` run at tt read a gap of 0 FS here and 0.0078 FS with the math library's AVX and FMA paths switched off (GLIBC_TUNABLES, one-off runs on a725740), and ``transistor_sndr`` at tt read 62.8 dB in the whole run of 7e90132 on an earlier machine and 64.8 dB in the run of the same design here.
+So one cycle more of waiting on another machine fails ``stream_mean_pos``, which is the likely cause of the CI failure, not confirmed.
+The first burst now runs to 125 us and the second from 130 us to 252 us, which leaves about 25 cycles in each, at about 7% more CPU time for the 13 runs.
 
 Run time
 --------

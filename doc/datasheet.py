@@ -12,7 +12,7 @@ KINDS = {"layout": "extracted", "schematic": "schematic"}
 
 
 def load_rows(config, owner=None):
-    """every spec row of a configuration and the files it includes, by name"""
+    """every spec row of a configuration and the files it includes, by configuration and name"""
     owner = owner or Path(config).stem
     data = tomllib.loads(Path(config).read_text())
     rows = {}
@@ -25,7 +25,7 @@ def load_rows(config, owner=None):
         row["own"] = not str(config).endswith(".limits.toml")
         row["bench"] = row["figure"].split(".")[0]
         row["command"] = "command" in benches.get(row["bench"], {})
-        rows[row["name"]] = row
+        rows[(owner, row["name"])] = row
     return rows
 
 
@@ -57,12 +57,13 @@ def table(rows, values, run):
         "| row | min | typ | max | unit | limit | margin | bench | corners | kind |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, row in rows.items():
-        entries = values.get((row["config"], name))
+    for (config, name), row in rows.items():
+        entries = values.get((config, name))
         limit = (f"at least {number(row['min'])}" if "min" in row else "") + \
                 (" and " if "min" in row and "max" in row else "") + \
                 (f"at most {number(row['max'])}" if "max" in row else "")
-        label = f"`{name}`" + (" (own)" if row["own"] else "") + (" (stretch)" if row.get("stretch") else "")
+        # a block configuration's own rows carry its name, because two blocks may name a row alike
+        label = (f"`{name}`" if config == "curwake" else f"`{config}`: `{name}`") + (" (own)" if row["own"] else "") + (" (stretch)" if row.get("stretch") else "")
         if not entries:
             lines.append(f"| {label} | | | | {row.get('unit', '')} | {limit} | not measured | {row['bench']} | | |")
             continue

@@ -285,6 +285,7 @@ Its first check in ``signoff/curwake_retime.toml`` failed the latch-up rules (LU
 The ``retime_cell`` deck at first measured nothing at tt, because the flip-flop starts in an undefined state and its first edge did not move q; d now stays low for the first period.
 The cell's own bound of 10 ns comes from the loop model: with the block figures of tt (as in ``tests/test_loop.py``), no noise and 2^14 cycles, the peak SNDR over -9 to -2 dBFS read 66.2, 66.2, 65.8, 66.6 and 65.3 dB for 0, 3.35, 10, 20 and 40 ns of retiming delay (a one-off script, not committed), all within the model's scatter of about 1 dB between records.
 The extracted cell reads 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
+With the drawn flip-flop in the loop, ``comparator_delay`` in the whole run of 4b4e263 reads 19.85 ns at ss_cold against 19.2 ns with the schematic flip-flop, because the extracted d carries about 5.3 fF of wiring, 1.3 fF of it to clk and 1.3 fF to m, against the 2 fF that the comparator's own bench assumes; the row is met with 0.15 ns to spare, and moving d's track away from the clock lines is the next step if the margin is needed.
 
 Loop model
 ----------
@@ -327,8 +328,7 @@ The first burst now runs to 125 us and the second from 130 us to 252 us, which l
 Run time
 --------
 
-CPU minutes of each bench deck in the whole ``signoff run`` of commit 7e90132 (integrator 1 and the comparator extracted), taken from each run's start and end on a shared 8-core machine, so they are upper figures.
-The ``model`` and ``agree`` benches also run their block decks in the post step, which these times leave out, at about 1.3 CPU minutes per run.
+CPU minutes of each bench in the whole ``signoff run`` of commit 4b4e263 (integrator 1, the comparator and the retiming flip-flop extracted), taken from each run's start and end on a shared 8-core machine, so they are upper figures.
 
 .. list-table::
    :header-rows: 1
@@ -338,42 +338,40 @@ The ``model`` and ``agree`` benches also run their block decks in the post step,
      - CPU minutes
    * - dc
      - 13
-     - 75.5
+     - 77.7
    * - sine
      - 1
-     - 33.2
+     - 38.9
+   * - agree (deck)
+     - 3
+     - 10.7
    * - integrator
      - 13
      - 9.8
-   * - agree (deck only)
-     - 3
-     - 9.4
-   * - wake
-     - 3
-     - 5.2
+   * - block decks of model and agree (post steps)
+     - 6
+     - 9.3
    * - overload
      - 1
-     - 4.0
+     - 5.1
+   * - wake
+     - 3
+     - 4.9
+   * - faults (stability, model at tt, seqbench)
+     - 3
+     - 3.6
    * - startup
      - 3
-     - 3.5
+     - 3.2
    * - comparator
      - 3
      - 2.2
-   * - pdown
-     - 1
-     - 1.6
-   * - block decks of model and agree (post steps)
-     - 6
-     - about 8
-   * - faults (stability, model at tt, seqbench)
+   * - flow, pdown, stability, g2, seqbench and the other post steps
+     - 27
+     - about 3.4
+   * - integrator 1, comparator and retiming flip-flop configurations
      - 3
-     - 2.8
-   * - stability, g2, seqbench, flow
-     - 8
-     - about 1.5
-   * - integrator 1 and comparator configurations
-     - 2
-     - about 3
+     - about 1
 
-The whole run is about 160 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are nearly half of it.
+The whole run is about 170 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are nearly half of it.
+A whole ``.ci/run`` of 3ca7f7a pinned to two cores here took 88 minutes of wall time.

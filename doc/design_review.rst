@@ -36,7 +36,7 @@ First review
      - The SR latch drove the DACs, so each DAC edge moved with the comparator's resolution time.
      - serious
      - The decision is retimed at the falling edge of clk_cmp. The Ts/2 loop delay enters the synthesis through the direct path k0 (DAC0).
-     - ``sine`` bench (``transistor_sndr``), synthesis tests of both known answers, ``comparator`` bench at 10 nA, 0.1 uA and 1 uA.
+     - ``sine`` bench (``transistor_sndr``), synthesis tests of both known answers, ``comparator`` bench at 10 nA, 0.1 uA and 1 uA, and the drawn flip-flop's own ``cell_delay`` row (``retime_cell`` deck, ``signoff/curwake_retime.toml``).
    * - DR5
      - In power-down the reference kept flowing into the bias clamps, and an open pin with an ideal source rose far above the supply.
      - serious

@@ -26,22 +26,23 @@ The output chopper takes break-before-make phases, its switched nodes are kept t
 
 ## Results
 
-The whole `signoff run` of commit 7e90132 (2026-12-23) in a fresh clone, the run that CI makes, signs off `curwake` and `curwake_comparator` (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`).
+The whole `signoff run` of commit 4b4e263 (2026-12-23) in a fresh clone, the run that CI makes, signs off `curwake`, `curwake_comparator` and `curwake_retime` (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`).
 Integrator 1, the comparator and the retiming flip-flop are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads.
 doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
-The transistor spectrum reads 62.8 dB at tt, and the model estimates 61.8 to 62.4 dB over the corners, so the 66 dB stretch goal is missed.
+The transistor spectrum reads 63.8 dB at tt, and the model estimates 61.7 to 62.2 dB over the corners, so the 66 dB stretch goal is missed.
+`comparator_delay` reads 19.85 ns at ss_cold against 20 ns, because the drawn flip-flop puts about 5 fF of wiring on d.
 
 ### Extreme corners and crossings
 
 The sine bench is a row at tt only, and `make sines` runs it once at the extreme corners.
-On commit 7e90132 (`make sines`, extracted integrator 1 and comparator) it read 62.0 dB at ss_cold and 63.0 dB at ff_hot, and `make overload` read 67 and 69 cycles to the fall of valid and 0.016 and 0.008 FS after recovery at ss_cold and ff_hot.
+On commit 7e90132 (`make sines`, extracted integrator 1 and comparator, flip-flop not yet drawn) it read 62.0 dB at ss_cold and 63.0 dB at ff_hot, and `make overload` read 67 and 69 cycles to the fall of valid and 0.016 and 0.008 FS after recovery at ss_cold and ff_hot.
 Each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors, the skewed processes at the level shifter's worst) met every row, and doc/crossings.rst gives the figures.
 
 ![bitstream](doc/bitstream.png)
 
 ![spectrum](doc/spectrum.png)
 
-Both plots are drawn by `doc/plots.py` from the `sine` record at tt of the run of a734bf8 (extracted integrator 1, 56.7 dB).
+Both plots are drawn by `doc/plots.py` from the `sine` record at tt of the whole run of 4b4e263 (integrator 1, comparator and retiming flip-flop extracted, 63.8 dB).
 
 ## Loop model
 
@@ -179,7 +180,7 @@ The project needs these tools, which the machine image provides:
 | command | what it does |
 |---|---|
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
-| `make layout` | draws integrator 1 and the comparator into build/layout/ |
+| `make layout` | draws integrator 1, the comparator and the retiming flip-flop into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
 | `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
@@ -189,7 +190,7 @@ The project needs these tools, which the machine image provides:
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-The whole `signoff run` takes about 160 CPU minutes (run of 7e90132), and doc/design_notes.rst lists each bench's share.
+The whole `signoff run` takes about 170 CPU minutes (run of 4b4e263), and doc/design_notes.rst lists each bench's share.
 
 ## Documents
 

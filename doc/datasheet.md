@@ -83,23 +83,23 @@ The margin is the distance of the worst figure from the limit, in the row's unit
 |---|---|---|---|---|---|---|---|---|---|
 | `wake_cycles` | 31.52 | 31.52 | 32.52 | cycles | at most 64 | 31.48 | wake | tt, ss_cold, ff_hot | schematic |
 | `wake_cycles_stretch` (stretch) | 31.52 | 31.52 | 32.52 | cycles | at most 32 | **-0.5246, missed** | wake | tt, ss_cold, ff_hot | schematic |
-| `wake_bias` | 0.5908 | 0.9246 | 0.9246 | % | at most 2 | 1.075 | wake | tt, ss_cold, ff_hot | schematic |
+| `wake_bias` | 0.6369 | 0.8908 | 0.8908 | % | at most 2 | 1.109 | wake | tt, ss_cold, ff_hot | schematic |
 | `powerdown_current` | 0.04824 |  | 0.04824 | nA | at most 100 | 99.95 | pdown | ff_hot | schematic |
-| `active_power` | 15.82 | 15.82 | 15.82 | uW | at most 75 | 59.18 | dc | tt | schematic |
+| `active_power` | 15.97 | 15.97 | 15.97 | uW | at most 75 | 59.03 | dc | tt | schematic |
 | `stream_mean_pos` | 0 |  | 0.01562 | FS | at most 0.03 | 0.01437 | dc | tt sample 1, tt sample 10, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, 10 samples | schematic |
-| `stream_mean_neg` | 0 |  | 0.007812 | FS | at most 0.03 | 0.02219 | dc | tt sample 1, tt sample 10, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, 10 samples | schematic |
-| `stream_mean_pos_corners` | 0 | 0 | 0.007812 | FS | at most 0.03 | 0.02219 | dc | tt, ss_cold, ff_hot | schematic |
-| `stream_mean_neg_corners` | 0 | 0 | 0.007812 | FS | at most 0.03 | 0.02219 | dc | tt, ss_cold, ff_hot | schematic |
-| `transistor_sndr` | 64.82 | 64.82 | 64.82 | dB | at least 60 | 4.821 | sine | tt | schematic |
-| `comparator_delay` | 12.67 | 14.01 | 19.2 | ns | at most 20 | 0.7966 | comparator | tt, ss_cold, ff_hot | schematic |
+| `stream_mean_neg` | 0 |  | 0.01562 | FS | at most 0.03 | 0.01437 | dc | tt sample 1, tt sample 10, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, 10 samples | schematic |
+| `stream_mean_pos_corners` | 0 | 0.007812 | 0.007812 | FS | at most 0.03 | 0.02219 | dc | tt, ss_cold, ff_hot | schematic |
+| `stream_mean_neg_corners` | 0.007812 | 0.007812 | 0.007812 | FS | at most 0.03 | 0.02219 | dc | tt, ss_cold, ff_hot | schematic |
+| `transistor_sndr` | 63.83 | 63.83 | 63.83 | dB | at least 60 | 3.826 | sine | tt | schematic |
+| `comparator_delay` | 12.87 | 14.46 | 19.85 | ns | at most 20 | 0.1515 | comparator | tt, ss_cold, ff_hot | schematic |
 | `integrator_gain` | 36.83 |  | 46.32 | dB | at least 30 | 6.834 | integrator | tt sample 1, tt sample 10, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9, 10 samples | schematic |
 | `integrator_gain_corners` | 34.59 | 42.08 | 42.57 | dB | at least 30 | 4.593 | integrator | tt, ss_cold, ff_hot | schematic |
 | `cmfb_margin_int1` | 71.31 | 73.32 | 75.29 | deg | at least 45 | 26.31 | stability | tt, ss_cold, ff_hot | schematic |
 | `cmfb_margin_int2` | 72.41 | 75.04 | 77.37 | deg | at least 45 | 27.41 | stability | tt, ss_cold, ff_hot | schematic |
-| `bias_startup` | 0.1724 | 0.1724 | 0.6257 | % | at most 2 | 1.374 | startup | tt, ss_cold, ff_hot | schematic |
-| `sndr` | 61.77 | 62.42 | 62.42 | dB | at least 60 | 1.77 | model | tt, ss_cold, ff_hot | model |
-| `sndr_stretch` (stretch) | 61.77 | 62.42 | 62.42 | dB | at least 66 | **-4.23, missed** | model | tt, ss_cold, ff_hot | model |
-| `model_agreement` | 0 | 0.007812 | 0.007812 | FS | at most 0.02 | 0.01219 | agree | tt, ss_cold, ff_hot | model and transistors |
+| `bias_startup` | 0.2382 | 0.2382 | 0.6173 | % | at most 2 | 1.383 | startup | tt, ss_cold, ff_hot | schematic |
+| `sndr` | 61.67 | 62.21 | 62.21 | dB | at least 60 | 1.67 | model | tt, ss_cold, ff_hot | model |
+| `sndr_stretch` (stretch) | 61.67 | 62.21 | 62.21 | dB | at least 66 | **-4.33, missed** | model | tt, ss_cold, ff_hot | model |
+| `model_agreement` | 0 | 0 | 0.007812 | FS | at most 0.02 | 0.01219 | agree | tt, ss_cold, ff_hot | model and transistors |
 | `sequencer_bench` | 0 | 0 | 0 |  | at most 0 | 0 | seqbench | tt | configured |
 | `sequencer_reset` | 0 | 0 | 0 |  | at most 0 | 0 | seqbench | tt | configured |
 | `flow_setup_slow` | 8.099 | 8.099 | 8.099 | ns | at least 0 | 8.099 | flow | tt | configured |
@@ -108,16 +108,17 @@ The margin is the distance of the worst figure from the limit, in the row's unit
 | `flow_hold_fast` | 0.147 | 0.147 | 0.147 | ns | at least 0 | 0.147 | flow | tt | configured |
 | `flow_routing` | 0 | 0 | 0 |  | at most 0 | 0 | flow | tt | configured |
 | `powerdown_clock_stopped` (own) | 0.04824 |  | 0.04824 | nA | at most 100 | 99.95 | pdown | ff_hot | schematic |
-| `header_drop` (own) | 0.5727 | 1.081 | 5.442 | mV | at most 30 | 24.56 | wake | tt, ss_cold, ff_hot | schematic |
-| `well_forward_run` (own) | 293 | 301.3 | 309.1 | mV | at most 350 | 40.86 | wake | tt, ss_cold, ff_hot | schematic |
-| `well_forward_wake` (own) | 296.4 | 301.3 | 309.1 | mV | at most 350 | 40.86 | wake | tt, ss_cold, ff_hot | schematic |
+| `header_drop` (own) | 0.5837 | 1.099 | 5.543 | mV | at most 30 | 24.46 | wake | tt, ss_cold, ff_hot | schematic |
+| `well_forward_run` (own) | 291.3 | 313.6 | 313.6 | mV | at most 350 | 36.43 | wake | tt, ss_cold, ff_hot | schematic |
+| `well_forward_wake` (own) | 294.9 | 313.6 | 313.6 | mV | at most 350 | 36.43 | wake | tt, ss_cold, ff_hot | schematic |
 | `integrator2_scale` (own) | 0.9928 | 0.9928 | 0.9928 |  | at least 0.95 and at most 1.05 | 0.04283 | g2 | tt | schematic |
 | `overload_detect` (own) | 67 | 67 | 67 | cycles | at most 70 | 3 | overload | tt | schematic |
 | `overload_recovery` (own) | 0.01562 | 0.01562 | 0.01562 | FS | at most 0.03 | 0.01437 | overload | tt | schematic |
-| `cell_delay` (own) | 12.85 | 14.32 | 19.35 | ns | at most 20 | 0.6479 | comparator_cell | tt, ss_cold, ff_hot | extracted |
-| `well_forward_bias` (own) | 278.5 | 296.1 | 315.6 | mV | at most 300 | **-15.64, missed** | int1_op | tt, ss_cold, ff_hot | extracted |
+| `curwake_comparator`: `cell_delay` (own) | 12.85 | 14.32 | 19.35 | ns | at most 20 | 0.6479 | comparator_cell | tt, ss_cold, ff_hot | extracted |
+| `curwake_integrator1`: `well_forward_bias` (own) | 278.5 | 296.1 | 315.6 | mV | at most 300 | **-15.64, missed** | int1_op | tt, ss_cold, ff_hot | extracted |
+| `curwake_retime`: `cell_delay` (own) | 2.004 | 3.441 | 7.806 | ns | at most 10 | 2.194 | retime_cell | tt, ss_cold, ff_hot | extracted |
 
-Every figure in this table comes from the whole signoff run of commit 7e90132 (2026-12-23) in a fresh clone, the run that CI makes.
+Every figure in this table comes from the whole signoff run of commit 4b4e263 (2026-12-23) in a fresh clone, the run that CI makes.
 <!-- end of rows -->
 
 ## Curves
@@ -126,7 +127,7 @@ Every figure in this table comes from the whole signoff run of commit 7e90132 (2
 
 ![transistor bitstream](bitstream.png)
 
-The transistor spectrum and bitstream are drawn by `doc/plots.py` from the `sine` record at tt.
+The transistor spectrum and bitstream are drawn by `doc/plots.py` from the `sine` record at tt of the whole run of 4b4e263, and the wake-up waveform from its `wake` record at tt.
 
 ![model SNDR against amplitude](model_sndr_amplitude.png)
 
@@ -153,7 +154,7 @@ All three are drawn by klayout.db scripts in `layout/`, are clean in Magic and K
 
 - The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are not drawn, so their wiring is an estimate.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor run carries noise, and the noise in the model comes from `.noise` with the chopper at rest.
-- The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot.
-- The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot.
+- The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot, and its last record (62.0 and 63.0 dB) is of 7e90132, before the retiming flip-flop was drawn.
+- The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot, and its last record is also of 7e90132.
 - Mismatch is simulated at tt only, on 10 samples.
 - The sequencer's flow times both Liberty corners on one nominal RC extraction.

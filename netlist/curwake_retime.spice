@@ -2,39 +2,39 @@
 
 * clock at vdd_sw levels
 XMC1 clkb clk_cmp vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clock buffer, vddl-level gate on a vdd_sw inverter
-XMC2 clkb clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMC2 clkb clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clock buffer nmos, minimum length
 XMC3 clk clkb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second clock inverter
-XMC4 clk clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMC4 clk clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second clock inverter nmos, minimum length
 
 * master, open while clk_cmp is high
 XMM1 d clk m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ master transmission gate, minimum size
-XMM2 d clkb m vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMM2 d clkb m vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ master gate pmos, l = 0.35 is the lvt pmos minimum
 XMM3 mb m vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ master inverter, minimum size
-XMM4 mb m vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMM4 mb m vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ master inverter nmos, minimum length
 XMM5 mf mb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak master feedback, minimum size so the gate wins
-XMM6 mf mb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMM6 mf mb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak feedback nmos, minimum size
 XMM7 mf clkb m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback transmission gate, minimum size
-XMM8 mf clk m vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMM8 mf clk m vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback gate pmos, minimum size
 XMM9 mc mb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ buffered copy of the master for the slave
-XMM10 mc mb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMM10 mc mb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ buffered copy nmos, as the master inverter
 
 * slave, both sides passed at once for low q to qb skew
 * the slave is fed from driven copies of m, never from m itself, so the
 * slave's charge cannot flip the master as the clock falls
 XMS1 mb clkb s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ slave transmission gate, minimum length
-XMS2 mb clk s vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMS3 mc clkb sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMS4 mc clk sb vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMS2 mb clk s vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ slave gate pmos, lvt pmos minimum length
+XMS3 mc clkb sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sb side slave gate, the same as the s side for equal delay
+XMS4 mc clk sb vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sb side slave gate pmos, the same as the s side
 
 * slave keeper, long so the passing gates win
 XMK1 s sb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ l = 1 keeper, weaker than the slave gates
-XMK2 s sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMK3 sb s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMK4 sb s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMK2 s sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeper nmos, l = 1 as its pmos
+XMK3 sb s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cross keeper pmos, l = 1, weaker than the slave gates
+XMK4 sb s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cross keeper nmos, l = 1
 
 * drivers for about 30 fF of dac switch gates
 XMO1 q s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ w = 3 pfet for about 30 fF of dac gates
 XMO2 q s vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ w = 2 nfet, balances the pfet
-XMO3 qb sb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMO4 qb sb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMO3 qb sb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ qb driver pmos, the same as q's so that the DAC edges match
+XMO4 qb sb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ qb driver nmos, the same as q's
 .ends curwake_retime

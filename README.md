@@ -149,6 +149,7 @@ Its input pair and transimpedance loads stand in common centroid as cross-couple
 
 The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
 `signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
+The three block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
 The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
 
 ## Sequencer flow

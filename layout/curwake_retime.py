@@ -39,10 +39,10 @@ DEVICES = {
 
 PORTS = ["d", "clk_cmp", "q", "qb", "vdd_sw", "vss"]
 
-# one nmos row and one pmos row over a shared channel, in the order of the signal: clock
-# buffer, master, slave, keeper and drivers. Each pmos device stands over the nmos device of the
-# same stage, and the two slave halves and the two drivers sit side by side, so that q and qb
-# see the same wiring.
+# one nmos row and one pmos row, each with a channel of its own above it (the two rows' pads
+# line up too closely to share one), in the order of the signal: clock buffer, master, slave,
+# keeper and drivers. The pmos row keeps the nmos row's order, and the two slave halves and
+# the two drivers sit side by side, so that q and qb see the same wiring.
 # A tap after every few devices keeps each diffusion within the 15 um of a tap that the
 # latch-up rules ask.
 STAGES_N = ["XMC2", "XMC4", "XMM1", "XMM7", "tap", "XMM4", "XMM6", "XMM10", "XMS1", "tap", "XMS3",

@@ -4,6 +4,7 @@ module curwake_seq #(
     parameter int RELEASE = 24,
     parameter int CHOP_HALF = 1,
     parameter int SETTLE = 5,
+    parameter int PRIME = 2,
     parameter int OVERLOAD_RUN = 64
 ) (
     input  logic clk,
@@ -62,14 +63,16 @@ module curwake_seq #(
   // decision reaches it; the first sample after release is skipped because
   // the flip-flop holds no decision yet
   logic gate;
+  logic priming;
+  logic converting;
   logic primed;
   logic last_bit;
   logic [RUN_WIDTH-1:0] run;
   logic overload;
   logic moved;
 
-  assign overload = gate && primed && run == RUN_WIDTH'(OVERLOAD_RUN - 1) && bit_in == last_bit;
-  assign moved = gate && primed && run != '0 && bit_in != last_bit;
+  assign overload = converting && primed && run == RUN_WIDTH'(OVERLOAD_RUN - 1) && bit_in == last_bit;
+  assign moved = converting && primed && run != '0 && bit_in != last_bit;
 
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) begin
@@ -79,7 +82,7 @@ module curwake_seq #(
       tripped  <= 1'b0;
     end else begin
       tripped <= overload;
-      if (!gate || overload) begin
+      if (!converting || overload) begin
         primed <= 1'b0;
         run    <= '0;
       end else if (!primed) begin
@@ -96,20 +99,27 @@ module curwake_seq #(
   // comparator clock gate
   // the gate enable is taken on the falling edge, so it changes only while
   // clk is low and clk_cmp never carries a runt pulse
+  // the comparator runs for the last PRIME cycles of every reset, so the
+  // retiming flip-flop holds fresh decisions at release and no state from
+  // power-up or from an overload reaches the dacs after it
+  assign priming = powered && !released && count >= COUNT_WIDTH'(RELEASE - PRIME - 1);
+
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) gate <= 1'b0;
-    else gate <= released && !overload;
+    else gate <= (released || priming) && !overload;
   end
 
   assign clk_cmp = clk & gate;
+  assign converting = gate && released;
 
-  // chopper and valid, on the falling edges of clk_cmp
-  // valid waits SETTLE decisions after the first, because the first dac
-  // edges kick the bias lines by a few percent for about a microsecond, and
-  // then until bit changes, so that a loop still saturated by an overload
-  // is not flagged valid
+  // chopper and valid, on the falling edges of clk_cmp after release
+  // valid rises SETTLE decisions after release, because the first dac edges
+  // kick the bias lines by a few percent for about a microsecond; after an
+  // overload it then also waits until bit changes, so that a loop still
+  // saturated by a lasting overload is not flagged valid
   logic [CHOP_WIDTH-1:0] chop_count;
   logic [SETTLE_WIDTH-1:0] settle_count;
+  logic recovering;
 
   always_ff @(negedge clk or negedge active_n) begin
     if (!active_n) begin
@@ -117,14 +127,22 @@ module curwake_seq #(
       chop         <= 1'b0;
       settle_count <= '0;
       valid        <= 1'b0;
-    end else if (!gate || overload) begin
+      recovering   <= 1'b0;
+    end else if (!converting || overload) begin
       chop_count   <= '0;
       chop         <= 1'b0;
       settle_count <= '0;
       valid        <= 1'b0;
+      if (overload) recovering <= 1'b1;
     end else begin
-      if (settle_count == SETTLE_WIDTH'(SETTLE)) valid <= valid || moved;
-      else settle_count <= settle_count + 1'b1;
+      if (settle_count == SETTLE_WIDTH'(SETTLE)) begin
+        if (!recovering || moved) begin
+          valid      <= 1'b1;
+          recovering <= 1'b0;
+        end
+      end else begin
+        settle_count <= settle_count + 1'b1;
+      end
       if (chop_count == CHOP_WIDTH'(CHOP_HALF - 1)) begin
         chop_count <= '0;
         chop       <= ~chop;

@@ -4,6 +4,7 @@ module seq_case #(
     parameter int RELEASE = 24,
     parameter int CHOP_HALF = 1,
     parameter int SETTLE_CYCLES = 5,
+    parameter int PRIME = 2,
     parameter int OVERLOAD_RUN = 64
 ) (
     output int failures,
@@ -30,6 +31,7 @@ module seq_case #(
       .RELEASE     (RELEASE),
       .CHOP_HALF   (CHOP_HALF),
       .SETTLE      (SETTLE_CYCLES),
+      .PRIME       (PRIME),
       .OVERLOAD_RUN(OVERLOAD_RUN)
   ) dut (
       .clk    (clk),
@@ -56,12 +58,14 @@ module seq_case #(
   endtask
 
   // reference model of the wake-up table
-  // since counts rising edges from pd falling or from an overload, and
-  // decisions counts falling edges with the comparator clocked
-  // after the settling decisions, valid rises at the first sample of bit
-  // that differs from the one before it
+  // since counts rising edges from pd falling or from an overload, the
+  // comparator runs from PRIME cycles before release, and decisions counts
+  // falling edges with the comparator clocked after release
+  // valid rises with the decision after the settling ones, or after an
+  // overload at the first later sample of bit that differs from the one
+  // before it
   int synced, since, decisions, run;
-  bit comparing, restart, last_sample, flagged;
+  bit comparing, restart, last_sample, flagged, recovering;
   logic [4:0] model;
 
   function automatic bit powered_on();
@@ -76,6 +80,7 @@ module seq_case #(
     comparing = 1'b0;
     restart = 1'b0;
     flagged = 1'b0;
+    recovering = 1'b0;
   endtask
 
   function automatic logic [4:0] model_outputs();
@@ -102,13 +107,17 @@ module seq_case #(
   always @(negedge clk) begin
     bit tripped;
     tripped = 1'b0;
-    if (powered_on() && comparing) begin
+    if (powered_on() && comparing && since >= RELEASE) begin
       decisions++;
-      // the first falling edge finds no decision in the retiming flip-flop
+      if (!recovering && decisions > SETTLE_CYCLES) flagged = 1'b1;
+      // the first falling edge after release is not sampled
       if (decisions > 1) begin
         if (run > 0 && bit_in === last_sample) run++;
         else begin
-          if (run > 0 && decisions > SETTLE_CYCLES) flagged = 1'b1;
+          if (run > 0 && decisions > SETTLE_CYCLES && recovering) begin
+            flagged = 1'b1;
+            recovering = 1'b0;
+          end
           run = 1;
           last_sample = bit_in;
         end
@@ -119,9 +128,10 @@ module seq_case #(
       decisions = 0;
       run = 0;
       flagged = 1'b0;
+      recovering = 1'b1;
       restart = 1'b1;
     end
-    comparing = powered_on() && synced == 2 && since >= RELEASE && !restart;
+    comparing = powered_on() && synced == 2 && since >= RELEASE - PRIME - 1 && !restart;
   end
 
   task automatic compare(input string where);
@@ -249,9 +259,9 @@ module seq_case #(
     @(posedge clk);
     if (!near(reset_cycles, RELEASE))
       fail($sformatf("%s: rst_int high for %0.2f cycles, expected %0d", where, reset_cycles, RELEASE));
-    if (!near(recovery_cycles, RELEASE + FIRST_VALID + 1.5))
+    if (!near(recovery_cycles, RELEASE + FIRST_VALID + 0.5))
       fail($sformatf("%s: valid back %0.2f cycles after rst_int rose, expected %0.1f", where,
-                     recovery_cycles, RELEASE + FIRST_VALID + 1.5));
+                     recovery_cycles, RELEASE + FIRST_VALID + 0.5));
     reset_cycles = -1.0;
     recovery_cycles = -1.0;
   endtask
@@ -373,13 +383,12 @@ module seq_case #(
     expect_overloads("run of zeros", seen + 2);
     expect_recovery("zeros");
 
-    // an overload that lasts trips again every RELEASE + 2 + OVERLOAD_RUN
-    // cycles, and bit stands still while clk_cmp is stopped; the hold ends
-    // half-way to a third trip
+    // an overload that lasts trips again every RELEASE + 1 + OVERLOAD_RUN
+    // cycles; the hold ends half-way to a third trip
     seen = overloads;
     wait (queue.size() == 0);
     holding = 1'b1;
-    repeat (OVERLOAD_RUN + 1 + 3 * (RELEASE + 2 + OVERLOAD_RUN) / 2) @(posedge clk);
+    repeat (OVERLOAD_RUN + 1 + 3 * (RELEASE + 1 + OVERLOAD_RUN) / 2) @(posedge clk);
     #(SETTLE);
     expect_overloads("held bit", seen + 2);
     holding = 1'b0;
@@ -390,8 +399,8 @@ module seq_case #(
     reset_cycles = -1.0;
     recovery_cycles = -1.0;
 
-    // the bit held through release equals the first decisions, and the stale
-    // sample at the end of the first clk_cmp pulse does not count
+    // a bit held from before release counts from the second falling edge
+    // after release
     seen = overloads;
     @(negedge clk);
     #10 en = 1'b0;
@@ -399,7 +408,7 @@ module seq_case #(
     holding = 1'b1;
     @(posedge clk);
     #30 en = 1'b1;
-    @(posedge clk_cmp);
+    @(negedge rst_int);
     repeat (OVERLOAD_RUN) @(posedge clk);
     #(SETTLE) expect_overloads("held from release, one short", seen);
     @(posedge clk);

@@ -110,19 +110,22 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 |---|---|---|
 | power-down | en or rst_n low | pd high (header off, vdd_sw discharged, iref path open, bias lines clamped), integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
 | power up | 0 | pd falls, and the header's gate falls slowly, so vdd_sw rises over 0.3 to 0.9 us |
-| release | 24 | rst_int falls, the wells are released, clk_cmp starts, chop toggles at every falling edge of clk |
-| valid | 30 | valid rises at the falling edge of clk in cycle 30, with the sixth retimed decision after release, or at the first later change of bit if bit has not changed by then |
+| priming | 22 | clk_cmp starts while the integrators and wells are still held, so the comparator decides twice against DAC0 alone and the retiming flip-flop holds a fresh decision at release |
+| release | 24 | rst_int falls, the wells are released, chop toggles at every falling edge of clk from then on |
+| valid | 29 | valid rises at the falling edge of clk in cycle 29, 5.5 cycles after release |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
-| overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles, and valid returns 31 cycles after it fell, as after power-up |
+| overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles with the same priming, and valid returns 30 cycles after it fell, or at the first later change of bit if bit has not changed by then |
 
-Enable to valid is 31.5 cycles with the synchroniser and the edge of en inside a cycle.
+Enable to valid is 30.5 cycles with the synchroniser and the edge of en inside a cycle, at every corner and input.
 rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
-The release count (RELEASE), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
+The release count (RELEASE), the cycles of priming (PRIME), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
+The priming decisions alternate, because the integrators are held and DAC0 alone reaches the comparator, so the three DACs carry no state from power-up or from an overload into the release.
+After an overload valid also waits for a change of bit, because the input may still be out of range, and a loop that it still saturates must not be flagged valid.
 The chopper toggles at every DAC update, so each DAC period holds exactly one chopper edge and the 256-cycle window after valid holds whole chopper periods.
 
 The sequencer samples bit (its input bit_in, because bit is a SystemVerilog keyword) at every falling edge of clk while clk_cmp runs.
-The retiming flip-flop updates bit a few nanoseconds after that edge, so each sample is the previous decision, and the sample at the end of the first clk_cmp pulse is skipped because the flip-flop holds no decision yet.
-An overload that lasts trips again every 90 cycles (RELEASE + 2 + OVERLOAD_RUN), because bit stands still while clk_cmp is stopped.
+The retiming flip-flop updates bit a few nanoseconds after that edge, so each sample is the previous decision, and the first sample after release is skipped because it holds a priming decision.
+An overload that lasts trips again every 89 cycles (RELEASE + 1 + OVERLOAD_RUN).
 The trip also returns chop low and restarts the count that valid waits.
 The run length (OVERLOAD_RUN, 64) is a parameter like the others.
 

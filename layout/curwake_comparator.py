@@ -17,10 +17,10 @@ DEVICES = {
     "XMD2": ("n", "inp", "inp", "vss", "vss", 2.5, 4),
     "XMD3": ("n", "inn", "inn", "vss", "vss", 2.5, 4),
     "XMD4": ("n", "inn", "inn", "vss", "vss", 2.5, 4),
-    "XMI1": ("n", "pa", "inp", "tail", "vss", 2.5, 2),
-    "XMI2": ("n", "pa", "inp", "tail", "vss", 2.5, 2),
-    "XMI3": ("n", "pb", "inn", "tail", "vss", 2.5, 2),
-    "XMI4": ("n", "pb", "inn", "tail", "vss", 2.5, 2),
+    "XMI1": ("n", "pa", "inp", "tail", "vss", 5, 1),
+    "XMI2": ("n", "pa", "inp", "tail", "vss", 5, 1),
+    "XMI3": ("n", "pb", "inn", "tail", "vss", 5, 1),
+    "XMI4": ("n", "pb", "inn", "tail", "vss", 5, 1),
     "XMT1": ("n", "tail", "clk_cmp", "vss", "vss", 1.5, 0.15),
     "XMT2": ("n", "tail", "clk_cmp", "vss", "vss", 1.5, 0.15),
     "XMN1": ("n", "xa", "xb", "pa", "vss", 1, 0.15),
@@ -84,10 +84,10 @@ SOURCES = [
 # the loads and the latch input pair as cross-coupled quads over two rows, so that each side has
 # the other's mirror image and both share one centroid; the tail switch halves stand in the middle
 # of the first row and shorted copies of them in the second
-CROSS_UPPER = [part("XMD1", dummy=True), "XMD1", "XMI1", "XMT1", "tap"] + \
-    mirror([part("XMD3", dummy=True), "XMD3", "XMI3", "XMT2"])
-CROSS_LOWER = [part("XMD4", dummy=True), "XMD4", "XMI4", part("XMT1", dummy=True), "tap"] + \
-    mirror([part("XMD2", dummy=True), "XMD2", "XMI2", part("XMT2", dummy=True)])
+CROSS_UPPER = [part("XMD1", dummy=True), "XMD1", folded("XMI1"), "XMT1", "tap"] + \
+    mirror([part("XMD3", dummy=True), "XMD3", folded("XMI3"), "XMT2"])
+CROSS_LOWER = [part("XMD4", dummy=True), "XMD4", folded("XMI4"), part("XMT1", dummy=True), "tap"] + \
+    mirror([part("XMD2", dummy=True), "XMD2", folded("XMI2"), part("XMT2", dummy=True)])
 
 # the latch and the sr latch in an nmos row and a pmos row on either side of one channel, each
 # latch pmos device upside down over the nmos device that shares its gate and drain

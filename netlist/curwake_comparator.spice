@@ -26,11 +26,11 @@ XMD2 inp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=
 XMD3 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMD4 inn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
-* latch input pair at twice the load's w/l, for speed, also in two fingers a side
-XMI1 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ twice the load w/l, for speed
-XMI2 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XMI3 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XMI4 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* latch input pair at eight times the load's w/l, in two devices a side
+XMI1 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ l = 1 for four times the tail current into the drawn latch nodes, gate area kept for the offset
+XMI2 pa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMI3 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMI4 pb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * tail switch, driven at vddl levels, in two halves for a symmetric latch
 XMT1 tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ minimum length, fast tail switch, w = 3 in all
 XMT2 tail clk_cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58

@@ -17,27 +17,28 @@ Rclk clk_src clk_cmp 500
 
 * input drive, the only group that integrator 2 replaces
 * sink_p = icm - di/2 and sink_n = icm + di/2, so a positive di must give d = 1
-* six alternating steps, then di = -400 nA and a ramp of 10 nA per cycle for the offset
-.param ramp0=-400n ramp1=400n
-.param tramp={tfirst+7*ts+tstep} tend={tfirst+87*ts+tstep}
-Isp inp 0 PWL(0 {icm-step4/2}
-+ {tfirst+tstep} {icm-step4/2} {tfirst+tstep+1n} {icm-step1/2}
-+ {tfirst+ts+tstep} {icm-step1/2} {tfirst+ts+tstep+1n} {icm-step2/2}
-+ {tfirst+2*ts+tstep} {icm-step2/2} {tfirst+2*ts+tstep+1n} {icm-step3/2}
-+ {tfirst+3*ts+tstep} {icm-step3/2} {tfirst+3*ts+tstep+1n} {icm-step4/2}
-+ {tfirst+4*ts+tstep} {icm-step4/2} {tfirst+4*ts+tstep+1n} {icm-step5/2}
-+ {tfirst+5*ts+tstep} {icm-step5/2} {tfirst+5*ts+tstep+1n} {icm-step6/2}
-+ {tfirst+6*ts+tstep} {icm-step6/2} {tfirst+6*ts+tstep+1n} {icm-ramp0/2}
-+ {tramp} {icm-ramp0/2} {tend} {icm-ramp1/2})
-Isn inn 0 PWL(0 {icm+step4/2}
-+ {tfirst+tstep} {icm+step4/2} {tfirst+tstep+1n} {icm+step1/2}
-+ {tfirst+ts+tstep} {icm+step1/2} {tfirst+ts+tstep+1n} {icm+step2/2}
-+ {tfirst+2*ts+tstep} {icm+step2/2} {tfirst+2*ts+tstep+1n} {icm+step3/2}
-+ {tfirst+3*ts+tstep} {icm+step3/2} {tfirst+3*ts+tstep+1n} {icm+step4/2}
-+ {tfirst+4*ts+tstep} {icm+step4/2} {tfirst+4*ts+tstep+1n} {icm+step5/2}
-+ {tfirst+5*ts+tstep} {icm+step5/2} {tfirst+5*ts+tstep+1n} {icm+step6/2}
-+ {tfirst+6*ts+tstep} {icm+step6/2} {tfirst+6*ts+tstep+1n} {icm+ramp0/2}
-+ {tramp} {icm+ramp0/2} {tend} {icm+ramp1/2})
+* di = center + lead for the first decision, then six steps and a ramp of rampcycles cycles
+* from ramp0 to ramp1, each value taken from center
+.param center=0 lead=1u ramp0=-400n ramp1=400n rampcycles=40
+.param tramp={tfirst+7*ts+tstep} tend={tramp+rampcycles*ts}
+Isp inp 0 PWL(0 {icm-(center+lead)/2}
++ {tfirst+tstep} {icm-(center+lead)/2} {tfirst+tstep+1n} {icm-(center+step1)/2}
++ {tfirst+ts+tstep} {icm-(center+step1)/2} {tfirst+ts+tstep+1n} {icm-(center+step2)/2}
++ {tfirst+2*ts+tstep} {icm-(center+step2)/2} {tfirst+2*ts+tstep+1n} {icm-(center+step3)/2}
++ {tfirst+3*ts+tstep} {icm-(center+step3)/2} {tfirst+3*ts+tstep+1n} {icm-(center+step4)/2}
++ {tfirst+4*ts+tstep} {icm-(center+step4)/2} {tfirst+4*ts+tstep+1n} {icm-(center+step5)/2}
++ {tfirst+5*ts+tstep} {icm-(center+step5)/2} {tfirst+5*ts+tstep+1n} {icm-(center+step6)/2}
++ {tfirst+6*ts+tstep} {icm-(center+step6)/2} {tfirst+6*ts+tstep+1n} {icm-(center+ramp0)/2}
++ {tramp} {icm-(center+ramp0)/2} {tend} {icm-(center+ramp1)/2})
+Isn inn 0 PWL(0 {icm+(center+lead)/2}
++ {tfirst+tstep} {icm+(center+lead)/2} {tfirst+tstep+1n} {icm+(center+step1)/2}
++ {tfirst+ts+tstep} {icm+(center+step1)/2} {tfirst+ts+tstep+1n} {icm+(center+step2)/2}
++ {tfirst+2*ts+tstep} {icm+(center+step2)/2} {tfirst+2*ts+tstep+1n} {icm+(center+step3)/2}
++ {tfirst+3*ts+tstep} {icm+(center+step3)/2} {tfirst+3*ts+tstep+1n} {icm+(center+step4)/2}
++ {tfirst+4*ts+tstep} {icm+(center+step4)/2} {tfirst+4*ts+tstep+1n} {icm+(center+step5)/2}
++ {tfirst+5*ts+tstep} {icm+(center+step5)/2} {tfirst+5*ts+tstep+1n} {icm+(center+step6)/2}
++ {tfirst+6*ts+tstep} {icm+(center+step6)/2} {tfirst+6*ts+tstep+1n} {icm+(center+ramp0)/2}
++ {tramp} {icm+(center+ramp0)/2} {tend} {icm+(center+ramp1)/2})
 
 * integrator 2 as the source impedance, held in reset so that its transconductor splits
 * its 2/3 uA tail evenly, and the bench puts that common-mode sink back.
@@ -62,8 +63,10 @@ Cbit bit 0 20f
 
 .control
 set num_threads=1
-save v(vdd_sw) v(vddl) v(clk_cmp) v(d) v(q) v(qb) v(bit) v(inp) v(inn) i(Vdd) i(Vddl)
-tran 0.1n 34.5u 0 0.5n
+save v(vdd_sw) v(vddl) v(clk_cmp) v(d)
+
+* first run: the fixed steps, then a coarse ramp of 20 nA per cycle
+tran 0.1n 18.85u 0 0.5n
 
 * timing copied from the .param lines
 let ts = 390.625e-9
@@ -72,45 +75,135 @@ let tstep = 205e-9
 let vmid = v(vdd_sw)[0]/2
 let lmid = v(vddl)[0]/2
 
-* decision delay at each rising edge, d toggles at every one
+* level of d at each rising edge, which is the decision of the edge before
 meas tran clk_r1 when v(clk_cmp)=$&lmid rise=2
 meas tran clk_r2 when v(clk_cmp)=$&lmid rise=3
 meas tran clk_r3 when v(clk_cmp)=$&lmid rise=4
 meas tran clk_r4 when v(clk_cmp)=$&lmid rise=5
 meas tran clk_r5 when v(clk_cmp)=$&lmid rise=6
 meas tran clk_r6 when v(clk_cmp)=$&lmid rise=7
+meas tran clk_r7 when v(clk_cmp)=$&lmid rise=8
+meas tran level_1 find v(d) at=$&clk_r1
+meas tran level_2 find v(d) at=$&clk_r2
+meas tran level_3 find v(d) at=$&clk_r3
+meas tran level_4 find v(d) at=$&clk_r4
+meas tran level_5 find v(d) at=$&clk_r5
+meas tran level_6 find v(d) at=$&clk_r6
+meas tran level_7 find v(d) at=$&clk_r7
 let w1 = clk_r1 + 100e-9
 let w2 = clk_r2 + 100e-9
 let w3 = clk_r3 + 100e-9
 let w4 = clk_r4 + 100e-9
 let w5 = clk_r5 + 100e-9
 let w6 = clk_r6 + 100e-9
-meas tran d_1 when v(d)=$&vmid fall=1 from=$&clk_r1 to=$&w1
-meas tran d_2 when v(d)=$&vmid rise=1 from=$&clk_r2 to=$&w2
-meas tran d_3 when v(d)=$&vmid fall=1 from=$&clk_r3 to=$&w3
-meas tran d_4 when v(d)=$&vmid rise=1 from=$&clk_r4 to=$&w4
-meas tran d_5 when v(d)=$&vmid fall=1 from=$&clk_r5 to=$&w5
-meas tran d_6 when v(d)=$&vmid rise=1 from=$&clk_r6 to=$&w6
-let delay_01_neg_ns = (d_1 - clk_r1)*1e9
-let delay_01_pos_ns = (d_2 - clk_r2)*1e9
-let delay_1u_neg_ns = (d_3 - clk_r3)*1e9
-let delay_1u_pos_ns = (d_4 - clk_r4)*1e9
-let delay_10n_neg_ns = (d_5 - clk_r5)*1e9
-let delay_10n_pos_ns = (d_6 - clk_r6)*1e9
-let delay_ns = max(delay_01_neg_ns, delay_01_pos_ns)
-let delay_1u_ns = max(delay_1u_neg_ns, delay_1u_pos_ns)
-let delay_10n_ns = max(delay_10n_neg_ns, delay_10n_pos_ns)
-echo "delay_ns = $&delay_ns"
-echo "delay_1u_ns = $&delay_1u_ns"
-echo "delay_10n_ns = $&delay_10n_ns"
-echo "delay_01_neg_ns = $&delay_01_neg_ns"
-echo "delay_01_pos_ns = $&delay_01_pos_ns"
-echo "delay_1u_neg_ns = $&delay_1u_neg_ns"
-echo "delay_1u_pos_ns = $&delay_1u_pos_ns"
-echo "delay_10n_neg_ns = $&delay_10n_neg_ns"
-echo "delay_10n_pos_ns = $&delay_10n_pos_ns"
 
-* retiming at the falling edges after the 0.1 uA decisions
+* decision delays, each pair only where both of its steps were decided, because a mismatch
+* sample's offset can exceed the fixed steps
+if (level_1 > vmid) & (level_2 < vmid) & (level_3 > vmid)
+  meas tran d_1 when v(d)=$&vmid fall=1 from=$&clk_r1 to=$&w1
+  meas tran d_2 when v(d)=$&vmid rise=1 from=$&clk_r2 to=$&w2
+  let delay_01_neg_ns = (d_1 - clk_r1)*1e9
+  let delay_01_pos_ns = (d_2 - clk_r2)*1e9
+  let delay_ns = max(delay_01_neg_ns, delay_01_pos_ns)
+  echo "delay_ns = $&delay_ns"
+  echo "delay_01_neg_ns = $&delay_01_neg_ns"
+  echo "delay_01_pos_ns = $&delay_01_pos_ns"
+end
+if (level_3 > vmid) & (level_4 < vmid) & (level_5 > vmid)
+  meas tran d_3 when v(d)=$&vmid fall=1 from=$&clk_r3 to=$&w3
+  meas tran d_4 when v(d)=$&vmid rise=1 from=$&clk_r4 to=$&w4
+  let delay_1u_neg_ns = (d_3 - clk_r3)*1e9
+  let delay_1u_pos_ns = (d_4 - clk_r4)*1e9
+  let delay_1u_ns = max(delay_1u_neg_ns, delay_1u_pos_ns)
+  echo "delay_1u_ns = $&delay_1u_ns"
+  echo "delay_1u_neg_ns = $&delay_1u_neg_ns"
+  echo "delay_1u_pos_ns = $&delay_1u_pos_ns"
+end
+if (level_5 > vmid) & (level_6 < vmid) & (level_7 > vmid)
+  meas tran d_5 when v(d)=$&vmid fall=1 from=$&clk_r5 to=$&w5
+  meas tran d_6 when v(d)=$&vmid rise=1 from=$&clk_r6 to=$&w6
+  let delay_10n_neg_ns = (d_5 - clk_r5)*1e9
+  let delay_10n_pos_ns = (d_6 - clk_r6)*1e9
+  let delay_10n_ns = max(delay_10n_neg_ns, delay_10n_pos_ns)
+  echo "delay_10n_ns = $&delay_10n_ns"
+  echo "delay_10n_neg_ns = $&delay_10n_neg_ns"
+  echo "delay_10n_pos_ns = $&delay_10n_pos_ns"
+end
+
+* coarse offset from the first rising edge that decides d = 1 on the ramp, which starts at
+* -400 nA with d low; an offset outside the ramp leaves the measure failed and the run void
+let tramp = t0 + 7*ts + tstep
+let tsearch = t0 + 7.9*ts
+meas tran flip_coarse when v(d)=$&vmid rise=1 from=$&tsearch
+let flip_edge = floor((flip_coarse - t0)/ts)
+let offset_coarse_na = -400 + 20*(flip_edge*ts + t0 - tramp)/ts - 10
+echo "offset_coarse_na = $&offset_coarse_na"
+let center_a = offset_coarse_na*1e-9
+set center = "$&center_a"
+
+* second run: steps of 0.1 uA either side of the coarse offset, then a fine ramp of 1 nA per
+* cycle over 12 nA either side of it, which again starts with d low
+alterparam center = $center
+alterparam step1 = -0.1u
+alterparam step2 = 0.1u
+alterparam step3 = -0.1u
+alterparam step4 = 0.1u
+alterparam step5 = -0.1u
+alterparam step6 = 0.1u
+alterparam ramp0 = -12n
+alterparam ramp1 = 12n
+alterparam rampcycles = 24
+reset
+save v(vdd_sw) v(vddl) v(clk_cmp) v(d)
+tran 0.1n 12.2u 0 0.5n
+let ts = 390.625e-9
+let t0 = 100e-9
+let tramp = t0 + 7*ts + 205e-9
+let tsearch = t0 + 7.9*ts
+let vmid = v(vdd_sw)[0]/2
+meas tran flip_fine when v(d)=$&vmid rise=1 from=$&tsearch
+let flip_edge_fine = floor((flip_fine - t0)/ts)
+let offset_na = $center*1e9 - 12 + (flip_edge_fine*ts + t0 - tramp)/ts - 0.5
+echo "offset_na = $&offset_na"
+let center_a = offset_na*1e-9
+set center = "$&center_a"
+
+* third run: the same steps, 0.1 uA either side of the fine offset, for the decision delay
+* beyond the offset, the retiming, the supply and the kickback
+alterparam center = $center
+reset
+save v(vdd_sw) v(vddl) v(clk_cmp) v(d) v(q) v(qb) v(bit) v(inp) v(inn) i(Vdd) i(Vddl)
+tran 0.1n 2.85u 0 0.5n
+let ts = 390.625e-9
+let t0 = 100e-9
+let vmid = v(vdd_sw)[0]/2
+let lmid = v(vddl)[0]/2
+meas tran edge_1 when v(clk_cmp)=$&lmid rise=2
+meas tran edge_2 when v(clk_cmp)=$&lmid rise=3
+meas tran edge_3 when v(clk_cmp)=$&lmid rise=4
+meas tran edge_4 when v(clk_cmp)=$&lmid rise=5
+meas tran edge_5 when v(clk_cmp)=$&lmid rise=6
+meas tran edge_6 when v(clk_cmp)=$&lmid rise=7
+let to_1 = edge_1 + 100e-9
+let to_2 = edge_2 + 100e-9
+let to_3 = edge_3 + 100e-9
+let to_4 = edge_4 + 100e-9
+let to_5 = edge_5 + 100e-9
+let to_6 = edge_6 + 100e-9
+meas tran beyond_1 when v(d)=$&vmid fall=1 from=$&edge_1 to=$&to_1
+meas tran beyond_2 when v(d)=$&vmid rise=1 from=$&edge_2 to=$&to_2
+meas tran beyond_3 when v(d)=$&vmid fall=1 from=$&edge_3 to=$&to_3
+meas tran beyond_4 when v(d)=$&vmid rise=1 from=$&edge_4 to=$&to_4
+meas tran beyond_5 when v(d)=$&vmid fall=1 from=$&edge_5 to=$&to_5
+meas tran beyond_6 when v(d)=$&vmid rise=1 from=$&edge_6 to=$&to_6
+let delay_offset_neg_ns = max(max(beyond_1 - edge_1, beyond_3 - edge_3), beyond_5 - edge_5)*1e9
+let delay_offset_pos_ns = max(max(beyond_2 - edge_2, beyond_4 - edge_4), beyond_6 - edge_6)*1e9
+let delay_offset_ns = max(delay_offset_neg_ns, delay_offset_pos_ns)
+echo "delay_offset_ns = $&delay_offset_ns"
+echo "delay_offset_neg_ns = $&delay_offset_neg_ns"
+echo "delay_offset_pos_ns = $&delay_offset_pos_ns"
+
+* retiming at the falling edges after the first two decisions
 meas tran clk_f1 when v(clk_cmp)=$&lmid fall=2
 meas tran clk_f2 when v(clk_cmp)=$&lmid fall=3
 let wf1 = clk_f1 + 50e-9
@@ -164,13 +257,5 @@ echo "kick_diff_mv = $&kick_diff_mv"
 echo "kick_inp_mv = $&kick_inp_mv"
 echo "vinp_v = $&vinp_v"
 echo "vdiff_01_mv = $&vdiff_01_mv"
-
-* offset from the first rising edge that decides d = 1 on the ramp
-let tramp = t0 + 7*ts + tstep
-let tsearch = t0 + 7.9*ts
-meas tran tflip when v(d)=$&vmid rise=1 from=$&tsearch
-let kflip = floor((tflip - t0)/ts)
-let offset_na = -400 + 10*(kflip*ts + t0 - tramp)/ts - 5
-echo "offset_na = $&offset_na"
 .endc
 .end

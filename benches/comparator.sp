@@ -19,7 +19,7 @@ Rclk clk_src clk_cmp 500
 * sink_p = icm - di/2 and sink_n = icm + di/2, so a positive di must give d = 1
 * di = center + lead for the first decision, then six steps and a ramp of rampcycles cycles
 * from ramp0 to ramp1, each value taken from center
-.param center=0 lead=1u ramp0=-400n ramp1=400n rampcycles=40
+.param center=0 lead=1u ramp0=-300n ramp1=300n rampcycles=30
 .param tramp={tfirst+7*ts+tstep} tend={tramp+rampcycles*ts}
 Isp inp 0 PWL(0 {icm-(center+lead)/2}
 + {tfirst+tstep} {icm-(center+lead)/2} {tfirst+tstep+1n} {icm-(center+step1)/2}
@@ -66,7 +66,7 @@ set num_threads=1
 save v(vdd_sw) v(vddl) v(clk_cmp) v(d)
 
 * first run: the fixed steps, then a coarse ramp of 20 nA per cycle
-tran 0.1n 18.85u 0 0.5n
+tran 0.1n 14.94u 0 0.5n
 
 * timing copied from the .param lines
 let ts = 390.625e-9
@@ -75,7 +75,7 @@ let tstep = 205e-9
 let vmid = v(vdd_sw)[0]/2
 let lmid = v(vddl)[0]/2
 
-* level of d at each rising edge, which is the decision of the edge before
+* level of d at each rising edge, which is the decision of the edge before, held by the sr latch
 meas tran clk_r1 when v(clk_cmp)=$&lmid rise=2
 meas tran clk_r2 when v(clk_cmp)=$&lmid rise=3
 meas tran clk_r3 when v(clk_cmp)=$&lmid rise=4
@@ -90,18 +90,12 @@ meas tran level_4 find v(d) at=$&clk_r4
 meas tran level_5 find v(d) at=$&clk_r5
 meas tran level_6 find v(d) at=$&clk_r6
 meas tran level_7 find v(d) at=$&clk_r7
-let w1 = clk_r1 + 100e-9
-let w2 = clk_r2 + 100e-9
-let w3 = clk_r3 + 100e-9
-let w4 = clk_r4 + 100e-9
-let w5 = clk_r5 + 100e-9
-let w6 = clk_r6 + 100e-9
 
 * decision delays, each pair only where both of its steps were decided, because a mismatch
 * sample's offset can exceed the fixed steps
 if (level_1 > vmid) & (level_2 < vmid) & (level_3 > vmid)
-  meas tran d_1 when v(d)=$&vmid fall=1 from=$&clk_r1 to=$&w1
-  meas tran d_2 when v(d)=$&vmid rise=1 from=$&clk_r2 to=$&w2
+  meas tran d_1 when v(d)=$&vmid fall=1 from=$&clk_r1 to=$&clk_r2
+  meas tran d_2 when v(d)=$&vmid rise=1 from=$&clk_r2 to=$&clk_r3
   let delay_01_neg_ns = (d_1 - clk_r1)*1e9
   let delay_01_pos_ns = (d_2 - clk_r2)*1e9
   let delay_ns = max(delay_01_neg_ns, delay_01_pos_ns)
@@ -110,8 +104,8 @@ if (level_1 > vmid) & (level_2 < vmid) & (level_3 > vmid)
   echo "delay_01_pos_ns = $&delay_01_pos_ns"
 end
 if (level_3 > vmid) & (level_4 < vmid) & (level_5 > vmid)
-  meas tran d_3 when v(d)=$&vmid fall=1 from=$&clk_r3 to=$&w3
-  meas tran d_4 when v(d)=$&vmid rise=1 from=$&clk_r4 to=$&w4
+  meas tran d_3 when v(d)=$&vmid fall=1 from=$&clk_r3 to=$&clk_r4
+  meas tran d_4 when v(d)=$&vmid rise=1 from=$&clk_r4 to=$&clk_r5
   let delay_1u_neg_ns = (d_3 - clk_r3)*1e9
   let delay_1u_pos_ns = (d_4 - clk_r4)*1e9
   let delay_1u_ns = max(delay_1u_neg_ns, delay_1u_pos_ns)
@@ -120,8 +114,8 @@ if (level_3 > vmid) & (level_4 < vmid) & (level_5 > vmid)
   echo "delay_1u_pos_ns = $&delay_1u_pos_ns"
 end
 if (level_5 > vmid) & (level_6 < vmid) & (level_7 > vmid)
-  meas tran d_5 when v(d)=$&vmid fall=1 from=$&clk_r5 to=$&w5
-  meas tran d_6 when v(d)=$&vmid rise=1 from=$&clk_r6 to=$&w6
+  meas tran d_5 when v(d)=$&vmid fall=1 from=$&clk_r5 to=$&clk_r6
+  meas tran d_6 when v(d)=$&vmid rise=1 from=$&clk_r6 to=$&clk_r7
   let delay_10n_neg_ns = (d_5 - clk_r5)*1e9
   let delay_10n_pos_ns = (d_6 - clk_r6)*1e9
   let delay_10n_ns = max(delay_10n_neg_ns, delay_10n_pos_ns)
@@ -131,12 +125,12 @@ if (level_5 > vmid) & (level_6 < vmid) & (level_7 > vmid)
 end
 
 * coarse offset from the first rising edge that decides d = 1 on the ramp, which starts at
-* -400 nA with d low; an offset outside the ramp leaves the measure failed and the run void
+* -300 nA with d low; an offset outside the ramp leaves the measure failed and the run void
 let tramp = t0 + 7*ts + tstep
 let tsearch = t0 + 7.9*ts
 meas tran flip_coarse when v(d)=$&vmid rise=1 from=$&tsearch
 let flip_edge = floor((flip_coarse - t0)/ts)
-let offset_coarse_na = -400 + 20*(flip_edge*ts + t0 - tramp)/ts - 10
+let offset_coarse_na = -300 + 20*(flip_edge*ts + t0 - tramp)/ts - 10
 echo "offset_coarse_na = $&offset_coarse_na"
 let center_a = offset_coarse_na*1e-9
 set center = "$&center_a"
@@ -184,18 +178,13 @@ meas tran edge_3 when v(clk_cmp)=$&lmid rise=4
 meas tran edge_4 when v(clk_cmp)=$&lmid rise=5
 meas tran edge_5 when v(clk_cmp)=$&lmid rise=6
 meas tran edge_6 when v(clk_cmp)=$&lmid rise=7
-let to_1 = edge_1 + 100e-9
-let to_2 = edge_2 + 100e-9
-let to_3 = edge_3 + 100e-9
-let to_4 = edge_4 + 100e-9
-let to_5 = edge_5 + 100e-9
-let to_6 = edge_6 + 100e-9
-meas tran beyond_1 when v(d)=$&vmid fall=1 from=$&edge_1 to=$&to_1
-meas tran beyond_2 when v(d)=$&vmid rise=1 from=$&edge_2 to=$&to_2
-meas tran beyond_3 when v(d)=$&vmid fall=1 from=$&edge_3 to=$&to_3
-meas tran beyond_4 when v(d)=$&vmid rise=1 from=$&edge_4 to=$&to_4
-meas tran beyond_5 when v(d)=$&vmid fall=1 from=$&edge_5 to=$&to_5
-meas tran beyond_6 when v(d)=$&vmid rise=1 from=$&edge_6 to=$&to_6
+meas tran edge_7 when v(clk_cmp)=$&lmid rise=8
+meas tran beyond_1 when v(d)=$&vmid fall=1 from=$&edge_1 to=$&edge_2
+meas tran beyond_2 when v(d)=$&vmid rise=1 from=$&edge_2 to=$&edge_3
+meas tran beyond_3 when v(d)=$&vmid fall=1 from=$&edge_3 to=$&edge_4
+meas tran beyond_4 when v(d)=$&vmid rise=1 from=$&edge_4 to=$&edge_5
+meas tran beyond_5 when v(d)=$&vmid fall=1 from=$&edge_5 to=$&edge_6
+meas tran beyond_6 when v(d)=$&vmid rise=1 from=$&edge_6 to=$&edge_7
 let delay_offset_neg_ns = max(max(beyond_1 - edge_1, beyond_3 - edge_3), beyond_5 - edge_5)*1e9
 let delay_offset_pos_ns = max(max(beyond_2 - edge_2, beyond_4 - edge_4), beyond_6 - edge_6)*1e9
 let delay_offset_ns = max(delay_offset_neg_ns, delay_offset_pos_ns)

@@ -287,6 +287,32 @@ The cell's own bound of 10 ns comes from the loop model: with the block figures 
 The extracted cell reads 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
 With the drawn flip-flop in the loop, ``comparator_delay`` in the whole run of 4b4e263 reads 19.85 ns at ss_cold against 19.2 ns with the schematic flip-flop, because the extracted d carries about 5.3 fF of wiring, 1.3 fF of it to clk and 1.3 fF to m, against the 2 fF that the comparator's own bench assumes; the row is met with 0.15 ns to spare, and moving d's track away from the clock lines is the next step if the margin is needed.
 
+Comparator delay margin
+-----------------------
+
+``comparator_delay`` kept only 0.15 ns of its 20 ns at ss_cold, and the comparator is now held to 2 ns of margin.
+At ss_cold the drawn latch took 12.4 ns from the rising edge of clk_cmp to the half swing of the falling latch node, and the buffers and the SR latch another 7.5 ns, so most of the delay is the common-mode discharge of pa, pb, xa and xb through the input pair.
+Resized devices were first tried on the extracted netlist of the drawn cell with its wiring kept and only the widths and junction areas edited (one-off decks on the first decisions of the ``comparator`` bench at ss_cold, not committed).
+Buffer pmos devices at w = 1 gave 18.6 ns, SR latch pmos devices at w = 2 19.6 ns and both changes 18.1 ns, so the output stages alone cannot give the margin.
+Latch nmos devices at w = 2 gave 20.7 ns, and 21.2 ns with the latch pmos devices at w = 2 as well, because the wider devices load the latch nodes more than they speed the regeneration.
+The input pair at twice the width gave 17.6 ns, and at l = 1 15.8 ns but with half the gate area.
+The kept sizing puts each of the four input devices at w = 5 and l = 1, the gate area of the earlier w = 2.5 and l = 2, so the threshold mismatch and the gate load on inp and inn stay as they were, and draws each as two folded fingers in its slot of the quads.
+It reads 9.1, 13.5 and 7.5 ns at tt, ss_cold and ff_hot in the ``comparator`` bench (comparator and retiming flip-flop extracted, commit 0891c63), and 12.8 ns at ss_cold in ``comparator_cell``.
+The differential kickback at tt rose from 11.8 to 13.3 mV, because the wider devices carry more overlap capacitance.
+Moving d's track in the flip-flop away from the clock lines was not needed and was not tried.
+
+Comparator offset
+-----------------
+
+The untrimmed offset reads a sigma of 48.0 nA at tt and 56.9 nA at ss_cold over ten mismatch samples, against the 25 nA that keeps the mean plus three sigma under the 0.1 uA step, with means of 6.8 and 12.9 nA (``comparator`` bench, comparator and retiming flip-flop extracted, commit 0891c63).
+Two samples at ss_cold sit at 102 and 111 nA, where the fixed 0.1 uA step of ``comparator_delay`` is not decided, and their delays 0.1 uA beyond their own offsets are 14.1 and 13.6 ns.
+The transimpedance loads hold each input at about 48 kOhm, so 1 mV of threshold difference moves the offset by about 20 nA.
+A source in series with the gates of the inp half moved the offset of the extracted cell at tt by 19.4 nA per mV for the input pair, 19 nA per mV for the loads and 20 nA per mV for the current sources, and by only 0.6 and 0.2 nA per mV for one latch nmos and one latch pmos device (one-off decks, not committed).
+With the threshold mismatch of the kit's low-threshold devices, the pair's 10 um2 a side alone gives about 47 nA of sigma and the loads' 20 um2 about 33 nA, about 60 nA in all with the sources and the latch.
+Halving the sigma needs about four times the gate area of the pair and the loads, all of it on inp and inn, which integrator 2 drives, so it changes integrator 2's load and has to be checked with the loop benches.
+A trim is the other way, but the specification reports the offset untrimmed.
+``comparator_offset_sigma`` stays in signoff/pending.
+
 Loop model
 ----------
 

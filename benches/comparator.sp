@@ -149,7 +149,7 @@ alterparam ramp1 = 12n
 alterparam rampcycles = 24
 reset
 save v(vdd_sw) v(vddl) v(clk_cmp) v(d)
-tran 0.1n 12.2u 0 0.5n
+tran 0.1n 12.6u 0 0.5n
 let ts = 390.625e-9
 let t0 = 100e-9
 let tramp = t0 + 7*ts + 205e-9

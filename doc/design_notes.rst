@@ -297,14 +297,14 @@ Buffer pmos devices at w = 1 gave 18.6 ns, SR latch pmos devices at w = 2 19.6 n
 Latch nmos devices at w = 2 gave 20.7 ns, and 21.2 ns with the latch pmos devices at w = 2 as well, because the wider devices load the latch nodes more than they speed the regeneration.
 The input pair at twice the width gave 17.6 ns, and at l = 1 15.8 ns but with half the gate area.
 The kept sizing puts each of the four input devices at w = 5 and l = 1, the gate area of the earlier w = 2.5 and l = 2, so the threshold mismatch and the gate load on inp and inn stay as they were, and draws each as two folded fingers in its slot of the quads.
-It reads 9.1, 13.5 and 7.5 ns at tt, ss_cold and ff_hot in the ``comparator`` bench (comparator and retiming flip-flop extracted, commit 0891c63), and 12.8 ns at ss_cold in ``comparator_cell``.
+It reads 9.1, 13.5 and 7.5 ns at tt, ss_cold and ff_hot in the ``comparator`` bench (comparator and retiming flip-flop extracted, commit 4f69807), and 12.8 ns at ss_cold in ``comparator_cell``.
 The differential kickback at tt rose from 11.8 to 13.3 mV, because the wider devices carry more overlap capacitance.
 Moving d's track in the flip-flop away from the clock lines was not needed and was not tried.
 
 Comparator offset
 -----------------
 
-The untrimmed offset reads a sigma of 48.0 nA at tt and 56.9 nA at ss_cold over ten mismatch samples, against the 25 nA that keeps the mean plus three sigma under the 0.1 uA step, with means of 6.8 and 12.9 nA (``comparator`` bench, comparator and retiming flip-flop extracted, commit 0891c63).
+The untrimmed offset reads a sigma of 48.0 nA at tt and 56.9 nA at ss_cold over ten mismatch samples, against the 25 nA that keeps the mean plus three sigma under the 0.1 uA step, with means of 6.8 and 12.9 nA (``comparator`` bench, comparator and retiming flip-flop extracted, commit 4f69807).
 Two samples at ss_cold sit at 102 and 111 nA, where the fixed 0.1 uA step of ``comparator_delay`` is not decided, and their delays 0.1 uA beyond their own offsets are 14.1 and 13.6 ns.
 The transimpedance loads hold each input at about 48 kOhm, so 1 mV of threshold difference moves the offset by about 20 nA.
 A source in series with the gates of the inp half moved the offset of the extracted cell at tt by 19.4 nA per mV for the input pair, 19 nA per mV for the loads and 20 nA per mV for the current sources, and by only 0.6 and 0.2 nA per mV for one latch nmos and one latch pmos device (one-off decks, not committed).

@@ -311,7 +311,8 @@ A source in series with the gates of the inp half moved the offset of the extrac
 With the threshold mismatch of the kit's low-threshold devices, the pair's 10 um2 a side alone gives about 47 nA of sigma and the loads' 20 um2 about 33 nA, about 60 nA in all with the sources and the latch.
 Halving the sigma needs about four times the gate area of the pair and the loads, all of it on inp and inn, which integrator 2 drives, so it changes integrator 2's load and has to be checked with the loop benches.
 A trim is the other way, but the specification reports the offset untrimmed.
-``comparator_offset_sigma`` stays in signoff/pending.
+The 25 nA target was set from the 0.1 uA step, which ``comparator_delay_offset`` now holds directly on every sample, so the sigma row holds what the rest of the loop needs instead.
+The priming decisions before each release must alternate, which needs every sample's offset under the DAC0 unit of 333 nA, and ``comparator_offset_sigma`` is held to 100 nA, so that the mean's 20 nA and three sigma stay under it.
 
 Loop model
 ----------

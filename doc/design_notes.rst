@@ -343,6 +343,88 @@ They show that q holds an arbitrary level through reset (low at tt and ss_cold, 
 valid rose with the sixth decision regardless, so ``model_agreement`` read a gap of 0.27 FS at tt, and at ff_hot the record was too short for 256 valid cycles after the trip.
 Since the sequencer raises valid only at the first change of bit after its settling decisions, a saturated start keeps valid low until the loop is back in range, and the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
 
+Starts after release
+--------------------
+
+A fresh-clone run of 69f3449 on another machine read no value for ``overload_detect`` and ``overload_recovery``, because at tt and +0.5 FS the stream read ones from the first decision after release and valid never rose before the overload began at 20 us.
+The same deck met both rows here (``overload`` bench at tt, 67 cycles and 0.0156 FS), so the start was decided by differences at the level of numerical noise.
+
+Probe decks on the netlists of 69f3449 forced the states that could survive a reset, and saved q, qb, d, both integrators' plates and outputs, the pins, vbn, vcn and vdd_sw (``signoff sim`` at tt unless stated, one-off decks, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - forced state
+     - inputs
+     - start
+   * - overload trip at +1.5 or -1.5 FS, then a step during the reset, so q holds the saturated decision at release
+     - +0.5, -0.5, 0 and +0.9 FS after +1.5 FS, and +0.5, -0.5, 0 and -0.9 FS after -1.5 FS
+     - clean in all eight
+   * - power-up, eight clock phases 0.37 ns apart
+     - +0.5 and -0.5 FS
+     - clean, the sixteen streams alike
+   * - power-up at ss_cold and ff_hot
+     - +0.5, -0.5, +0.9, -0.9 and 0 FS
+     - clean in all ten
+   * - power-up with q and d forced each way by current pulses into the flip-flop's master and the SR latch during reset
+     - +0.5, -0.5, +0.9 and -0.9 FS
+     - clean in all six
+   * - common-mode pulses of 5 uA for 1 us into either integrator's plates or outputs after valid
+     - +0.5 FS
+     - back to the input's pattern within 4 cycles
+   * - differential pulses of 3 FS for 2 us after valid
+     - +0.5 and -0.5 FS
+     - runs of 30 to 36 equal bits, which end as integrator 1 unwinds at the rate of the input
+
+So the stuck start was not reproduced on this machine, and its cause is not shown by a run.
+What the runs did show is that the start does not depend on the input.
+q held its power-up level (low at tt and ss_cold, high at ff_hot) or the saturated decision of the trip through the reset, the DACs carried it for 1.5 periods after release, and the first four decisions were the held q twice and its opposite twice at every input.
+A larger kick of that kind winds integrator 1 up, and at an input near full scale the loop unwinds it only at the rate of the input, as the differential pulses show.
+Valid, which then waited for the first change of bit after its settling decisions, would rise 2, 3 and 9 cycles late at 0.7, 0.8 and 0.9 FS after a clean start, because that change comes late in the loop's own pattern there (noiseless ideal loop model, one-off script).
+
+The sequencer now clocks the comparator for the last two cycles of every reset (PRIME).
+The integrators and wells are still held, so the comparator sees only DAC0's current and its offset, and the two priming decisions alternate.
+At release the flip-flop holds a decision that was made one period earlier, the DACs carry no state from power-up or from an overload, and the chopper and the overload detector start at release as before.
+Valid rises 5.5 cycles after release after power-up, and after an overload trip it also waits for a change of bit.
+Enable to valid reads 30.52 cycles at every corner with bias errors of 0.86 to 1.12% at valid (``wake`` bench, ``signoff sim`` on the working tree of 5ddaacd).
+
+The ``starts`` bench runs nine bursts: five from power-up at +0.9, -0.9, +0.45, -0.45 and 0 FS with q and d forced each way during reset, and four through an overload trip of each sign that step to -0.7, +0.7, +0.8 and -0.25 FS during the reset.
+A forcing current stands in for an .ic, because the power-down before each burst discharges vdd_sw and would undo it.
+Its figure counts the bursts whose valid comes later than 5.5 cycles after release (after a trip, later than that plus the bound below), that trip the overload detector after the release, or whose first 64 valid cycles hold a run of equal bits longer than the noiseless loop model's longest run over 4096 cycles at the input moved 0.03 FS toward full scale, with the corner's block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner and solver
+     - bursts counted
+   * - 69f3449 (no priming)
+     - tt
+     - 5, valid at 6.5 to 7.5 cycles after release, none stuck
+   * - 69f3449 (no priming)
+     - ff_hot
+     - 5, valid at 6.5 cycles after release, none stuck
+   * - priming
+     - tt
+     - 0
+   * - priming
+     - tt, reltol 1e-4 instead of ngspice's 1e-3
+     - 0
+   * - priming
+     - ss_cold
+     - 0
+   * - priming
+     - ff_hot
+     - 0
+
+The runs with priming are ``signoff sim`` runs of the working tree of 5ddaacd, and the reltol run took a configuration that adds ``options = "reltol=1e-4"`` to ``signoff/curwake.toml``.
+Under the tighter tolerance two runs grew by four bits and one model bound by one, and no burst changed its verdict.
+On 69f3449 the bench counts bursts only for their valid timing, which the sequencer of that commit set a cycle later (6.5 cycles after release) and which waited for a change of bit, and none of its bursts started stuck, so the bench has not been shown to count the recorded stuck start.
+
+The loop model cannot stand in as evidence here.
+Its states are linear and unbounded between edges, and every record starts from zero state with a defined decision, so the plates' and outputs' ranges, the pins and wells released from vdd_sw and the held q are not in it.
+No transistor run on this machine reproduced the stuck start either, so there is no recorded waveform for the model to match, and the ``starts`` bench is the evidence.
+
 DC bench record length
 ----------------------
 
@@ -354,6 +436,53 @@ The first burst now runs to 125 us and the second from 130 us to 252 us, which l
 
 Run time
 --------
+
+The rows added with the fourth review were costed before they were run, at the CPU minutes of the whole run of 4b4e263 (about 6 a ``dc`` run, 0.75 an ``integrator`` run, 39 a ``sine`` run) and of single ``signoff sim`` runs here (about 15 a ``starts`` run with its block decks, 0.6 a ``comparator`` run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench
+     - corners and samples
+     - source
+     - runs
+     - CPU minutes
+   * - ``stream_mean_pos_extremes``, ``stream_mean_neg_extremes``
+     - dc
+     - 5 samples at ss_cold and at ff_hot
+     - 2 pF
+     - 10
+     - 60
+   * - ``integrator_gain_worst_mismatch``
+     - integrator
+     - 10 samples at ss_cold
+     - 2 pF
+     - 10
+     - 7.5
+   * - ``transistor_sndr_low_source``
+     - sine
+     - tt
+     - 0.1 pF
+     - 1
+     - 39
+   * - ``clean_starts``, ``clean_starts_low_source``
+     - starts
+     - tt, ss_cold, ff_hot, and tt
+     - 2 pF, and 0.1 pF
+     - 4
+     - 60
+   * - comparator offset rows
+     - comparator
+     - 10 samples at tt and at ss_cold
+     - none
+     - 20
+     - 12
+
+They add about 180 CPU minutes to the 177 of the fresh-clone run of 69f3449, about 360 in all, or 45 minutes on 8 cores if the runs pack perfectly.
+The two ``sine`` runs take about 40 minutes each and must start first, so the whole ``.ci/run`` is expected near 55 to 65 minutes of wall time.
+No row is dropped, and the low-end source runs only where a row names it.
+
 
 CPU minutes of each bench in the whole ``signoff run`` of commit 4b4e263 (integrator 1, the comparator and the retiming flip-flop extracted), taken from each run's start and end on a shared 8-core machine, so they are upper figures.
 

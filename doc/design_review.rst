@@ -165,3 +165,78 @@ The third review read the first build (netlists, benches and the logs of its who
      - serious
      - Points that share a printed time are read as one point, and only a time that goes back is refused.
      - ``tests/test_stream.py``, with a case cut from a sine record that has four equal print times (``tests/cases/sine_equal_times.txt``).
+
+Fourth review
+-------------
+
+The fourth review read the landed design with integrator 1, the comparator and the retiming flip-flop drawn, ran the whole CI in a fresh clone and a few benches again, and a reading of the plan that followed added R4.1a to R4.1e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R4.1
+     - The loop started with ones from the first decision after release at +0.5 FS in one machine's run of the ``overload`` bench, so the overload rows had no value and the verdict depended on numerical noise.
+     - fatal
+     - The start was not reproduced here with q, d and the trips forced (design note "Starts after release"). The comparator is now clocked for the last two cycles of every reset, so no held decision reaches the DACs after release, and valid rises at a fixed count after power-up.
+     - ``starts`` bench at every corner (``clean_starts``) and at tt with reltol 1e-4 (design note), ``sequencer_bench``.
+   * - R4.1a
+     - Bursts that all power up from a discharged macro never reach a re-release after an overload trip, and q powers up one way only once runs repeat.
+     - serious
+     - The ``starts`` bench has four bursts through an overload trip of each sign and five power-up bursts with q and d forced each way. On the netlists of 69f3449 it counted bursts for their valid timing only, and none started stuck.
+     - ``starts`` bench, ``tests/test_starts.py``.
+   * - R4.1b
+     - A run threshold at the ideal loop's longest run flags healthy starts near full scale.
+     - serious
+     - The threshold is the loop model's longest run with the corner's block figures at the input moved 0.03 FS toward full scale.
+     - ``starts`` bench, ``tests/test_starts.py``.
+   * - R4.1c
+     - A linear loop model that starts at zero state cannot show a stuck start, so a grid over its states passes by construction.
+     - serious
+     - The model does not reproduce the stuck start and is not used as evidence for it (design note "Starts after release").
+     - ``starts`` bench.
+   * - R4.1d
+     - The new rows add about 180 CPU minutes to the 177 of the last whole run.
+     - serious
+     - The runs were costed before they were added, and the longest run stands first in the lock (design note "Run time").
+     - CPU table in doc/design_notes.rst.
+   * - R4.1e
+     - Once integrator 2 is drawn, the two circuit faults that patch only its schematic reach no simulation.
+     - serious
+     - Integrator 2 is not drawn yet, so both faults still patch the schematic that the benches simulate. They become paired patches of schematic and layout script when it is drawn.
+     - faults ``int2_cmfb_wrong_side`` and ``int2_transconductor_swapped`` of ``signoff/curwake.toml``.
+   * - R4.2
+     - The spectrum depended on the source's capacitance, 46.7 dB with 0.2 pF per pin against the bench's 2 pF.
+     - serious
+     - SOURCE_FIX
+     - SOURCE_COVER
+   * - R4.3
+     - ``comparator_delay`` kept 0.15 ns of margin at ss_cold, and no document reported the untrimmed offset.
+     - serious
+     - The latch's input pair is at w = 5 and l = 1 (the same gate area), which gives 13.5 ns at ss_cold. Own rows report the offset's mean and sigma and the delay 0.1 uA beyond each sample's own offset, on 10 samples at tt and ss_cold.
+     - ``comparator`` bench (``comparator_delay``, ``comparator_offset_mean``, ``comparator_offset_sigma``, ``comparator_delay_offset``).
+   * - R4.4
+     - Three rows hold with mismatch at the worst corner: integrator 1's gain at ss_cold and the stream means at ss_cold and ff_hot.
+     - serious
+     - The lock's rows are copied and run.
+     - ``integrator_gain_worst_mismatch``, ``stream_mean_pos_extremes``, ``stream_mean_neg_extremes``.
+   * - R4.5
+     - Enable to valid read 32.52 cycles at ss_cold against the 32-cycle goal.
+     - moderate
+     - With the priming, valid rises 5.5 cycles after release, and enable to valid is 30.5 cycles at every corner.
+     - ``wake`` bench (``wake_cycles_stretch``, ``wake_bias``).
+   * - R4.6
+     - The readable part of a failed CI log showed only the configurations after the failing one.
+     - moderate
+     - .ci/run ends by printing each configuration's verdict line and the items that did not pass, from its report.
+     - .ci/run.
+   * - R4.7
+     - The README gave no table of the specification's rows.
+     - minor
+     - doc/datasheet.py writes a table of the specification's rows into the README from the same run as the datasheet.
+     - README, doc/datasheet.py.

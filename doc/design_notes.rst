@@ -418,7 +418,7 @@ Its figure counts the bursts whose valid comes later than 5.5 cycles after relea
      - 0
 
 The runs with priming are ``signoff sim`` runs of the working tree of 5ddaacd, and the reltol run took a configuration that adds ``options = "reltol=1e-4"`` to ``signoff/curwake.toml``.
-Under the tighter tolerance two runs grew by four bits and one model bound by one, and no burst changed its verdict.
+Under the tighter tolerance the longest runs moved by up to four bits and one model bound by one, and no burst changed its verdict.
 On 69f3449 the bench counts bursts only for their valid timing, which the sequencer of that commit set a cycle later (6.5 cycles after release) and which waited for a change of bit, and none of its bursts started stuck, so the bench has not been shown to count the recorded stuck start.
 
 The loop model cannot stand in as evidence here.

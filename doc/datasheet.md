@@ -50,7 +50,7 @@ Dropping en powers the macro down at once, with or without a clock, and valid fa
 Samples are trustworthy only while valid is high, and a reader should discard the stream while valid is low.
 
 An input beyond full scale saturates integrator 1, and the loop would then sit at one level for tens of cycles after the input returns.
-The sequencer watches bit, and 64 equal bits in a row drop valid, reset both integrators for the release count and raise valid again 31 cycles after it fell.
+The sequencer watches bit, and 64 equal bits in a row drop valid and reset both integrators for the release count, and valid returns 30 cycles after it fell, or at the first later change of bit while the input still holds the loop saturated.
 In an ideal loop with this NTF the longest run of equal bits is 42 at 0.95 FS, 61 at 0.96 FS and 86 at 0.97 FS, so the detector's onset lies between 0.96 and 0.97 FS of DC input, and it never fires below 0.95 FS (the loop model gives at most 35 bits below 0.95 FS at tt).
 
 ## Modes and wake-up
@@ -61,12 +61,14 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 |---|---|---|
 | power-down | en or rst_n low | header off, vdd_sw discharged, iref path open, integrators in reset, input wells held at vdd_sw, clk_cmp low, valid low |
 | power up | 0 | pd falls, and vdd_sw rises over 0.3 to 0.9 us through the slow header gate |
-| release | 24 | rst_int falls, the wells are released, clk_cmp starts and chop toggles at every falling edge of clk |
-| valid | 30 | valid rises with the sixth retimed decision after release, or at the first later change of bit, so a loop still saturated is not flagged valid |
-| overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 31 cycles after it fell |
+| priming | 22 | clk_cmp starts while the integrators are still held, so the retiming flip-flop holds a fresh decision at release |
+| release | 24 | rst_int falls, the wells are released and chop toggles at every falling edge of clk |
+| valid | 29 | valid rises at the falling edge of clk, 5.5 cycles after release |
+| overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 30 cycles after it fell, or at the first later change of bit |
 | disable | any | en low forces power-down at once |
 
-Enable to valid is 31.5 cycles, with the synchroniser and the edge of en inside a cycle.
+Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner.
+The loop starts cleanly from power-up and from an overload at every DC input within ±0.9 FS: valid rises at the fixed count, the overload detector stays quiet, and no run of equal bits in the first 64 valid cycles is longer than the loop model allows (`starts` bench at every corner, with the retiming flip-flop and the comparator's output forced each way before release).
 
 ![wake-up](wakeup.png)
 

@@ -98,8 +98,10 @@ class Blocks:
         for name in ("input_tau", "regeneration", "decision", "thermal", "flicker", "dac_flicker"):
             if not 0 <= getattr(self, name) < math.inf:
                 raise ValueError(f"block figure {name} = {getattr(self, name):g} must be finite and not negative")
-        if not 0 <= self.well_share < 0.5:
-            raise ValueError(f"block figure well_share = {self.well_share:g} lies outside [0, 0.5)")
+        # a source smaller than the wells leaves a share above one half, and the edge then
+        # turns the input node's differential state over
+        if not 0 <= self.well_share < 1:
+            raise ValueError(f"block figure well_share = {self.well_share:g} lies outside [0, 1)")
         if not 0 < self.delay < 1:
             raise ValueError(f"block figure delay = {self.delay:g} Ts lies outside (0, 1)")
         return self

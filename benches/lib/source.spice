@@ -1,7 +1,9 @@
-* bench input source impedance: 100 MOhm and 2 pF on each pin
+* bench input source impedance: 100 MOhm and cpin on each pin
+* cpin is the datasheet's largest source capacitance unless a row sets it
+.param cpin = 2p
 .subckt bench_source inp inn vss
 Rp inp vss 100meg
-Cp inp vss 2p
+Cp inp vss {cpin}
 Rn inn vss 100meg
-Cn inn vss 2p
+Cn inn vss {cpin}
 .ends bench_source

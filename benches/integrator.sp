@@ -16,6 +16,7 @@ Xbias iref 0 vddl vdda 0 vbn vcn vbp vcp curwake_bias
 * i(inp) - i(inn) = 2 iin, stepped from plus to minus. the servo takes back the
 * filtered output current, so both levels settle and the net input is the output over the gain
 Xsrc inp inn 0 bench_source
+Xcin inp inn 0 curwake_input_cap
 Vu u 0 pwl(0 {2*iin} {tflip} {2*iin} {tflip + 1n} {-2*iin})
 Bsense sense 0 v = 1e6*(i(Vmp) - i(Vmn))
 Rfilter sense servo 2meg

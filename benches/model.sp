@@ -25,6 +25,8 @@ Bs2 x1nm x1pm i = 10m*v(f2)
 * test current: 1 A ac of i(inp) - i(inn), outside the ammeters into the pins
 Itest pn pp dc 0 ac 0.5
 Xsrc pp pn 0 bench_source
+* the macro's input capacitor sits ahead of the wells' ammeters, so it counts with the source
+Xcin pp pn 0 curwake_input_cap
 Vpp pp inp 0
 Vpn pn inn 0
 

@@ -32,6 +32,9 @@ XMhz vdd_sw pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.121
 
 Xbias iref pd vddl vdd_sw vss vbn vcn vbp vcp curwake_bias
 
+* input pins
+Xcin inp inn vss curwake_input_cap
+
 * first integrator with dac1 inside
 Xint1 inp inn x1p x1n z1p z1n z1p z1n q qb chop rst_int vbn vcn vddl vdd_sw vss curwake_integrator1
 

@@ -74,18 +74,21 @@ def figures(text):
     return found
 
 
-def run_deck(work, name):
-    """run benches/NAME.sp on this run's header and cells, return what it printed"""
-    head = header(work)
-    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
-
-    # the run's parameters go in again after the body, as signoff does, because an
-    # included default such as cpin would otherwise override them
+def compose(head, body):
+    """a block deck from the run's header and a bench body; the run's parameters go in
+    again after the body, as signoff does, because an included default such as cpin
+    would otherwise override them"""
     parameters = [line for line in head if line.strip().lower().startswith(".param")]
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     at = ends[-1] if ends else len(body)
+    return head + body[:at] + parameters + body[at:]
+
+
+def run_deck(work, name):
+    """run benches/NAME.sp on this run's header and cells, return what it printed"""
+    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
     deck = work / f"block_{name}.sp"
-    deck.write_text("\n".join(head + body[:at] + parameters + body[at:]) + "\n")
+    deck.write_text("\n".join(compose(header(work), body)) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / f"block_{name}.log").write_text(log)

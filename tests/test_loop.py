@@ -136,6 +136,13 @@ def test_blocks_reject_a_garbled_figure():
         replace(loop.IDEAL, delay=1.2).check()
 
 
+def test_wells_may_outweigh_a_small_source():
+    # 0.17 pF of wells against a 0.1 pF source
+    replace(TYPICAL, well_share=0.63, input_tau=0.118).check()
+    with pytest.raises(ValueError, match="well_share"):
+        replace(TYPICAL, well_share=1.0).check()
+
+
 MODEL_DECK = """reference_na = 999.7
 dac2_na = 333.2
 dac0_na = 333.2
@@ -175,3 +182,13 @@ def test_integrator_signs_follow_the_phase():
     assert blocks.integrator_sign(-102.2, blocks.INT2_PHASE) == -1
     assert blocks.integrator_lag(77.8) == pytest.approx(12.2)
     assert blocks.integrator_lag(-102.2) == pytest.approx(12.2)
+
+
+def test_block_decks_repeat_the_run_parameters_after_the_body():
+    head = [".param vdd=1.0", ".param cpin=0.1p", ".include cells.spice"]
+    body = [".include benches/lib/source.spice", ".control", "op", ".endc", ".end"]
+    deck = blocks.compose(head, body)
+    assert deck[-1] == ".end"
+    assert deck[-3:-1] == [".param vdd=1.0", ".param cpin=0.1p"]
+    assert deck.index(".param cpin=0.1p", 3) > deck.index(".include benches/lib/source.spice")
+    assert blocks.compose(head, body[:-1])[-1] == ".param cpin=0.1p"

@@ -234,7 +234,7 @@ To find the cause, one-off ``sine`` runs at tt took the extracted netlist of a73
    * - every coupling of a chopper phase line to zp, zn, yp or yn
      - 60.6 dB
 
-The extracted devices and the 52 fF wells cost nothing, and the 0.2 pF pin run above is a different case.
+The extracted devices and the 52 fF wells cost nothing here, with the bench's 2 pF source (a small source is another case, design note "Source capacitance").
 The chopper phase lines swing 1.8 V at every DAC update, and their couplings set most of the loss.
 Besides the plates they coupled 3.3 fF into the cascode bias vcn, 5.7 fF into the correction mirror's gate c, and 1 to 2 fF into each input pin.
 The kick on vcn moves every DAC1 cascode at fs/2, which folds the stream's energy near fs/2 into the band.
@@ -324,6 +324,88 @@ A whole ``.ci/run`` of the same commit here (fresh clone, empty HOME, two cores)
 Loop figures also move between machines: the ``agree`` run at tt read a gap of 0 FS here and 0.0078 FS with the math library's AVX and FMA paths switched off (GLIBC_TUNABLES, one-off runs on a725740), and ``transistor_sndr`` at tt read 62.8 dB in the whole run of 7e90132 on an earlier machine and 64.8 dB in the run of the same design here.
 So one cycle more of waiting on another machine fails ``stream_mean_pos``, which is the likely cause of the CI failure, not confirmed.
 The first burst now runs to 125 us and the second from 130 us to 252 us, which leaves about 25 cycles in each, at about 7% more CPU time for the 13 runs.
+
+Source capacitance
+------------------
+
+The input node of integrator 1 is each pin with the source's capacitance and, behind the input chopper, the mirror's well.
+The ``model`` bench reads 170 kOhm and 0.17 pF of wells per pin at tt (extracted), and at every chopper edge the wells change pins and share their charge with the pins' capacitance.
+Every loop bench drove 2 pF per pin, while the datasheet allows a source of any capacitance up to that.
+
+The bench source's capacitance is now the parameter ``cpin`` (2 pF unless a row sets it), and ``sine`` runs at tt with the extracted block and no input capacitor read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source per pin
+     - SNDR
+     - third harmonic
+   * - 0.1 pF
+     - 46.5 dB
+     - -46.5 dBc
+   * - 1 pF
+     - 61.9 dB
+     - -64.0 dBc
+   * - 2 pF (whole run of 4b4e263)
+     - 63.8 dB
+     -
+   * - 4 pF
+     - 62.4 dB
+     - -64.2 dBc
+
+The ``model`` bench at tt reads 62.2 dB with 2 pF and 60.6 dB with 0.1 pF, so the loop model does not predict the loss.
+At 0.1 pF the wells' share of the input node is 0.63, and the model now accepts a share up to one, where each edge turns the node's differential state over.
+
+The model's input node is linear, and the cause lies in the wells' nonlinearity.
+The input devices run in weak inversion, so the well voltage goes with the logarithm of the device current, and each well carries its 1 uA sink less the pin current, which swings by about ±0.85 uA at -3 dBFS.
+The charge that the wells carry across at each edge is therefore an odd function of the current at the edge with a strong cubic term.
+With a small source the pin settles to DAC1's square wave within about 0.1 Ts, and the square wave's power at the edge (1 - u^2 for an input u in FS) depends on the signal, so the cubic term puts a third harmonic into the band.
+About 2 pF per pin filters the square wave before the edge, and the term mostly vanishes.
+
+A one-off variant of the model (not committed) holds each pin node as a voltage with an exponential well characteristic that gives the 170 kOhm, and runs the blocks of tt without noise over 2^14 cycles at -3 dBFS.
+It reads 46.5, 48.4, 57.6, 66.2, 67.1 and 65.4 dB for 0.1, 0.2, 0.5, 1, 2 and 4 pF per pin, and 65.6 dB at 0.1 pF with the charge sharing at the edge left out.
+The same variant compared the fixes at 0.1 pF.
+Wells that sink twice the current, which halves the input resistance, read 60.2 dB, at 2 uA more supply current and more thermal noise.
+A capacitor between the pins of 0.25, 0.5, 0.75 and 1.0 pF reads 55.4, 65.3, 66.9 and 66.4 dB, and 65.9 to 66.3 dB with a 2 pF source.
+Another phase of the input chopper would not help, because the pin carries DAC1's square wave at every point of the period.
+
+The fix is ``curwake_input_cap``, 1.04 pF between the pins at the top level as two 16 um by 16 um cap_mim_m3_1 units in opposite directions.
+Only the differential charge moves at an edge, and a capacitor between the pins counts twice for it, so it takes half the area of capacitors to ground.
+It also leaves the pins' common-mode node as it was, which the well hold drags at power-up.
+The ``model`` and ``integrator`` benches load integrator 1's pins with it too, on the pins' side of the wells' ammeters.
+
+With the capacitor in the loop (integrator 1 extracted), the runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - source per pin
+     - figure
+   * - ``sine``, tt
+     - 0.1 pF
+     - 64.7 dB, third harmonic -67.6 dBc
+   * - ``sine``, tt
+     - 2 pF
+     - 65.4 dB, fifth harmonic -64.0 dBc
+   * - ``model``, tt
+     - 0.1 pF
+     - 62.4 dB
+   * - ``model``, tt, ss_cold and ff_hot
+     - 2 pF
+     - 63.0, 62.9 and 62.6 dB
+   * - ``integrator``, tt, ss_cold and ff_hot
+     - 2 pF
+     - 42.3, 35.2 and 42.9 dB
+   * - ``dc``, tt
+     - 2 pF
+     - 0 FS at both signs, 15.97 uW
+   * - ``wake``, tt
+     - 2 pF
+     - 31.5 cycles, 0.92% of bias error, 295 mV of well forward bias
+
+The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
+It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 
 Run time
 --------

@@ -30,6 +30,7 @@ The whole `signoff run` of commit 4b4e263 (2026-12-23) in a fresh clone, the run
 Integrator 1, the comparator and the retiming flip-flop are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads.
 doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
 The transistor spectrum reads 63.8 dB at tt, and the model estimates 61.7 to 62.2 dB over the corners, so the 66 dB stretch goal is missed.
+A 1 pF capacitor between the input pins (`curwake_input_cap`), added after that run, keeps the spectrum nearly independent of the source's capacitance: `signoff sim` runs of the sine bench at tt read 65.4 dB with 2 pF per pin and 64.7 dB with 0.1 pF (`transistor_sndr_low_source`), against 46.5 dB with 0.1 pF and no capacitor (design notes, "Source capacitance").
 `comparator_delay` reads 19.85 ns at ss_cold against 20 ns, because the drawn flip-flop puts about 5 fF of wiring on d.
 
 ### Extreme corners and crossings
@@ -51,6 +52,7 @@ Each clock period is taken in eight sub-steps with the exact transition matrix o
 The comparator decides at the rising clock edge and the DACs follow Ts/2 plus the retiming delay later, when the input chopper also swaps the pins between the mirror's wells.
 The wells hold a share of the input node's capacitance, and the input node keeps 1 - 2 x share of its differential state at each edge.
 With ideal blocks the model gives exactly the bit stream of the synthesis' own loop.
+The input node is linear in the model, so the model leaves out the third harmonic that the wells' charge sharing causes with a small source capacitance (design notes, "Source capacitance").
 
 The block figures come from simulations at the same corner, which the `model` and `agree` benches run in their own run folder on the cells that signoff configured (integrator 1 extracted).
 
@@ -58,7 +60,7 @@ The block figures come from simulations at the same corner, which the `model` an
 |---|---|
 | DAC1, DAC2 and DAC0 against the delivered reference | operating points of `benches/model.sp` at both DAC states, DAC1 from the servo that holds integrator 1 |
 | k1 = 3 k2 2 pi f_u Ts, with its sign | unity current-gain frequency and phase of integrator 1 with every load (AC of `benches/model.sp`) |
-| input pole, wells' share of the input capacitance | admittance of the input pins, with and without the bench source's 2 pF per pin (same AC) |
+| input pole, wells' share of the input capacitance | admittance of the input pins, with and without the bench source (`cpin`, 2 pF per pin unless a row sets it) and the input capacitor (same AC) |
 | leak of integrator 1 | signed DC gain in operation (`benches/integrator.sp`) |
 | g2 with its sign, leak and input pole of integrator 2 | `benches/g2.sp` |
 | DAC update delay, comparator offset, late decisions | retiming delay, untrimmed offset and delays at 0.1 and 1 uA (`benches/comparator.sp`) |
@@ -90,7 +92,7 @@ Detection at 64 equal bits never fires below 0.95 FS (at most 35 bits at tt), an
 
 | port | direction | domain | description |
 |---|---|---|---|
-| inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA, so a floating source delivers ±0.5 uA at each pin at full scale; source impedance at least 100 MOhm |
+| inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA, so a floating source delivers ±0.5 uA at each pin at full scale; source impedance at least 100 MOhm with 0.1 to 2 pF per pin |
 | iref | in | analog | 1 uA reference into the pin from a cascoded source of at least 1 GOhm; the pin sits near 0.5 V and is opened in power-down |
 | clk | in | VDDL | 2.56 MHz conversion clock, 50% duty cycle |
 | en | in | VDDL | asynchronous enable |
@@ -150,7 +152,7 @@ Its input pair and transimpedance loads stand in common centroid as cross-couple
 The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
 `signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
 The three block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
-The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
+The level shifter, the bias generator, integrator 2, the DAC0 and DAC2 cells and the input capacitor are schematics with estimated wire loads.
 
 ## Sequencer flow
 

@@ -28,7 +28,7 @@ Its input mirrors sit between an input chopper and an output chopper that toggle
 
 | port | direction | domain | description |
 |---|---|---|---|
-| inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA; source impedance at least 100 MOhm, up to 2 pF per pin |
+| inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA; source impedance at least 100 MOhm with 0.1 to 2 pF per pin |
 | iref | in | analog | 1 uA reference from a cascoded source of at least 1 GOhm; the pin sits at 0.51 V at tt and 0.54 V at ss_cold and is opened in power-down |
 | clk | in | VDDL | 2.56 MHz conversion clock, 50% duty cycle |
 | en | in | VDDL | enable, asynchronous |

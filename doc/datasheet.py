@@ -39,7 +39,7 @@ def load_rows(config, owner=None):
     for row in data.get("spec", []):
         row = dict(row)
         row["config"] = owner
-        row["own"] = not str(config).endswith(".limits.toml")
+        row["own"] = Path(config).name != f"{owner}.limits.toml"
         row["bench"] = row["figure"].split(".")[0]
         row["command"] = "command" in benches.get(row["bench"], {})
         rows[(owner, row["name"])] = row

@@ -388,6 +388,9 @@ With the capacitor in the loop (integrator 1 extracted), the runs read:
    * - ``sine``, tt
      - 2 pF
      - 65.4 dB, fifth harmonic -64.0 dBc
+   * - ``sine``, ss_cold and ff_hot
+     - 0.1 pF
+     - 64.3 and 64.2 dB
    * - ``model``, tt
      - 0.1 pF
      - 62.4 dB
@@ -403,7 +406,14 @@ With the capacitor in the loop (integrator 1 extracted), the runs read:
    * - ``wake``, tt
      - 2 pF
      - 31.5 cycles, 0.92% of bias error, 295 mV of well forward bias
+   * - ``overload``, tt, ss_cold and ff_hot
+     - 2 pF
+     - 68, 69 and 69 cycles to the fall of valid, 0.016, 0.016 and 0.008 FS after recovery
+   * - ``agree``, tt
+     - 2 pF
+     - 0 FS
 
+The capacitor's pole delays the overload detection by one cycle at tt (67 before) and two at ss_cold (``make overload`` on 7e90132 read 67), which leaves one cycle under the 70 of ``overload_detect``.
 The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
 It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 

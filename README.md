@@ -185,8 +185,8 @@ The project needs these tools, which the machine image provides:
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
 | `make layout` | draws integrator 1, the comparator and the retiming flip-flop into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
-| `make` | runs the sine bench at tt (about 30 CPU minutes) and plots its bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
-| `make sines` | runs the sine bench once at ss_cold and ff_hot (about 35 CPU minutes each) into build/records/ |
+| `make` | runs the sine bench at tt with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each) and plots the 2 pF record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
+| `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each run) into build/records/ |
 | `make overload` | runs the overload bench once at ss_cold and ff_hot into build/records/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |
 | `make model-records` | runs the model bench at tt, ss_cold and ff_hot and draws the model's curves into doc/model_*.png, with the record in build/records/ (about 5 CPU minutes) |

@@ -413,7 +413,8 @@ With the capacitor in the loop (integrator 1 extracted), the runs read:
      - 2 pF
      - 0 FS
 
-With the capacitor valid falls one cycle later at tt than in the whole run of 4b4e263 (67 cycles) and two cycles later at ss_cold than ``make overload`` on 7e90132 (67 cycles), which leaves one cycle under the 70 of ``overload_detect`` at the extreme corners. The cause of the extra cycles was not looked into.
+With the capacitor valid falls one cycle later at tt than in the whole run of 4b4e263 (67 cycles) and two cycles later at ss_cold than ``make overload`` on 7e90132 (67 cycles), which leaves one cycle under the 70 of ``overload_detect`` at the extreme corners.
+The cause of the extra cycles was not looked into.
 The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
 It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 

@@ -497,6 +497,9 @@ With the capacitor in the loop (integrator 1 extracted), the runs read:
    * - ``sine``, tt
      - 2 pF
      - 65.4 dB, fifth harmonic -64.0 dBc
+   * - ``sine``, ss_cold and ff_hot
+     - 0.1 pF
+     - 64.3 and 64.2 dB
    * - ``model``, tt
      - 0.1 pF
      - 62.4 dB
@@ -512,7 +515,15 @@ With the capacitor in the loop (integrator 1 extracted), the runs read:
    * - ``wake``, tt
      - 2 pF
      - 31.5 cycles, 0.92% of bias error, 295 mV of well forward bias
+   * - ``overload``, tt, ss_cold and ff_hot
+     - 2 pF
+     - 68, 69 and 69 cycles to the fall of valid, 0.016, 0.016 and 0.008 FS after recovery
+   * - ``agree``, tt
+     - 2 pF
+     - 0 FS
 
+With the capacitor valid falls one cycle later at tt than in the whole run of 4b4e263 (67 cycles) and two cycles later at ss_cold than ``make overload`` on 7e90132 (67 cycles), which leaves one cycle under the 70 of ``overload_detect`` at the extreme corners.
+The cause of the extra cycles was not looked into.
 The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
 It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 

@@ -213,8 +213,8 @@ The fourth review read the landed design with integrator 1, the comparator and t
    * - R4.2
      - The spectrum depended on the source's capacitance, 46.7 dB with 0.2 pF per pin against the bench's 2 pF.
      - serious
-     - SOURCE_FIX
-     - SOURCE_COVER
+     - A 1 pF MIM capacitor between the pins (``curwake_input_cap``) holds the input node's differential state against the wells at each input chopper edge, and the source range is 0.1 to 2 pF per pin at 100 MOhm or more (design note "Source capacitance").
+     - ``sine`` bench at tt with 2 pF (``transistor_sndr``) and with 0.1 pF (``transistor_sndr_low_source``), ``starts`` bench with 2 pF at every corner and with 0.1 pF at tt (``clean_starts``, ``clean_starts_low_source``).
    * - R4.3
      - ``comparator_delay`` kept 0.15 ns of margin at ss_cold, and no document reported the untrimmed offset.
      - serious

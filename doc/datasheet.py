@@ -133,10 +133,16 @@ def summary(rows, values, run):
             suffix = f" {unit}" if unit else ""
             limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
             names_cell = ", ".join(f"`{item['name']}`" for item in same)
+            source = kind(row, values[("curwake", row["name"])])
+            if source == "schematic":
+                source = "transistors, drawn blocks extracted"
             lines.append(f"| {title} | {number(entry[1])}{suffix} | {entry[0]} | {limit}{suffix} | "
-                         f"{kind(row, values[('curwake', row['name'])])} | {names_cell} |")
+                         f"{source} | {names_cell} |")
     lines.append("")
-    lines.append(f"From {run}. doc/datasheet.md lists every row.")
+    lines.append(f"From {run}. The transistor figures simulate integrator 1, the comparator and the retiming "
+                 "flip-flop extracted and the other blocks as schematics with estimated wire loads, which signoff "
+                 "calls a schematic figure. The model figures are estimates, because their noise comes from .noise. "
+                 "doc/datasheet.md lists every row.")
     return "\n".join(lines)
 
 

@@ -577,7 +577,7 @@ The two ``sine`` runs take about 40 minutes each and must start first, so the wh
 No row is dropped, and the low-end source runs only where a row names it.
 
 
-CPU minutes of each bench in the whole ``signoff run`` of commit 4b4e263 (integrator 1, the comparator and the retiming flip-flop extracted), taken from each run's start and end on a shared 8-core machine, so they are upper figures.
+CPU minutes of each bench in the whole ``.ci/run`` of commit d591203 in a fresh clone (2026-12-24, empty HOME), taken from each run folder's first and last file on the 8-core machine that the run kept busy, so they are upper figures.
 
 .. list-table::
    :header-rows: 1
@@ -586,41 +586,45 @@ CPU minutes of each bench in the whole ``signoff run`` of commit 4b4e263 (integr
      - runs
      - CPU minutes
    * - dc
-     - 13
-     - 77.7
-   * - sine
-     - 1
-     - 38.9
-   * - agree (deck)
-     - 3
-     - 10.7
+     - 23
+     - 162.4
+   * - sine (2 pF and 0.1 pF)
+     - 2
+     - 88.4
+   * - starts (with its block decks)
+     - 4
+     - 48.9
    * - integrator
-     - 13
-     - 9.8
-   * - block decks of model and agree (post steps)
-     - 6
-     - 9.3
-   * - overload
-     - 1
-     - 5.1
+     - 23
+     - 18.0
+   * - agree (with its block decks)
+     - 3
+     - 15.9
+   * - comparator
+     - 23
+     - 15.7
    * - wake
      - 3
-     - 4.9
-   * - faults (stability, model at tt, seqbench)
+     - 6.3
+   * - overload
+     - 1
+     - 5.2
+   * - model (with its block decks)
      - 3
-     - 3.6
+     - 4.6
    * - startup
      - 3
-     - 3.2
-   * - comparator
-     - 3
-     - 2.2
-   * - flow, pdown, stability, g2, seqbench and the other post steps
-     - 27
-     - about 3.4
+     - 3.4
+   * - pdown, flow, stability, g2 and seqbench
+     - 7
+     - about 3.5
+   * - faults (stability, model at every corner, seqbench)
+     - 5
+     - about 12
    * - integrator 1, comparator and retiming flip-flop configurations
      - 3
      - about 1
 
-The whole run is about 170 CPU minutes, under the 180 that CI allows on two cores, and the dc bench's 13 runs are nearly half of it.
-A whole ``.ci/run`` of 3ca7f7a pinned to two cores here took 88 minutes of wall time.
+The whole run is about 385 CPU minutes, and the ``.ci/run`` took 54.6 minutes of wall time (3274 s), with the ``spec`` check of ``curwake`` at 51 minutes and its faults at 3.
+Both ``sine`` runs started first and took about 44 minutes each on the loaded machine, so the longest single run stays under 50 minutes.
+The low-source row sits in ``signoff/curwake_own.limits.toml`` because signoff starts the rows of limits files first, and from ``signoff/curwake.toml`` its run would have started only after every locked row's, about 30 minutes in.

@@ -7,7 +7,7 @@ import numpy as np
 import blocks
 from blocks import loop
 from starts_deck import BURSTS
-from stream import RecordError, clock_edges, read_table, sample_times
+from stream import RecordError, clock_edges, read_table, sample_cycles, sample_times
 
 NAMES = ["v(clk)", "v(bit)", "v(valid)", "v(rst_int)", "v(en)", "v(level)"]
 
@@ -31,8 +31,7 @@ def judge(record, run_bound):
     time, clk, bit, valid, rst_int, en, level = record
     _, threshold = clock_edges(time, clk)
     moments, period = sample_times(time, clk)
-    bits = np.interp(moments, time, bit) > threshold
-    valids = np.interp(moments, time, valid) > threshold
+    bits, valids, _ = sample_cycles(time, clk, bit, valid)
 
     rises = crossings(time, en, threshold, True)
     falls = crossings(time, en, threshold, False)

@@ -46,8 +46,9 @@ def schedule():
     return en, level, force_q, force_d, time - OFF / 2
 
 
-def pwl(points, unit="u", scale=""):
-    return " ".join(f"{t:g}{unit} {scale if v == 1 and scale else f'{v:g}'}" for t, v in points)
+def pwl(points):
+    """times in us; a value is a number or a deck expression"""
+    return " ".join(f"{t:g}u {v if isinstance(v, str) else f'{v:g}'}" for t, v in points)
 
 
 def steps(changes, edge=0.01):
@@ -71,7 +72,7 @@ def deck():
     en, level, force_q, force_d, end = schedule()
     en_points = [(0.0, 0.0)]
     for rise, fall in en:
-        en_points += [(rise, 0.0), (rise + 0.001, 1.0), (fall, 1.0), (fall + 0.001, 0.0)]
+        en_points += [(rise, 0.0), (rise + 0.001, "{vddl}"), (fall, "{vddl}"), (fall + 0.001, 0.0)]
     lines = [
         "Curwake starts bench, written by benches/starts_deck.py",
         ".include benches/lib/loop.spice",
@@ -82,7 +83,7 @@ def deck():
         f"Vlevel level 0 pwl({pwl(steps(level))})",
         "Bsig inn inp i = 0.5*i(Vimeter)*v(level)",
         "Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})",
-        f"Ven en 0 pwl({pwl(en_points, scale='{vddl}')})",
+        f"Ven en 0 pwl({pwl(en_points)})",
         "",
         "* forcing of the retiming flip-flop's master and of the comparator's sr latch",
         "* during reset, in place of an .ic that the power-down before each burst would undo",

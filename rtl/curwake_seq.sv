@@ -61,7 +61,7 @@ module curwake_seq #(
   // overload detection
   // bit is sampled at the falling edge, before the retiming flip-flop's new
   // decision reaches it; the first sample after release is skipped because
-  // the flip-flop holds no decision yet
+  // it holds a priming decision
   logic gate;
   logic priming;
   logic converting;

@@ -139,7 +139,7 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
 | overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles with the same priming, and valid returns 30 cycles after it fell, or at the first later change of bit if bit has not changed by then |
 
-Enable to valid is 30.5 cycles with the synchroniser and the edge of en inside a cycle, at every corner and input.
+Enable to valid is 30.5 cycles with the synchroniser and the edge of en inside a cycle, at every corner and input (`wake` and `starts` benches of the whole run of d591203, drawn blocks extracted).
 rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
 The release count (RELEASE), the cycles of priming (PRIME), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
 The priming decisions alternate, because the integrators are held and DAC0 alone reaches the comparator, so the three DACs carry no state from power-up or from an overload into the release.

@@ -67,8 +67,8 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 30 cycles after it fell, or at the first later change of bit |
 | disable | any | en low forces power-down at once |
 
-Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner.
-The loop starts cleanly from power-up and from an overload at every DC input within ±0.9 FS: valid rises at the fixed count, the overload detector stays quiet, and no run of equal bits in the first 64 valid cycles is longer than the loop model allows (`starts` bench at every corner, with the retiming flip-flop and the comparator's output forced each way before release).
+Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner (`wake` bench of the whole run of d591203, drawn blocks extracted, the others schematics).
+The loop starts cleanly from power-up and from an overload at every DC input within ±0.9 FS: valid rises at the fixed count, the overload detector stays quiet, and no run of equal bits in the first 64 valid cycles is longer than the loop model allows (`starts` bench of the whole run of d591203 at every corner, drawn blocks extracted, with the retiming flip-flop and the comparator's output forced each way before release).
 
 ![wake-up](wakeup.png)
 

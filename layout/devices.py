@@ -18,6 +18,9 @@ TAP_WIDTH = 1.4
 GROUP_GAP = 2.4
 PITCH, TRACK = 0.8, 0.4
 
+# mim rows: gap between units, tab reach past the plate, channel margin
+CAP_GAP, CAP_TABS, CAP_MARGIN = 2.0, 3.3, 2.0
+
 
 def grid(value):
     return int(round(value * 200)) * 5
@@ -68,9 +71,10 @@ class Block:
     packs its nets and puts a pair's two tracks pair_gap apart."""
 
     def __init__(self, name, devices, ports, local=(), ranks=(None,), channel_ranks=None, gap=1, pairs=(),
-                 pair_gap=0, centred=(), spacing=None, pitch=PITCH, margin=0.5, row_gaps=(0.8, 0.7)):
+                 pair_gap=0, centred=(), spacing=None, pitch=PITCH, margin=0.5, row_gaps=(0.8, 0.7), caps=None):
         self.name = name
         self.devices = devices
+        self.caps = caps or {}
         self.ports = list(ports)
         self.local = set(local)
         self.ranks = list(ranks)
@@ -116,7 +120,8 @@ class Block:
 
     def mos(self, x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1, upside=False):
         """one device, or two fingers of width w around a shared near row (its pin in the middle);
-        flip mirrors the cell in x and upside in y"""
+        flip mirrors the cell in x and upside in y. kind is n or p for the low-threshold devices
+        and ns or ps for the standard ones"""
         height = cell_height(l, fingers)
         width = cell_width(w)
 
@@ -166,9 +171,10 @@ class Block:
         self.pad_stack(X(fx), Y(y0 + 0.145), far not in self.local)
         self.pad_stack(X(nx), Y(near_y), near not in self.local)
 
-        implant = "nsdm" if kind == "n" else "psdm"
+        implant = "nsdm" if kind[0] == "n" else "psdm"
         self.box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
-        self.box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
+        if kind in ("n", "p"):
+            self.box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
         pins = [Pin(X(gx), Y(yg), gate, "gate"), Pin(X(nx), Y(near_y), near, "near"),
                 Pin(X(fx), Y(y0 + 0.145), far, "far")]
         return width, pins
@@ -186,6 +192,34 @@ class Block:
         self.pad_stack(x0 + 0.7, y0 + 0.3)
         self.box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + TAP_WIDTH, y0 + height + 0.2)
         return TAP_WIDTH, [Pin(x0 + 0.7, y0 + 0.3, net, "tap")]
+
+    def mim(self, x0, y0, down, top_net, bottom_net, side):
+        """one mim unit of side um, its plate tabs towards its channel (above it, or below when
+        down); the bottom plate comes out on met3 and the top plate on met4"""
+        def y(v):
+            return y0 - v if down else y0 + v
+
+        self.box("capm", x0, y(0), x0 + side, y(side))
+        self.box("met4", x0, y(0), x0 + side, y(side))
+        self.box("met3", x0 - 0.2, y(-0.2), x0 + side + 0.2, y(side + 0.2))
+        steps = 10
+        for i in range(steps):
+            for j in range(steps):
+                self.square("via3", x0 + 1.0 + (side - 2.0) * i / (steps - 1), y(1.0 + (side - 2.0) * j / (steps - 1)), 0.2)
+
+        bottom_x = x0 + 4
+        self.box("met3", bottom_x - 0.3, y(side), bottom_x + 0.3, y(side + 1.0))
+        self.square("via2", bottom_x, y(side + 0.7), 0.2)
+        self.square("met2", bottom_x, y(side + 0.7), 0.37)
+
+        top_x = x0 + side - 4
+        self.box("met4", top_x - 0.3, y(side), top_x + 0.3, y(side + 2.4))
+        self.square("via3", top_x, y(side + 2.1), 0.2)
+        self.box("met3", top_x - 0.3, y(side + 1.75), top_x + 0.3, y(side + 3.1))
+        self.square("via2", top_x, y(side + 2.8), 0.2)
+        self.square("met2", top_x, y(side + 2.8), 0.37)
+        return [Pin(bottom_x, y(side + 0.7), bottom_net, "cap", above=down),
+                Pin(top_x, y(side + 2.8), top_net, "cap", above=down)]
 
     # rows
 
@@ -211,9 +245,9 @@ class Block:
 
     @staticmethod
     def unpack(row):
-        """(direction, groups) of a row, which is a list of groups, ("down", groups) or
-        ("split", groups)"""
-        if row and row[0] in ("down", "split"):
+        """(direction, groups) of a row, which is a list of groups, ("down", groups),
+        ("split", groups), or a row of mim units ("caps", names) or ("caps_down", names)"""
+        if row and row[0] in ("down", "split", "caps", "caps_down"):
             return row[0], row[1]
         return "up", row
 
@@ -226,7 +260,9 @@ class Block:
 
     def row_offset(self, row):
         """distance from the left end of a row to the middle of its centred group"""
-        _, groups = self.unpack(row)
+        direction, groups = self.unpack(row)
+        if direction.startswith("caps"):
+            return self.cap_row_width(groups) / 2
         x = 0.0
         for group in groups:
             if group[0] == "gap":
@@ -237,6 +273,31 @@ class Block:
                 return x + width / 2
             x += width + GROUP_GAP
         return (x - GROUP_GAP) / 2
+
+    def cap_row_width(self, names):
+        side = max(self.caps[name][2] for name in names)
+        return len(names) * (side + CAP_GAP) - CAP_GAP
+
+    def place_caps(self, direction, names, x, y, height, channels):
+        """a row of mim units with a channel of its own: on top of the units for caps, under
+        them for caps_down; the units of a row are aligned on their tab side"""
+        side = max(self.caps[name][2] for name in names)
+        reach = side + CAP_TABS
+        pins = []
+        if direction == "caps":
+            for number, name in enumerate(names):
+                top_net, bottom_net, own = self.caps[name]
+                pins += self.mim(x + number * (side + CAP_GAP), y + side - own, False, top_net, bottom_net, own)
+            y += reach
+            channels.append({"y0": y, "margin": CAP_MARGIN, "pins": pins})
+            return y + height
+
+        channels.append({"y0": y, "margin": CAP_MARGIN, "pins": pins})
+        y += height
+        for number, name in enumerate(names):
+            top_net, bottom_net, own = self.caps[name]
+            pins += self.mim(x + number * (side + CAP_GAP), y + own + CAP_TABS, True, top_net, bottom_net, own)
+        return y + reach
 
     def place(self, rows, heights):
         """draw the rows from the bottom up, each channel given its height; return the channels.
@@ -249,6 +310,10 @@ class Block:
         y = 0.0
         for row, offset in zip(rows, offsets):
             direction, groups = self.unpack(row)
+            if direction.startswith("caps"):
+                y = self.place_caps(direction, groups, round(self.axis - offset, 2), y,
+                                    heights[len(channels)], channels)
+                continue
             assert direction == "up" or channels, "a row whose pins go down needs a channel below it"
 
             # taps run the height of their group and stand at both ends of it, and each
@@ -546,7 +611,8 @@ class Block:
     def draw(self, rows, unwired=()):
         """place, plan, then place again with the channel heights and route; a port in unwired
         has no device in the block and gets a labelled met3 stub over the top channel"""
-        self.bodies |= {group[0] for row in rows for group in self.unpack(row)[1] if group[0] not in (None, "gap")}
+        self.bodies |= {group[0] for row in rows if not self.unpack(row)[0].startswith("caps")
+                        for group in self.unpack(row)[1] if group[0] not in (None, "gap")}
         channels = self.place(rows, [0.0] * len(rows))
         trunks = self.plan(channels)
         heights = [c["height"] for c in channels]

@@ -127,7 +127,11 @@ def valid_stream(bits, valids, cycles, burst=1):
     window = slice(first, first + cycles)
     count = int(np.sum(valids[window]))
     if count < cycles:
-        raise RecordError(f"{count} valid cycles after valid rose, {cycles} needed")
+        falls = [int(n) for n in np.nonzero(~valids[window])[0][:1]]
+        lows = int(np.sum(~valids[window]))
+        raise RecordError(f"{count} valid cycles after valid rose, {cycles} needed (valid rose at cycle {first} of "
+                          f"{len(valids)} recorded, {lows} cycles low in the window"
+                          + (f" from cycle {first + falls[0]} on)" if falls else ")"))
     return 2.0 * bits[window] - 1.0
 
 

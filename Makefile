@@ -15,7 +15,7 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 
 layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds
 
-build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
+build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 build/layout/curwake_comparator.gds: layout/curwake_comparator.py layout/devices.py

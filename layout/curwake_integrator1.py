@@ -1,7 +1,10 @@
 import os
 import statistics
+import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from devices import PITCH, TRACK, Block, cell_height  # noqa: E402
 
 OUT = "build/layout/curwake_integrator1.gds"
 
@@ -181,154 +184,8 @@ ROWS = [
     ("caps_down", ["C5", "C3", "C6", "Cgn"]),
 ]
 
-L = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "met3_label": (70, 5), "met3_pin": (70, 16),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("curwake_integrator1")
-index = {name: layout.layer(*pair) for name, pair in L.items()}
-
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
-
-
-def square(layer, x, y, size):
-    # the corner is snapped and the size added after, so that an off-grid centre
-    # never rounds a contact below its width
-    left, bottom, side = grid(x - size / 2), grid(y - size / 2), grid(size)
-    top.shapes(index[layer]).insert(db.Box(left, bottom, left + side, bottom + side))
-
-
-def pad_stack(x, y, via=True):
-    """mcon, met1 and via1 on a li landing"""
-    square("mcon", x, y, 0.17)
-    square("met1", x, y, 0.32)
-    if via:
-        square("via1", x, y, 0.15)
-
-
-class Pin:
-    def __init__(self, x, y, net, start="via1"):
-        self.x, self.y, self.net, self.start = x, y, net, start
-
-
-# device cell: gate across x, far contact row at the bottom, near row at the top,
-# gate contact on the left and the far row brought out on the right
-GATE_X, DIFF_X = 0.6, 1.05
-
-
-def cell_height(l, fingers):
-    return 0.6 + l if fingers == 1 else 0.91 + 2 * l
-
-
-def mos(x0, y0, kind, w, l, gate, near, far, flip=False, fingers=1):
-    """one device, or two fingers of width w around a shared near row (its pin in the middle);
-    flip draws the mirror image in the same slot"""
-    height = cell_height(l, fingers)
-    width = w + 1.95
-
-    def X(v):
-        return x0 + width - (v - x0) if flip else v
-
-    def xbox(layer, a, b, c, d):
-        box(layer, X(a), b, X(c), d)
-
-    def xsquare(layer, x, y, size):
-        square(layer, X(x), y, size)
-
-    dx = x0 + DIFF_X
-    xbox("diff", dx, y0, dx + w, y0 + height)
-
-    gx = x0 + GATE_X
-    gates = [y0 + 0.3] if fingers == 1 else [y0 + 0.3, y0 + 0.61 + l]
-    for bottom in gates:
-        xbox("poly", gx - 0.185, bottom, dx + w + 0.13, bottom + l)
-    yg = (gates[0] + gates[-1] + l) / 2
-    xbox("poly", gx - 0.185, gates[0], gx + 0.185, gates[-1] + l)
-    xsquare("poly", gx, yg, 0.37)
-    xsquare("npc", gx, yg, 0.37)
-    xsquare("licon", gx, yg, 0.17)
-    xsquare("li", gx, yg, 0.33)
-    pad_stack(X(gx), yg, gate not in LOCAL)
-
-    count = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
-    span = (count - 1) * 0.34 + 0.17
-    start = dx + (w - span) / 2
-    fx = dx + w + 0.4
-    nx = dx + w / 2
-    far_rows = [y0 + 0.145, y0 + height - 0.145] if fingers == 2 else [y0 + 0.145]
-    near_y = y0 + height - 0.145 if fingers == 1 else y0 + 0.3 + l + 0.155
-    for i in range(count):
-        cx = start + i * 0.34
-        for row in far_rows + [near_y]:
-            xbox("licon", cx, row - 0.085, cx + 0.17, row + 0.085)
-    for row in far_rows:
-        xbox("li", start - 0.08, row - 0.125, fx + 0.165, row + 0.125)
-    if fingers == 2:
-        xbox("li", fx - 0.165, far_rows[0], fx + 0.165, far_rows[1])
-    xbox("li", start - 0.08, near_y - 0.125, start + span + 0.08, near_y + 0.125)
-    pad_stack(X(fx), y0 + 0.145, far not in LOCAL)
-    pad_stack(X(nx), near_y, near not in LOCAL)
-
-    implant = "nsdm" if kind == "n" else "psdm"
-    box(implant, x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
-    box("lvtn", x0, y0 - 0.2, x0 + width, y0 + height + 0.2)
-    pins = [Pin(X(gx), yg, gate), Pin(X(nx), near_y, near), Pin(X(fx), y0 + 0.145, far)]
-    return width, height, pins
-
-
-def tap(x0, y0, kind, net, height=0.6):
-    box("tap", x0 + 0.4, y0, x0 + 1.0, y0 + height)
-
-    # contacts up the whole tap, because the latch-up rules measure from a contact and the
-    # tall l = 16 rows would leave the far corners of their diffusion 15 um away
-    count = max(1, int((height - 0.6) / 0.5) + 1)
-    step = (height - 0.6) / (count - 1) if count > 1 else 0.0
-    for i in range(count):
-        square("licon", x0 + 0.7, y0 + 0.3 + i * step, 0.17)
-    box("li", x0 + 0.535, y0 + 0.135, x0 + 0.865, y0 + 0.465 + (count - 1) * step)
-    pad_stack(x0 + 0.7, y0 + 0.3)
-    box("psdm" if kind == "n" else "nsdm", x0, y0 - 0.2, x0 + 1.4, y0 + height + 0.2)
-    return 1.4, height, [Pin(x0 + 0.7, y0 + 0.3, net)]
-
-
-def mim(x0, y0, down, top_net, bottom_net, s):
-    """one unit, its plate tabs on the side of its channel (above, or below when down)"""
-    def y(v):
-        return y0 - v if down else y0 + v
-    box("capm", x0, y(0), x0 + s, y(s))
-    box("met4", x0, y(0), x0 + s, y(s))
-    box("met3", x0 - 0.2, y(-0.2), x0 + s + 0.2, y(s + 0.2))
-    steps = 10
-    for i in range(steps):
-        for j in range(steps):
-            cx = x0 + 1.0 + (s - 2.0) * i / (steps - 1)
-            cy = 1.0 + (s - 2.0) * j / (steps - 1)
-            square("via3", cx, y(cy), 0.2)
-
-    bx = x0 + 4
-    box("met3", bx - 0.3, y(s), bx + 0.3, y(s + 1.0))
-    square("via2", bx, y(s + 0.7), 0.2)
-    square("met2", bx, y(s + 0.7), 0.37)
-
-    tx = x0 + s - 4
-    box("met4", tx - 0.3, y(s), tx + 0.3, y(s + 2.4))
-    square("via3", tx, y(s + 2.1), 0.2)
-    box("met3", tx - 0.3, y(s + 1.75), tx + 0.3, y(s + 3.1))
-    square("via2", tx, y(s + 2.8), 0.2)
-    square("met2", tx, y(s + 2.8), 0.37)
-    return [Pin(bx, y(s + 0.7), bottom_net, "via2"), Pin(tx, y(s + 2.8), top_net, "via2")]
+block = Block("curwake_integrator1", DEVICES, PORTS, local=LOCAL, caps=CAPS)
+box, square = block.box, block.square
 
 
 def members(group):
@@ -366,7 +223,7 @@ def place(heights):
             pins = []
             for number, name in enumerate(content):
                 side = CAPS[name][2]
-                pins += mim(number * (CAP_SIDE + 2.0), y + side + 3.3, True, *CAPS[name])
+                pins += block.mim(number * (CAP_SIDE + 2.0), y + side + 3.3, True, *CAPS[name])
             channel["pins"] = pins
             channels.append(channel)
             y += CAP_SIDE + 3.3
@@ -375,7 +232,7 @@ def place(heights):
             pins = []
             for number, name in enumerate(content):
                 side = CAPS[name][2]
-                pins += mim(number * (CAP_SIDE + 2.0), y + CAP_SIDE - side, False, *CAPS[name])
+                pins += block.mim(number * (CAP_SIDE + 2.0), y + CAP_SIDE - side, False, *CAPS[name])
             y += CAP_SIDE + 3.3
             channels.append({"y0": y, "side": "below", "margin": 2.0, "pins": pins})
             y += height
@@ -402,9 +259,9 @@ def place(heights):
             ends_with_tap = well or last or content[number + 1][0]
             for part in [None] + parts + ([None] if ends_with_tap else []):
                 if part is None:
-                    size, _, found = tap(x, row_y, kind, net, rise)
+                    size, found = block.tap(x, row_y, kind, net, rise)
                 else:
-                    size, _, found = mos(x, row_y, *part)
+                    size, found = block.mos(x, row_y, *part)
                 pins += found
                 x += size
             if well:
@@ -432,9 +289,6 @@ def place(heights):
         channels.append({"y0": y, "side": "below", "margin": 0.5, "pins": pins})
         y += height
     return channels
-
-
-PITCH, TRACK = 0.8, 0.4
 
 
 def plan(channels):
@@ -553,12 +407,8 @@ def route(channels, trunks):
                 trunk_ys.setdefault(net, []).append(ys[net])
         for pin in channel["pins"]:
             track = ys[pin.net]
-            if pin.start == "via1":
-                low, high = sorted((pin.y, track))
-                box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
-            else:
-                low, high = sorted((pin.y, track))
-                box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
+            low, high = sorted((pin.y, track))
+            box("met2", pin.x - 0.14, low - 0.185, pin.x + 0.14, high + 0.185)
             square("via2", pin.x, track, 0.2)
     for net, ys in trunk_ys.items():
         box("met4", trunks[net] - 0.17, min(ys) - 0.2, trunks[net] + 0.17, max(ys) + 0.2)
@@ -568,9 +418,7 @@ def route(channels, trunks):
         for net, y in channel["ys"].items():
             if net in PORTS and net not in labelled:
                 left, right = channel["spans"][net]
-                box("met3_pin", left, y - TRACK / 2, right, y + TRACK / 2)
-                for layer in ("met3_pin", "met3_label"):
-                    top.shapes(index[layer]).insert(db.Text(net, db.Trans(db.Vector(grid((left + right) / 2), grid(y)))))
+                block.label(net, left, y - TRACK / 2, right, y + TRACK / 2)
                 labelled.add(net)
     missing = set(PORTS) - labelled
     assert not missing, f"ports without a track: {sorted(missing)}"
@@ -587,12 +435,9 @@ channels = place([0.0] * len(ROWS))
 check_columns(channels)
 trunks = plan(channels)
 heights = [c["height"] for c in channels]
-top.clear()
+block.top.clear()
 channels = place(heights)
 plan(channels)
 route(channels, trunks)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
-box_um = top.dbbox()
-print(f"{OUT}: {box_um.width():.1f} x {box_um.height():.1f} um, {box_um.width() * box_um.height():.0f} um2")
+block.write(OUT)

@@ -101,7 +101,10 @@ class Block:
             db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
 
     def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        # the corner is snapped and the size added after, so that an off-grid centre
+        # never rounds a contact below its width
+        left, bottom, side = grid(x - size / 2), grid(y - size / 2), grid(size)
+        self.top.shapes(self.index[layer]).insert(db.Box(left, bottom, left + side, bottom + side))
 
     def label(self, net, x0, y0, x1, y1):
         self.box("met3_pin", x0, y0, x1, y1)

@@ -37,7 +37,7 @@ def instances(path):
 def test_blocks_found():
     names = {p.stem for p in BLOCKS}
     assert {"curwake", "curwake_integrator1", "curwake_integrator2", "curwake_bias", "curwake_dac_cell",
-            "curwake_comparator", "curwake_retime", "curwake_levelshift"} <= names
+            "curwake_comparator", "curwake_retime", "curwake_levelshift", "curwake_header"} <= names
 
 
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.stem)
@@ -56,7 +56,7 @@ def test_only_kit_devices_and_own_blocks(path):
     for name, model, _ in instances(path):
         assert model in KIT_MOS | KIT_OTHER | own, f"{path.name}: {name} uses {model}"
         if model == "sky130_fd_pr__pfet_01v8":
-            assert path.stem == "curwake", "the standard-threshold pfet is for the header only"
+            assert path.stem == "curwake_header", "the standard-threshold pfet is for the header only"
 
 
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.stem)

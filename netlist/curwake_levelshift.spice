@@ -1,5 +1,4 @@
 .subckt curwake_levelshift q qb bit vdd_sw vddl vss
-.include netlist/curwake_levelshift_wires.spice
 
 * pull-downs from vdd_sw levels, long to cut drain leakage at 1.95 V
 XMN1 x q vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ w = 3 pull-down wins against the long loads at 0.9 V

@@ -1,5 +1,4 @@
 .subckt curwake_input_cap inp inn vss
-.include netlist/curwake_input_cap_wires.spice
 
 * differential input capacitor, about 1 pF in two units laid in opposite directions
 * it holds the input node's differential state against the wells' 0.17 pF at each

@@ -14,7 +14,7 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
 
 layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds \
-    build/layout/curwake_levelshift.gds build/layout/curwake_input_cap.gds
+    build/layout/curwake_levelshift.gds build/layout/curwake_input_cap.gds build/layout/curwake_header.gds
 
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
 	$(PYTHON_EXE) $<
@@ -29,6 +29,9 @@ build/layout/curwake_levelshift.gds: layout/curwake_levelshift.py layout/devices
 	$(PYTHON_EXE) $<
 
 build/layout/curwake_input_cap.gds: layout/curwake_input_cap.py layout/devices.py
+	$(PYTHON_EXE) $<
+
+build/layout/curwake_header.gds: layout/curwake_header.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 # the sequencer through the stock OpenROAD flow, into build/flow/

@@ -19,8 +19,8 @@ DEVICES = {
 
 PORTS = ["q", "qb", "bit", "vdd_sw", "vddl", "vss"]
 
-# the two halves mirrored about a middle tap, so that x and y see the same wiring, and the
-# output driver in a group of its own beside them
+# the cross-coupled halves mirrored about a middle tap, the output driver in a group of its own
+# beside them; x and y are not routed as a pair, because x also drives the output stage
 PAIR_N = ["XMN1", "tap"] + mirror(["XMN2"])
 PAIR_P = ["XMP1", "tap"] + mirror(["XMP2"])
 
@@ -32,7 +32,7 @@ ROWS = [
 ]
 
 # no device sits on vdd_sw, which is a port only for the level of q and qb
-block = Block("curwake_levelshift", DEVICES, PORTS, ranks=RANKS, gap=0, pairs=[("x", "y"), ("q", "qb")],
+block = Block("curwake_levelshift", DEVICES, PORTS, ranks=RANKS, gap=0,
               pitch=0.7, margin=0.2, row_gaps=(0.6, 0.6))
 block.draw(ROWS, unwired=["vdd_sw"])
 block.write(OUT)

@@ -39,12 +39,11 @@ def folded(name):
 HEADER_LOW = [folded("XMh1"), folded("XMh2"), "tap", folded("XMh3"), "tap", folded("XMh4"), folded("XMh5")]
 HEADER_HIGH = [folded("XMh6"), folded("XMh7"), "tap", folded("XMh8"), "tap", folded("XMh9"), folded("XMh10")]
 
-# rows from the bottom up: the miller capacitor under the gate drive, then the 20 um stack with
-# the inverter's nmos and the discharge device, the vddl pmos devices, and the header
+# rows from the bottom up: the miller capacitor, the gate drive with the discharge device, and
+# the header
 ROWS = [
     ("caps", ["XCh"]),
-    [(None, ["XMhi2", "XMhz"]), (None, ["XMhd1", "XMhd2", "XMhd3", "XMhd4"])],
-    [("vddl", ["XMhi1", "XMhu"])],
+    [(None, ["XMhi2", "XMhz"]), (None, ["XMhd1", "XMhd2", "XMhd3", "XMhd4"]), ("vddl", ["XMhi1", "XMhu"])],
     [("vdda", HEADER_LOW, True)],
     [("vdda", HEADER_HIGH, True)],
 ]

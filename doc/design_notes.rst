@@ -287,6 +287,122 @@ The cell's own bound of 10 ns comes from the loop model: with the block figures 
 The extracted cell reads 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
 With the drawn flip-flop in the loop, ``comparator_delay`` in the whole run of 4b4e263 reads 19.85 ns at ss_cold against 19.2 ns with the schematic flip-flop, because the extracted d carries about 5.3 fF of wiring, 1.3 fF of it to clk and 1.3 fF to m, against the 2 fF that the comparator's own bench assumes; the row is met with 0.15 ns to spare, and moving d's track away from the clock lines is the next step if the margin is needed.
 
+Level shifter layout
+--------------------
+
+``layout/curwake_levelshift.py`` draws the level shifter in an nmos row and a vddl pmos row, each with a channel of its own.
+The cross-coupled halves are mirrored about a middle tap and the output driver stands in a group of its own beside them.
+The block is 21.7 um by 13.3 um (289 um2), and vdd_sw is a labelled port with no device on it.
+
+The row ``cell_delay`` of ``signoff/curwake_levelshift.toml`` holds the delay from q to bit with 32 fF on q and qb and 20 fF on bit to 50 ns.
+The sequencer samples bit at the falling edge of clk, at which the retiming flip-flop also launches the next decision, and its timing constraints let bit arrive up to 60 ns after that edge.
+The flip-flop's own bound takes 10 ns of this.
+The constraints also ask bit to move no earlier than 2 ns after the edge, which the flip-flop alone meets (2.0 ns at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted
+     - schematic
+   * - tt
+     - 4.67 ns
+     - 3.63 ns
+   * - ss_cold
+     - 6.84 ns
+     - 5.09 ns
+   * - ff_hot
+     - 3.56 ns
+     - 2.79 ns
+
+The extracted figures come from ``signoff run signoff/curwake_levelshift.toml`` on commit 1071486 and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
+The falling edge of bit is the slower one at every corner.
+The first check failed LVS, because the schematic still included its estimated wire loads (Cwx and Cwy), and the wire-load file was removed.
+The first drawing routed x and y, and q and qb, as mirrored pairs, which stretched the tracks of y and qb to the mirror image of the output driver's side (27.5 um wide, 4.65 ns at tt).
+Because x also drives the output stage, the pair routing bought no symmetry, and it was dropped.
+
+Input capacitor layout
+----------------------
+
+``layout/curwake_input_cap.py`` draws the two 16 um by 16 um cap_mim_m3_1 units in one row with a channel above them.
+The second unit has its plates the other way round, so that each pin carries one bottom plate on met3 and one top plate on met4.
+A substrate tap under the middle of the row is the vss port, which takes the bottom plates' capacitance to the substrate.
+The block is 34.4 um by 25.6 um (879 um2).
+
+The ``input_cap_cell`` deck drives one pin of one copy and the other pin of a second copy in an AC analysis at 1 MHz and reads the current in the held pin and in the driven one.
+The row ``pin_to_pin`` asks at least 0.95 pF, because with a source of 0.1 pF per pin the differential capacitance of the input node must hold at least the 1 pF that a 2 pF source gives.
+The row ``pin_imbalance`` holds the difference between the pins' capacitances to vss to 2 fF, because at the 0.1 V by which the wells move at a DAC1 edge it gives 0.2 fC, about 0.0005 FS of the charge that full scale delivers in a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin to pin, extracted
+     - pin to pin, schematic
+   * - tt
+     - 1.093 pF
+     - 1.043 pF
+   * - ss_cold
+     - 1.227 pF
+     - 1.177 pF
+   * - ff_hot
+     - 0.967 pF
+     - 0.918 pF
+
+The extraction puts 49.5 fF of plate tab and track wiring between the pins, 9.06 fF from inp to vss and 9.52 fF from inn to vss, so the imbalance is 0.46 fF at every corner (``signoff run signoff/curwake_input_cap.toml``, commit 37cc7de).
+The units alone fall under the 0.95 pF limit at ff_hot, where the kit's MIM model is at its low-capacitance corner (0.918 pF, schematic), and the drawn block meets it only with its wiring, by 17 fF.
+Two larger units (17 um by 17 um) would give the margin without the wiring.
+A first version of the configuration lowered the limit to 0.75 pF from the one-off loop model with the wells' charge sharing (section "Source capacitance"), which reads 66.9 dB at 0.75 pF with a 0.1 pF source, and was reverted, so the row keeps its 0.95 pF.
+
+Header as a block
+-----------------
+
+The power-down header, its gate drive and the vdd_sw discharge moved from the top level into ``curwake_header`` (ports pd, vdda, vddl, vdd_sw and vss) with the same devices and sizes.
+The ``wake`` bench at tt on the schematics read the same figures before and after the move (30.52 cycles to valid, 0.253% of bias error, 1.077 mV of header drop, 282.8 mV of well forward bias and 437.9 ns of vdd_sw rise, ``signoff sim`` with ``--schematic``).
+The block has no wire-load file of its own, and the top-level file keeps the 200 fF of vdd_sw routing.
+
+Header layout
+-------------
+
+``layout/curwake_header.py`` draws the ten 20 um pfet_01v8 devices as two rows of five, each device folded in two 10 um fingers on a shared vdd_sw drain between vdda sources, with a tap after every second device.
+The gate drive and the discharge device stand in one row under the header, with the inverter's nmos device and the discharge device, the four 20 um long stack devices and the two vddl pmos devices in groups of their own.
+The 10 um by 10 um miller capacitor is at the bottom, with its top plate on hg.
+The block is 66.2 um by 54.1 um (3577 um2).
+
+The drop at the active current is the header's on-resistance alone, which a capacitance extraction cannot move, so the row ``vdd_sw_rise`` of ``signoff/curwake_header.toml`` holds the rise of vdd_sw from 10 to 90% of VDDA after pd falls.
+Its ``header_cell`` deck loads vdd_sw with 1.2 pF, two 2 pF pins through 5 kOhm each and 62 kOhm (16 uA at 1 V) for the macro.
+The rise must be at least 0.1 us, because the input pins lag vdd_sw by about its slope times their time constant.
+The ``wake`` bench reads at most 113 mV of forward bias at power-up over the corners, with rises of 0.31 us and longer (section "Input well forward bias"), and the worst of both taken together puts the 350 mV of ``well_forward_wake`` at about 0.1 us.
+It must be at most 2 us, because vdd_sw then reaches 90% of VDDA within about 5 us of pd (two to two and a half times the rise), about half of the 24 cycles of reset, and the bias settles in the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise, extracted
+     - rise, schematic
+     - drop, extracted
+     - drop, schematic
+   * - tt
+     - 548 ns
+     - 494 ns
+     - 1.13 mV
+     - 1.15 mV
+   * - ss_cold
+     - 1240 ns
+     - 1137 ns
+     - 5.21 mV
+     - 5.32 mV
+   * - ff_hot
+     - 370 ns
+     - 328 ns
+     - 0.61 mV
+     - 0.61 mV
+
+The extracted figures come from ``signoff run signoff/curwake_header.toml`` on commit f95d745 and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
+The rise is about 11% slower extracted, because hg carries 24.5 fF of wiring to vdd_sw beside the 0.2 pF capacitor, 19.6 fF to vdda and 7.3 fF to vss.
+The first drawing put the vddl pmos devices in a row of their own (3881 um2) and read 552, 1247 and 372 ns.
+
 Comparator delay margin
 -----------------------
 

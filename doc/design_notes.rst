@@ -297,7 +297,7 @@ The block is 21.7 um by 13.3 um (289 um2), and vdd_sw is a labelled port with no
 The row ``cell_delay`` of ``signoff/curwake_levelshift.toml`` holds the delay from q to bit with 32 fF on q and qb and 20 fF on bit to 50 ns.
 The sequencer samples bit at the falling edge of clk, at which the retiming flip-flop also launches the next decision, and its timing constraints let bit arrive up to 60 ns after that edge.
 The flip-flop's own bound takes 10 ns of this.
-The constraints also ask bit to move no earlier than 2 ns after the edge, which the flip-flop alone meets (2.0 ns at ff_hot).
+The constraints also ask bit to move no earlier than 2 ns after the edge, which the flip-flop and the level shifter meet together (about 1.5 ns to the earlier of q and qb and 1.5 ns from q to a rising bit at ff_hot, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ The constraints also ask bit to move no earlier than 2 ns after the edge, which 
      - 3.56 ns
      - 2.79 ns
 
-The extracted figures come from ``signoff run signoff/curwake_levelshift.toml`` on commit 1071486 and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
+The extracted figures come from ``signoff run signoff/curwake_levelshift.toml`` on commit 3845f0e and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
 The falling edge of bit is the slower one at every corner.
 The first check failed LVS, because the schematic still included its estimated wire loads (Cwx and Cwy), and the wire-load file was removed.
 The first drawing routed x and y, and q and qb, as mirrored pairs, which stretched the tracks of y and qb to the mirror image of the output driver's side (27.5 um wide, 4.65 ns at tt).
@@ -349,9 +349,9 @@ The row ``pin_imbalance`` holds the difference between the pins' capacitances to
      - 0.967 pF
      - 0.918 pF
 
-The extraction puts 49.5 fF of plate tab and track wiring between the pins, 9.06 fF from inp to vss and 9.52 fF from inn to vss, so the imbalance is 0.46 fF at every corner (``signoff run signoff/curwake_input_cap.toml``, commit 37cc7de).
+The extraction puts 49.5 fF of plate tab and track wiring between the pins, 9.06 fF from inp to vss and 9.52 fF from inn to vss, so the imbalance is 0.46 fF at every corner (``signoff run signoff/curwake_input_cap.toml`` on commit 3845f0e).
 The units alone fall under the 0.95 pF limit at ff_hot, where the kit's MIM model is at its low-capacitance corner (0.918 pF, schematic), and the drawn block meets it only with its wiring, by 17 fF.
-Two larger units (17 um by 17 um) would give the margin without the wiring.
+Two units of 17 um by 17 um would give about 1.04 pF at ff_hot without the wiring, by area alone (not tried).
 A first version of the configuration lowered the limit to 0.75 pF from the one-off loop model with the wells' charge sharing (section "Source capacitance"), which reads 66.9 dB at 0.75 pF with a 0.1 pF source, and was reverted, so the row keeps its 0.95 pF.
 
 Header as a block
@@ -399,9 +399,40 @@ It must be at most 2 us, because vdd_sw then reaches 90% of VDDA within about 5 
      - 0.61 mV
      - 0.61 mV
 
-The extracted figures come from ``signoff run signoff/curwake_header.toml`` on commit f95d745 and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
+The extracted figures come from ``signoff run signoff/curwake_header.toml`` on commit 3845f0e and the schematic ones from ``signoff sim`` of the same bench with ``--schematic``.
 The rise is about 11% slower extracted, because hg carries 24.5 fF of wiring to vdd_sw beside the 0.2 pF capacitor, 19.6 fF to vdda and 7.3 fF to vss.
 The first drawing put the vddl pmos devices in a row of their own (3881 um2) and read 552, 1247 and 372 ns.
+
+With the header, the input capacitor and the level shifter extracted as well as integrator 1, the comparator and the retiming flip-flop, the loop benches at tt read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - three blocks drawn
+     - before (commit 008c66d)
+   * - ``wake_cycles``
+     - 30.52 cycles
+     - 30.52 cycles
+   * - ``wake_bias``
+     - 1.026%
+     - 1.024%
+   * - ``header_drop``
+     - 1.090 mV
+     - 1.101 mV
+   * - ``well_forward_run`` and ``well_forward_wake``
+     - 281.4 mV
+     - 282.1 mV
+   * - vdd_sw rise
+     - 519 ns
+     - 439 ns
+   * - forward bias at power-up
+     - 23.4 mV
+     - 23.8 mV
+
+Both columns come from ``signoff sim signoff/curwake.toml wake --corner tt``, the first on commit 3845f0e.
+The rise is 18% slower in the loop, where the input capacitor and the pins' wiring also load vdd_sw, and the forward bias at power-up did not rise.
+A ``dc`` run at tt with nominal devices (``--samples 0``), made with the header's first drawing, read 15.98 uW and no stream mean error at either sign, against 15.98 uW, 0.0078 FS and 0 FS at tt in the whole run of d591203.
 
 Comparator delay margin
 -----------------------

@@ -431,7 +431,8 @@ With the header, the input capacitor and the level shifter extracted as well as 
      - 23.8 mV
 
 Both columns come from ``signoff sim signoff/curwake.toml wake --corner tt``, the first on commit 3845f0e.
-The rise is 18% slower in the loop against 11% in the ``header_cell`` deck, and the cause of the difference was not looked into; the forward bias at power-up did not rise.
+The rise is 18% slower in the loop against 11% in the ``header_cell`` deck, and the cause of the difference was not looked into.
+The forward bias at power-up did not rise.
 A ``dc`` run at tt with nominal devices (``--samples 0``), made with the header's first drawing, read 15.98 uW and no stream mean error at either sign, against 15.98 uW, 0.0078 FS and 0 FS at tt in the whole run of d591203.
 
 Comparator delay margin

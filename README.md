@@ -175,8 +175,23 @@ Its input pair and transimpedance loads stand in common centroid as cross-couple
 
 The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
 `signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
-The three block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
-The level shifter, the bias generator, integrator 2, the DAC0 and DAC2 cells and the input capacitor are schematics with estimated wire loads.
+![level shifter layout](doc/layout_levelshift.png)
+
+The level shifter is drawn by `layout/curwake_levelshift.py` (21.7 um by 13.3 um), with its cross-coupled halves mirrored about a middle tap in an nmos row and a vddl pmos row and the output driver beside them.
+`signoff/curwake_levelshift.toml` holds its delay from q to bit with 20 fF on bit to 50 ns (`levelshift_cell` deck), the part of the 60 ns after the falling edge of clk that the sequencer's input constraint on bit leaves after the retiming flip-flop's 10 ns.
+
+![input capacitor layout](doc/layout_input_cap.png)
+
+The input capacitor is drawn by `layout/curwake_input_cap.py` (34.4 um by 25.6 um), its two 16 um by 16 um units turned against each other so that each pin carries one bottom plate.
+`signoff/curwake_input_cap.toml` holds the pin-to-pin capacitance to at least 0.95 pF and the difference between the pins' capacitances to vss to 2 fF (`input_cap_cell` deck, AC).
+
+![header layout](doc/layout_header.png)
+
+The power-down header with its slow gate drive, the 0.2 pF miller capacitor and the vdd_sw discharge is the block `curwake_header`, drawn by `layout/curwake_header.py` (66.2 um by 54.1 um), with each 20 um pfet_01v8 device folded in two fingers on a shared vdd_sw drain.
+`signoff/curwake_header.toml` holds the rise of vdd_sw from 10 to 90% after pd falls to 0.1 to 2 us (`header_cell` deck, the macro as a lumped load).
+
+The six block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
+The bias generator, integrator 2 and the DAC0 and DAC2 cells are schematics with estimated wire loads.
 
 ## Sequencer flow
 

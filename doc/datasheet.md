@@ -158,8 +158,15 @@ The model curves are drawn by `model/records.py` (`make model-records`) from the
 
 ![retiming flip-flop](layout_retime.png)
 
-Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, the comparator is 98.3 um by 60.6 um, and the retiming flip-flop is 46.4 um by 21.4 um.
-All three are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
+![level shifter](layout_levelshift.png)
+
+![input capacitor](layout_input_cap.png)
+
+![header](layout_header.png)
+
+Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, the comparator is 98.3 um by 60.6 um, the retiming flip-flop is 46.4 um by 21.4 um, the level shifter is 21.7 um by 13.3 um, the input capacitor is 34.4 um by 25.6 um, and the header with its gate drive is 66.2 um by 54.1 um.
+All six are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
+The rows of this datasheet come from the whole run of d591203, before the level shifter, the input capacitor and the header were drawn.
 
 ## Not simulated
 

@@ -364,7 +364,7 @@ The block has no wire-load file of its own, and the top-level file keeps the 200
 Header layout
 -------------
 
-``layout/curwake_header.py`` draws the ten 20 um pfet_01v8 devices as two rows of five, each device folded in two 10 um fingers on a shared vdd_sw drain between vdda sources, with a tap after every second device.
+``layout/curwake_header.py`` draws the ten 20 um pfet_01v8 devices as two rows of five, each device folded in two 10 um fingers on a shared vdd_sw drain between vdda sources, with no more than two devices between taps.
 The gate drive and the discharge device stand in one row under the header, with the inverter's nmos device and the discharge device, the four 20 um long stack devices and the two vddl pmos devices in groups of their own.
 The 10 um by 10 um miller capacitor is at the bottom, with its top plate on hg.
 The block is 66.2 um by 54.1 um (3577 um2).

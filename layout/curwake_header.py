@@ -34,8 +34,8 @@ def folded(name):
 
 
 # each header device as two 10 um fingers on a shared vdd_sw drain between vdda sources, five
-# devices to a row; a tap after every second device keeps each diffusion within reach of a tap
-# contact (latch-up rules)
+# devices to a row; no more than two devices between taps keeps each diffusion within reach of
+# a tap contact (latch-up rules)
 HEADER_LOW = [folded("XMh1"), folded("XMh2"), "tap", folded("XMh3"), "tap", folded("XMh4"), folded("XMh5")]
 HEADER_HIGH = [folded("XMh6"), folded("XMh7"), "tap", folded("XMh8"), "tap", folded("XMh9"), folded("XMh10")]
 

@@ -13,7 +13,8 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
 
-layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds build/layout/curwake_dac_cell.gds
+layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds build/layout/curwake_dac_cell.gds \
+	build/layout/curwake_bias.gds
 
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
 	$(PYTHON_EXE) $<
@@ -25,6 +26,9 @@ build/layout/curwake_retime.gds: layout/curwake_retime.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 build/layout/curwake_dac_cell.gds: layout/curwake_dac_cell.py layout/devices.py
+	$(PYTHON_EXE) $<
+
+build/layout/curwake_bias.gds: layout/curwake_bias.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 # the sequencer through the stock OpenROAD flow, into build/flow/

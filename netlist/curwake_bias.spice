@@ -1,5 +1,4 @@
 .subckt curwake_bias iref pd vddl vdd_sw vss vbn vcn vbp vcp
-.include netlist/curwake_bias_wires.spice
 
 * power-down inverter on the logic supply
 XINVP pdb pd vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel keeps off-state leakage from vddl low

@@ -527,6 +527,84 @@ The cause of the extra cycles was not looked into.
 The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
 It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 
+DAC cell layout
+---------------
+
+One drawing serves DAC2 and DAC0 (``layout/curwake_dac_cell.py``, 47.2 um by 26.6 um, 1253 um2).
+The unit tail is a whole 5 um by 16 um finger between two shorted dummies, in the model bin of the bias generator's reference diode, as the DAC1 tails are, because the halves of 2.5 um once left DAC1 8.6% short (section "Integrator 1 layout").
+The cascode has dummies of its own in the row above, beside the two switches, which are mirror images about the cell's axis so that outp and outn get the same wiring.
+Extraction finds 18.2 fF of wiring.
+
+The cell's row, ``unit_current``, holds the charge of one clock period of either state to 0.98 to 1.02 of iref/3 Ts.
+DAC2 and DAC0 share the cell, so a common error moves k2 and k0 together against k1, and ``integrator2_scale`` holds g2, and with it k0/k2, to 5%.
+Three sigma of unit mismatch (0.9% sigma, section "DAC unit matching") takes 2.7% of that 5%, which leaves 2% for the cell's own error.
+The loop model does not bind tighter: with dac2 and dac0 both moved from -20% to +20% and no noise, the peak SNDR read 66.9 to 69.5 dB and the longest run at 0.95 FS 41 to 44 bits (a one-off script on ``model/loop.py``, not committed), within the model's scatter between records.
+The ``dac_cell`` deck feeds an ideal 1 uA into a stand-in of the bias generator's reference (three cascoded units, vcn from 2/3 uA into two 1 um by 12 um diodes), toggles q every period with 1 ns edges and holds both outputs at 0.35 V.
+
+The first ``signoff run signoff/curwake_dac_cell.toml`` failed LVS because the schematic still included its wire-load file, whose ideal capacitors cannot be drawn, and the file is now gone.
+The deck's first window ran from one edge to the start of the next, so it took the whole feedthrough of the rising edge and none of the falling one, and read 0.963 at ff_hot on the extracted cell.
+Each window now runs from the middle of one edge to the middle of the next.
+The extracted cell then reads 0.9984 to 0.9990 at tt, 0.9986 to 1.0001 at ss_cold and 1.0017 to 1.0073 at ff_hot, against 0.9985 to 0.9989 on the schematic (``signoff run`` on commit ce08243 and ``signoff sim --schematic`` runs of the same deck).
+
+Bias generator layout
+---------------------
+
+The bias generator is drawn by ``layout/curwake_bias.py`` (89.9 um by 50.4 um, 4527 um2) in three rows.
+The three reference units and the copies on vbp_aux and vcp, every one a whole 5 um by 16 um finger, stand in one mirror-symmetric row in the order dummy, XNU3A, XNU0A, XNU4A, XNU0B, XNU4B, XNU0C, XNU3B, dummy, so that all three sets share one centroid and the inner units see the same neighbours.
+The reference's three cascodes sit between dummies of their own in the middle row, beside the vcn diodes (also between dummies), the reference switch, the wake-up follower with its enable and the power-down clamps.
+The vcn mirror's folded pmos pairs stand in common centroid (XPU2A, XPU4A, XPU4B, XPU2B) in the top row, with the vcp diodes, the pmos clamps and the vbp park device in a well of their own and the power-down inverter's pmos in the vddl well.
+Extraction finds 236.6 fF of wiring.
+
+The block's row, ``copy_error``, holds a plain and a cascoded copy of the nmos unit to 2% of iref/3 over the clock period that starts 24 cycles after pd falls, which is the release, five cycles ahead of the valid at which ``wake_bias`` asks the same 2%.
+The ``bias_cell`` deck loads vbn with 4 pF and vcn with 0.5 pF, feeds iref from the cascoded source of the ``dac`` bench and raises vdd_sw over 0.6 us as pd falls.
+The drawn block passed DRC, LVS and the row at its first check, with 0.116, 0.519 and 0.385% at tt, ss_cold and ff_hot extracted, against 0.115, 0.518 and 0.385% on the schematic (``signoff run signoff/curwake_bias.toml`` on commit bf3af9e).
+The copies have settled at the release, because 40 us later they read the same to the third digit.
+The block's fault (``tests/faults/bias_cascode_gate_open.patch``) draws the cascode gates of the reference on a track of their own that never meets vcn, and LVS catches it, with vcn one nfet gate short in the layout.
+
+Both cells extracted in the loop
+--------------------------------
+
+With both layout keys in ``signoff/curwake.toml`` each loop bench's cells.spice names the bias generator and the DAC cell as extracted by Magic.
+``signoff sim`` runs at tt on commit 9be5bb6 against the same benches on its parent 008c66d (both cells schematics with wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - both cells extracted
+     - schematics, 008c66d
+   * - ``startup``, ``bias_error_pct`` (row ``bias_startup``)
+     - 0.128%
+     - 0.133%
+   * - ``dac``, ``dac_error_pct``
+     - 0.068%
+     - 0.068%
+   * - ``dac``, output resistance of outp and outn
+     - 1250 and 43478 MOhm
+     - 1250 and 43478 MOhm
+   * - ``wake``, ``bias_error_pct`` (row ``wake_bias``)
+     - 1.046%
+     - 1.024%
+   * - ``wake``, ``valid_cycles``
+     - 30.52
+     - 30.52
+   * - ``wake``, ``well_forward_mv``
+     - 282.08 mV
+     - 282.07 mV
+   * - ``wake``, ``header_drop_mv``
+     - 1.103 mV
+     - 1.101 mV
+   * - ``dc``, ``mean_error_pos`` and ``mean_error_neg``, nominal devices
+     - 0 and 0 FS
+     - 0.0078 and 0 FS
+   * - ``dc``, ``power_uw``, nominal devices
+     - 15.98 uW
+     - 15.98 uW
+
+The stream mean moves in steps of 1/128 FS over its 256 cycles, so the two ``dc`` figures differ by one step.
+The wake-up bias error rises by 0.02 points with the extracted lines, and every other figure holds.
+The ``dc`` runs were stopped after seven of their ten mismatch samples, which read at most 0.0078 FS at either sign on both trees, and they are not compared sample for sample.
+
 Run time
 --------
 

@@ -175,8 +175,19 @@ Its input pair and transimpedance loads stand in common centroid as cross-couple
 
 The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
 `signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
-The three block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
-The level shifter, the bias generator, integrator 2, the DAC0 and DAC2 cells and the input capacitor are schematics with estimated wire loads.
+![DAC cell layout](doc/layout_dac_cell.png)
+
+The DAC cell, one drawing for both DAC2 and DAC0, is drawn by `layout/curwake_dac_cell.py` on the same primitives (47.2 um by 26.6 um).
+Its unit tail is one whole 5 um finger between two shorted dummies, in the model bin of the bias generator's reference diode as the DAC1 tails are, and the two switches are mirror images about the cell's axis.
+`signoff/curwake_dac_cell.toml` (kind analog) checks it with one row of its own, the charge of one clock period of either state against iref/3 Ts with q toggling every period (`dac_cell` deck, 0.98 to 1.02).
+![bias generator layout](doc/layout_bias.png)
+
+The bias generator is drawn by `layout/curwake_bias.py` on the same primitives (89.9 um by 50.4 um).
+The three reference units and their copies on vbp_aux and vcp stand in one mirror-symmetric row of whole 5 um fingers with one centroid and a dummy at each end, the reference's cascodes sit between dummies of their own in the row above, beside the vcn diodes, the reference switch, the wake-up follower and the power-down clamps, and the vcn mirror's pmos pairs stand in common centroid in the top row.
+`signoff/curwake_bias.toml` (kind analog) checks it with one row of its own, a plain and a cascoded copy of the nmos unit against iref/3 at the release, 24 cycles after pd falls (`bias_cell` deck, at most 2%), and with a planted fault, the cascode gates of the reference drawn apart from vcn, which LVS must catch.
+Both cells have their layout keys in `signoff/curwake.toml`, so every loop bench simulates them extracted.
+The five block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
+The level shifter, integrator 2 and the input capacitor are schematics with estimated wire loads.
 
 ## Sequencer flow
 
@@ -207,7 +218,7 @@ The project needs these tools, which the machine image provides:
 | command | what it does |
 |---|---|
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
-| `make layout` | draws integrator 1, the comparator and the retiming flip-flop into build/layout/ |
+| `make layout` | draws integrator 1, the comparator, the retiming flip-flop, the DAC cell and the bias generator into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
 | `make` | runs the sine bench at tt with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each) and plots the 2 pF record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each run) into build/records/ |

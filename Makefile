@@ -13,8 +13,8 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
 
-layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds \
-    build/layout/curwake_levelshift.gds build/layout/curwake_input_cap.gds build/layout/curwake_header.gds
+BLOCKS := integrator1 integrator2 comparator retime levelshift input_cap header dac_cell bias
+layout: $(BLOCKS:%=build/layout/curwake_%.gds)
 
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py layout/devices.py
 	$(PYTHON_EXE) $<
@@ -32,6 +32,12 @@ build/layout/curwake_input_cap.gds: layout/curwake_input_cap.py layout/devices.p
 	$(PYTHON_EXE) $<
 
 build/layout/curwake_header.gds: layout/curwake_header.py layout/devices.py
+	$(PYTHON_EXE) $<
+
+build/layout/curwake_dac_cell.gds: layout/curwake_dac_cell.py layout/devices.py
+	$(PYTHON_EXE) $<
+
+build/layout/curwake_bias.gds: layout/curwake_bias.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 # the sequencer through the stock OpenROAD flow, into build/flow/

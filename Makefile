@@ -13,9 +13,13 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s curwake_seq -o $@ $<
 
-layout: build/layout/curwake_integrator1.gds build/layout/curwake_comparator.gds build/layout/curwake_retime.gds
+layout: build/layout/curwake_integrator1.gds build/layout/curwake_integrator2.gds build/layout/curwake_comparator.gds \
+	build/layout/curwake_retime.gds
 
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py
+	$(PYTHON_EXE) $<
+
+build/layout/curwake_integrator2.gds: layout/curwake_integrator2.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 build/layout/curwake_comparator.gds: layout/curwake_comparator.py layout/devices.py

@@ -1,5 +1,4 @@
 .subckt curwake_integrator2 inp inn outp outn zp zn sensep sensen rst_int vbn vcn vdd_sw vss
-.include netlist/curwake_integrator2_wires.spice
 
 * well hold during reset and power-down
 XMwh1 vdd_sw rst_int inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ passes vdd_sw fully with its gate at vddl
@@ -41,7 +40,8 @@ XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * integrating capacitor for gm/C = g2/Ts, with grounded halves that slow the common-mode loop
-XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ floating part of C2, sets g2 = 1.01 at tt (g2 bench)
+XC1 zp zn sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ floating part of C2 in two halves with their bottom plates on opposite nodes, sets g2 at tt (g2 bench)
+XC4 zn zp sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XC2 zp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ grounded part, slows the common-mode loop
 XC3 zn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

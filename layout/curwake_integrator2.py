@@ -1,0 +1,170 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from devices import Block, Pin, mirror, part  # noqa: E402
+
+OUT = "build/layout/curwake_integrator2.gds"
+
+# devices: kind, drain, gate, source, body, w, l (as netlist/curwake_integrator2.spice)
+DEVICES = {
+    "XMwh1": ("n", "vdd_sw", "rst_int", "inp", "vss", 1, 0.15),
+    "XMwh2": ("n", "vdd_sw", "rst_int", "inn", "vss", 1, 0.15),
+    "XMr1": ("p", "vg", "vg", "vdd_sw", "vdd_sw", 5, 2),
+    "XMr2": ("p", "vg", "vg", "vdd_sw", "vdd_sw", 5, 2),
+    "XMrs": ("n", "vg", "vcn", "rs", "vss", 5, 1),
+    "XMru": ("n", "rs", "vbn", "vss", "vss", 5, 16),
+    "XM1pa": ("p", "inp", "vg", "vdd_sw", "inp", 5, 2),
+    "XM1pb": ("p", "inp", "vg", "vdd_sw", "inp", 5, 2),
+    "XM2p": ("p", "mp", "vg", "vdd_sw", "inp", 5, 2),
+    "XM2cp": ("p", "zp", "vcp", "mp", "vdd_sw", 5, 2),
+    "XM1na": ("p", "inn", "vg", "vdd_sw", "inn", 5, 2),
+    "XM1nb": ("p", "inn", "vg", "vdd_sw", "inn", 5, 2),
+    "XM2n": ("p", "mn", "vg", "vdd_sw", "inn", 5, 2),
+    "XM2cn": ("p", "zn", "vcp", "mn", "vdd_sw", 5, 2),
+    "XMcb": ("p", "vcp", "vcp", "vdd_sw", "vdd_sw", 1, 6),
+    "XMcbs": ("n", "vcp", "vcn", "cbs", "vss", 5, 1),
+    "XMcbu": ("n", "cbs", "vbn", "vss", "vss", 5, 16),
+    "XMsp": ("n", "s", "sensep", "vss", "vss", 0.42, 3),
+    "XMsn": ("n", "s", "sensen", "vss", "vss", 0.42, 3),
+    "XMd1": ("p", "s", "s", "vdd_sw", "vdd_sw", 1, 1),
+    "XMm1": ("p", "c", "s", "vdd_sw", "vdd_sw", 1, 1),
+    "XMcd": ("n", "c", "c", "vss", "vss", 1, 1),
+    "XMcp1": ("n", "zp", "vcn", "scp", "vss", 2, 1),
+    "XMcp2": ("n", "scp", "c", "vss", "vss", 1, 1),
+    "XMcp3": ("n", "scp", "c", "vss", "vss", 1, 1),
+    "XMcn1": ("n", "zn", "vcn", "scn", "vss", 2, 1),
+    "XMcn2": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "XMcn3": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "XMrst": ("n", "zp", "rst_int", "zn", "vss", 1, 0.15),
+    "XMtp": ("n", "outp", "zp", "ts", "vss", 13, 0.5),
+    "XMtn": ("n", "outn", "zn", "ts", "vss", 13, 0.5),
+    "XMt1": ("n", "ts", "vbn", "vss", "vss", 5, 16),
+    "XMt2": ("n", "ts", "vbn", "vss", "vss", 5, 16),
+}
+
+# capacitor units, left to right: top plate, bottom plate, side
+CAPS = {
+    "XC2": ("zp", "vss", 10),
+    "XC1": ("zp", "zn", 5.7),
+    "XC4": ("zn", "zp", 5.7),
+    "XC3": ("zn", "vss", 10),
+}
+CAP_GAP = 2.0
+
+PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "rst_int", "vbn", "vcn", "vdd_sw", "vss"]
+
+# the cascode and correction-sink sources are met1 links inside their row
+LOCAL = {"mp", "mn", "scp", "scn"}
+
+QUIET = {"inp", "inn", "zp", "zn"}
+SUPPLIES = {"vss", "vdd_sw"}
+
+RANKS = [{"inp", "inn", "zp", "zn"}, None, {"vss", "vdd_sw"}]
+
+
+def spacing(a, b):
+    # a met4 trunk couples along its whole height, so other signals keep 1.4 um from the
+    # wells' and plates' trunks
+    if ({a, b} & QUIET) and not ({a, b} <= QUIET or {a, b} & SUPPLIES):
+        return 1.4
+    return 0.69
+
+
+def folded(name, flip=False):
+    return part(name, flip=flip, fold=True)
+
+
+def well(node, name, flip=False):
+    return (node, [folded(name, flip)])
+
+
+class Integrator(Block):
+    """the block's rows with the capacitor units in a row over the top channel"""
+
+    def mim(self, x0, y0, top_net, bottom_net, side, inset, flip):
+        """one unit hanging from y0 down, its plate tabs under it, the top plate's on the
+        right (on the left when flip)"""
+        def y(v):
+            return y0 - v
+        self.box("capm", x0, y(0), x0 + side, y(side))
+        self.box("met4", x0, y(0), x0 + side, y(side))
+        self.box("met3", x0 - 0.2, y(-0.2), x0 + side + 0.2, y(side + 0.2))
+        steps = max(2, int((side - 2.0) / 0.8) + 1)
+        for i in range(steps):
+            for j in range(steps):
+                self.square("via3", x0 + 1.0 + (side - 2.0) * i / (steps - 1), y(1.0 + (side - 2.0) * j / (steps - 1)), 0.2)
+
+        bx, tx = x0 + inset, x0 + side - inset
+        if flip:
+            bx, tx = tx, bx
+        self.box("met3", bx - 0.3, y(side), bx + 0.3, y(side + 1.0))
+        self.square("via2", bx, y(side + 0.7), 0.2)
+        self.square("met2", bx, y(side + 0.7), 0.37)
+
+        self.box("met4", tx - 0.3, y(side), tx + 0.3, y(side + 2.4))
+        self.square("via3", tx, y(side + 2.1), 0.2)
+        self.box("met3", tx - 0.3, y(side + 1.75), tx + 0.3, y(side + 3.1))
+        self.square("via2", tx, y(side + 2.8), 0.2)
+        self.square("met2", tx, y(side + 2.8), 0.37)
+        return [Pin(bx, y(side + 0.7), bottom_net, "cap", True), Pin(tx, y(side + 2.8), top_net, "cap", True)]
+
+    def place(self, rows, heights):
+        channels = super().place(rows, heights)
+
+        # units with their bottoms in line 3.3 um over the top channel, the right half drawn as
+        # the mirror image of the left, and each unit's tabs set in from its edges far enough to
+        # keep their risers clear of the row's own
+        base = channels[-1]["y0"] + heights[len(channels) - 1] + 3.3
+        units = list(CAPS.values())
+        width = sum(unit[2] for unit in units) + CAP_GAP * (len(units) - 1)
+        below = [p for p in channels[-1]["pins"] if not p.above]
+        x = self.axis - width / 2
+        for number, (top_net, bottom_net, side) in enumerate(units):
+            flip = number >= len(units) / 2
+            image = units[len(units) - 1 - number]
+            if not flip:
+                for step in range(int((side / 2 - 1.6) / 0.05) + 1):
+                    inset = 1.0 + step * 0.05
+                    tabs = [(x + inset, bottom_net), (x + side - inset, top_net),
+                            (2 * self.axis - x - inset, image[1]), (2 * self.axis - x - side + inset, image[0])]
+                    if all(abs(tx - p.x) > 0.5 for tx, net in tabs for p in below if p.net != net):
+                        break
+                else:
+                    raise AssertionError("no tab inset clears the top row's risers")
+                insets = getattr(self, "insets", {})
+                insets[number] = inset
+                self.insets = insets
+            inset = self.insets[number if not flip else len(units) - 1 - number]
+            channels[-1]["pins"] += self.mim(x, base + side, top_net, bottom_net, side, inset, flip)
+            x += side + CAP_GAP
+        return channels
+
+
+# rows from the bottom up, each mirrored about the block's axis
+# the input devices stand in common centroid over two rows (inp inn above, inn inp below),
+# each folded in a well of its own node, because a bulk-driven device's well is its input and
+# the two nodes cannot share one; the wells of a node are joined by metal
+# the output devices M2p and M2n sit apart from the quad in small wells of their node, so that
+# mp and mn stay short links to the cascodes. A ratio error between M2p and M1p scales the
+# input from integrator 1 and DAC2 alike, which only moves g2.
+# the common-mode sense, its diode and the correction sinks form one mirrored group with the
+# diode on the axis, so that zp and zn see the same correction current and wiring
+TAILS = [(None, ["XMru"]), (None, ["XMt1", "tap", "XMt2"], True), (None, ["XMcbu"])]
+TRANSCONDUCTOR = [(None, ["XMtp", "XMrst"] + mirror(["XMtn"]), True)]
+CORRECTION = [(None, ["XMcp2", "XMcp3", "XMcp1", "XMsp", "XMcd"] + mirror(["XMcn2", "XMcn3", "XMcn1", "XMsn"]), True)]
+QUAD_LOWER = [(None, ["XMrs", "XMwh1"]), well("inn", "XM1nb"), well("inp", "XM1pb", True),
+              (None, mirror(["XMcbs", "XMwh2"]))]
+QUAD_UPPER = [("vdd_sw", [folded("XMr1"), "XMd1", "XMm1"]), well("inp", "XM1pa"), well("inn", "XM1na", True),
+              ("vdd_sw", ["XMcb", folded("XMr2", True)]), ("gap", 2.95)]
+OUTPUTS = [well("inp", "XM2p"), ("vdd_sw", [folded("XM2cp", True)]), ("gap", 4.0),
+           ("vdd_sw", [folded("XM2cn")]), well("inn", "XM2n", True)]
+
+ROWS = [TAILS, TRANSCONDUCTOR, CORRECTION, QUAD_LOWER, QUAD_UPPER, OUTPUTS]
+
+block = Integrator("curwake_integrator2", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=0,
+                   pairs=[("inp", "inn"), ("zp", "zn"), ("outp", "outn"), ("sensep", "sensen")],
+                   centred=["vg", "ts", "c", "vss", "vdd_sw"], spacing=spacing)
+block.draw(ROWS)
+block.write(OUT)

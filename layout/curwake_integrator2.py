@@ -45,6 +45,9 @@ DEVICES = {
 }
 
 # capacitor units, left to right: top plate, bottom plate, side
+# the floating part of C2 is two units with their bottom plates on opposite nodes, because the
+# bottom plate carries the substrate capacitance and the larger fringe, so that each plate gets
+# one top and one bottom plate; the grounded units stand outermost as mirror images
 CAPS = {
     "XC2": ("zp", "vss", 10),
     "XC1": ("zp", "zn", 5.7),
@@ -110,54 +113,65 @@ class Integrator(Block):
         self.square("met2", tx, y(side + 2.8), 0.37)
         return [Pin(bx, y(side + 0.7), bottom_net, "cap", True), Pin(tx, y(side + 2.8), top_net, "cap", True)]
 
+    def inset(self, x, side, unit, image, pins):
+        """the first distance of the tabs from a unit's edges that keeps the risers of the unit
+        and of its mirror image clear of the row's own"""
+        for step in range(int((side / 2 - 1.6) / 0.05) + 1):
+            inset = 1.0 + step * 0.05
+            tabs = [(x + inset, unit[1]), (x + side - inset, unit[0]),
+                    (2 * self.axis - x - inset, image[1]), (2 * self.axis - x - side + inset, image[0])]
+            if all(abs(tx - p.x) > 0.5 for tx, net in tabs for p in pins if p.net != net):
+                return inset
+        raise AssertionError("no tab inset clears the top row's risers")
+
     def place(self, rows, heights):
         channels = super().place(rows, heights)
 
         # units with their bottoms in line 3.3 um over the top channel, the right half drawn as
-        # the mirror image of the left, and each unit's tabs set in from its edges far enough to
-        # keep their risers clear of the row's own
+        # the mirror image of the left
         base = channels[-1]["y0"] + heights[len(channels) - 1] + 3.3
         units = list(CAPS.values())
         width = sum(unit[2] for unit in units) + CAP_GAP * (len(units) - 1)
         below = [p for p in channels[-1]["pins"] if not p.above]
+        insets = {}
         x = self.axis - width / 2
-        for number, (top_net, bottom_net, side) in enumerate(units):
-            flip = number >= len(units) / 2
-            image = units[len(units) - 1 - number]
-            if not flip:
-                for step in range(int((side / 2 - 1.6) / 0.05) + 1):
-                    inset = 1.0 + step * 0.05
-                    tabs = [(x + inset, bottom_net), (x + side - inset, top_net),
-                            (2 * self.axis - x - inset, image[1]), (2 * self.axis - x - side + inset, image[0])]
-                    if all(abs(tx - p.x) > 0.5 for tx, net in tabs for p in below if p.net != net):
-                        break
-                else:
-                    raise AssertionError("no tab inset clears the top row's risers")
-                insets = getattr(self, "insets", {})
-                insets[number] = inset
-                self.insets = insets
-            inset = self.insets[number if not flip else len(units) - 1 - number]
-            channels[-1]["pins"] += self.mim(x, base + side, top_net, bottom_net, side, inset, flip)
+        for number, unit in enumerate(units):
+            image = len(units) - 1 - number
+            side = unit[2]
+            if number < image:
+                insets[number] = insets[image] = self.inset(x, side, unit, units[image], below)
+            channels[-1]["pins"] += self.mim(x, base + side, *unit, insets[number], number > image)
             x += side + CAP_GAP
         return channels
 
 
 # rows from the bottom up, each mirrored about the block's axis
+
+# tail units centred under the transconductor pair, whole 5 um fingers in the model bin of
+# the bias generator's reference diode
+TAILS = [(None, ["XMru"]), (None, ["XMt1", "tap", "XMt2"], True), (None, ["XMcbu"])]
+
+# transconductor halves as mirror images about the reset switch, so that zp and zn load alike
+# and outp and outn leave on mirrored tracks
+TRANSCONDUCTOR = [(None, ["XMtp", "XMrst"] + mirror(["XMtn"]), True)]
+
+# the common-mode sense, its diode and the correction sinks form one mirrored group with the
+# diode on the axis, so that zp and zn see the same correction current and wiring
+CORRECTION = [(None, ["XMcp2", "XMcp3", "XMcp1", "XMsp", "XMcd"] + mirror(["XMcn2", "XMcn3", "XMcn1", "XMsn"]), True)]
+
 # the input devices stand in common centroid over two rows (inp inn above, inn inp below),
 # each folded in a well of its own node, because a bulk-driven device's well is its input and
 # the two nodes cannot share one; the wells of a node are joined by metal
-# the output devices M2p and M2n sit apart from the quad in small wells of their node, so that
-# mp and mn stay short links to the cascodes. A ratio error between M2p and M1p scales the
-# input from integrator 1 and DAC2 alike, which only moves g2.
-# the common-mode sense, its diode and the correction sinks form one mirrored group with the
-# diode on the axis, so that zp and zn see the same correction current and wiring
-TAILS = [(None, ["XMru"]), (None, ["XMt1", "tap", "XMt2"], True), (None, ["XMcbu"])]
-TRANSCONDUCTOR = [(None, ["XMtp", "XMrst"] + mirror(["XMtn"]), True)]
-CORRECTION = [(None, ["XMcp2", "XMcp3", "XMcp1", "XMsp", "XMcd"] + mirror(["XMcn2", "XMcn3", "XMcn1", "XMsn"]), True)]
+# the replica devices are folded like the input devices, so that both fall in one model bin
 QUAD_LOWER = [(None, ["XMrs", "XMwh1"]), well("inn", "XM1nb"), well("inp", "XM1pb", True),
               (None, mirror(["XMcbs", "XMwh2"]))]
 QUAD_UPPER = [("vdd_sw", [folded("XMr1"), "XMd1", "XMm1"]), well("inp", "XM1pa"), well("inn", "XM1na", True),
               ("vdd_sw", ["XMcb", folded("XMr2", True)]), ("gap", 2.95)]
+
+# the output devices M2p and M2n sit apart from the quad in small wells of their node, so that
+# mp and mn stay short links to the cascodes. A ratio error between M2p and M1p scales the
+# input from integrator 1 and DAC2 alike, which only moves g2.
+# the row leaves its middle free for the capacitor tabs above it
 OUTPUTS = [well("inp", "XM2p"), ("vdd_sw", [folded("XM2cp", True)]), ("gap", 4.0),
            ("vdd_sw", [folded("XM2cn")]), well("inn", "XM2n", True)]
 

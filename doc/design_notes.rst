@@ -527,6 +527,37 @@ The cause of the extra cycles was not looked into.
 The row ``transistor_sndr_low_source`` holds the low end at tt, and the datasheet states 0.1 to 2 pF per pin at 100 MOhm or more.
 It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 
+Integrator 2 layout
+-------------------
+
+The drawn block is placed in rows by ``layout/curwake_integrator2.py`` on the primitives of ``layout/devices.py``, and the script draws its own cap_mim_m3_1 units in a row over the top channel, with their plate tabs reaching down into it.
+It is 48.0 um by 94.7 um (4543 um2).
+The input devices stand in common centroid over two rows (M1pa and M1na over M1nb and M1pb), each folded in a well of its own node and joined to the other well of that node by metal, as in integrator 1.
+M2p and M2n sit beside their cascodes in small wells of the same nodes, so that mp and mn are short met1 links, and a ratio error between them and the quad only scales integrator 1's output and DAC2 alike.
+The common-mode sense devices, the correction diode and the correction sinks form one row mirrored about the block's axis, with the diode on the axis.
+The floating part of C2 is drawn as two units whose bottom plates sit on opposite plates, between the two grounded units, so each plate carries one top and one bottom plate of it.
+The schematic has the same two units (XC1 and XC4) instead of the single 9 um by 9 um unit, because LVS compares the units.
+
+``signoff/curwake_integrator2.toml`` holds g2 of the block alone at 0.95 to 1.05 at every corner (``cell_scale``, ``int2_cell`` deck).
+The deck drives the wells with the 2/3 uA that integrator 1 and DAC2 sink at the loop's balanced point and reads the output current into two diode loads a side, as the comparator's input presents them.
+On the same schematic it reads 1.034 at tt, where the ``g2`` bench of ``signoff/curwake.toml`` reads 0.991.
+
+The first pass halved the 9 um unit into two 6.4 um by 6.4 um units.
+It was clean in DRC and LVS but read g2 = 0.922, 0.878 and 0.903 at tt, ss_cold and ff_hot (``signoff run`` of the block configuration, extracted), against 1.034, 0.979 and 1.027 on the schematic without wire loads (``signoff sim`` with ``--schematic``).
+Each plate carried about 40 fF of wiring, 18 fF of it to vss and 10.6 fF to the other plate, against the 5 fF of the estimated wire loads.
+Halves of 5.7 um by 5.7 um, in the schematic and the layout together, give 1.036, 0.988 and 1.015 (extracted, same configuration), with 37 to 38 fF on each plate.
+With the block in the loop the ``g2`` bench at tt reads 0.996 for ``integrator2_scale``, against 0.993 with the schematic and its estimated wire loads before the change (``signoff sim``, one run each).
+The first run of the deck gave no figure, because it did not save vdd_sw for the well forward bias that it prints.
+An earlier placement put the replica and the sense mirror in the top row under the capacitor tabs, and the script refused it because the tabs' risers met the row's own, so they moved beside the upper input devices.
+
+The ``stability`` bench at tt reads 64.1 deg for ``cmfb_margin_int2`` with the drawn block, against 75.0 deg before, because the common-mode loop now crosses at 3.15 MHz instead of 3.57 MHz with less phase left.
+The correction mirror's gate c carries 25 fF of wiring, of which 12.7 fF go to vss, and its pole is the likely cause, which was not checked.
+The input wells carry 40.6 and 41.8 fF against the 15 fF of the estimated wire loads.
+
+With the layout key in the loop, the benches simulate the extraction of the layout as drawn, so the two planted faults of integrator 2 now patch the schematic and the layout script together and rebuild the layout.
+With ``int2_cmfb_wrong_side`` applied the block is clean in DRC and LVS, and ``stability`` at tt reads 8.3 deg for ``cmfb_margin_int2``.
+With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well.
+
 Run time
 --------
 

@@ -556,7 +556,8 @@ The input wells carry 40.6 and 41.8 fF against the 15 fF of the estimated wire l
 
 With the layout key in the loop, the benches simulate the extraction of the layout as drawn, so the two planted faults of integrator 2 now patch the schematic and the layout script together and rebuild the layout.
 With ``int2_cmfb_wrong_side`` applied the block is clean in DRC and LVS, and ``stability`` at tt reads 8.3 deg for ``cmfb_margin_int2``.
-With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well.
+With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well, and the ``model`` bench at tt reads -100 dB for ``sndr``, the figure of a stuck stream, with integrator 2's unity phase at -104 deg instead of +75 deg.
+The ``model`` bench of the unpatched design at tt reads 62.9 dB, against 63.0 dB with integrator 2 as a schematic (design note "Source capacitance").
 
 Run time
 --------

@@ -546,18 +546,20 @@ The first pass halved the 9 um unit into two 6.4 um by 6.4 um units.
 It was clean in DRC and LVS but read g2 = 0.922, 0.878 and 0.903 at tt, ss_cold and ff_hot (``signoff run`` of the block configuration, extracted), against 1.034, 0.979 and 1.027 on the schematic without wire loads (``signoff sim`` with ``--schematic``).
 Each plate carried about 40 fF of wiring, 18 fF of it to vss and 10.6 fF to the other plate, against the 5 fF of the estimated wire loads.
 Halves of 5.7 um by 5.7 um, in the schematic and the layout together, give 1.036, 0.988 and 1.015 (extracted, same configuration), with 37 to 38 fF on each plate.
-With the block in the loop the ``g2`` bench at tt reads 0.996 for ``integrator2_scale``, against 0.993 with the schematic and its estimated wire loads before the change (``signoff sim``, one run each).
+With the extracted block in the loop the ``g2`` bench at tt reads 0.996 for ``integrator2_scale``, against 0.993 with the schematic and its estimated wire loads before the change (``signoff sim``, one run each).
 The first run of the deck gave no figure, because it did not save vdd_sw for the well forward bias that it prints.
 An earlier placement put the replica and the sense mirror in the top row under the capacitor tabs, and the script refused it because the tabs' risers met the row's own, so they moved beside the upper input devices.
 
-The ``stability`` bench at tt reads 64.1 deg for ``cmfb_margin_int2`` with the drawn block, against 75.0 deg before, because the common-mode loop now crosses at 3.15 MHz instead of 3.57 MHz with less phase left.
-The correction mirror's gate c carries 25 fF of wiring, of which 12.7 fF go to vss, and its pole is the likely cause, which was not checked.
+The ``stability`` bench at tt reads 64.1 deg for ``cmfb_margin_int2`` with the extracted block, against 75.0 deg before.
+The common-mode loop now crosses at 3.15 MHz instead of 3.57 MHz with less phase there, so a pole beyond the crossing has moved down.
+The correction mirror's gate c carries 25 fF of wiring, of which 12.7 fF go to vss, and its pole is the likely one, which was not checked.
 The input wells carry 40.6 and 41.8 fF against the 15 fF of the estimated wire loads.
 
 With the layout key in the loop, the benches simulate the extraction of the layout as drawn, so the two planted faults of integrator 2 now patch the schematic and the layout script together and rebuild the layout.
 With ``int2_cmfb_wrong_side`` applied the block is clean in DRC and LVS, and ``stability`` at tt reads 8.3 deg for ``cmfb_margin_int2``.
 With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well, and the ``model`` bench at tt reads -100 dB for ``sndr``, the figure of a stuck stream, with integrator 2's unity phase at -104 deg instead of +75 deg.
-The ``model`` bench of the unpatched design at tt reads 62.9 dB, against 63.0 dB with integrator 2 as a schematic (design note "Source capacitance").
+The ``model`` bench of the unpatched design at tt reads 62.9 dB, against 63.0 dB in the design note "Source capacitance", where integrator 2 was a schematic.
+With the extracted block the ``wake`` bench at tt reads 30.52 cycles to valid, 1.19% of bias error and 282 mV of well forward bias, and the ``dc`` bench at tt on nominal devices reads 0 FS of stream mean error at both signs and 15.99 uW.
 
 Run time
 --------

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import Block, Pin, mirror, part  # noqa: E402
+from devices import Block, mirror, part  # noqa: E402
 
 OUT = "build/layout/curwake_integrator2.gds"
 
@@ -47,14 +47,14 @@ DEVICES = {
 # capacitor units, left to right: top plate, bottom plate, side
 # the floating part of C2 is two units with their bottom plates on opposite nodes, because the
 # bottom plate carries the substrate capacitance and the larger fringe, so that each plate gets
-# one top and one bottom plate; the grounded units stand outermost as mirror images
+# one top and one bottom plate; the floating units stand under the rows and the grounded ones
+# over them, each pair as mirror images about the axis
 CAPS = {
-    "XC2": ("zp", "vss", 10),
     "XC1": ("zp", "zn", 5.7),
     "XC4": ("zn", "zp", 5.7),
+    "XC2": ("zp", "vss", 10),
     "XC3": ("zn", "vss", 10),
 }
-CAP_GAP = 2.0
 
 PORTS = ["inp", "inn", "outp", "outn", "zp", "zn", "sensep", "sensen", "rst_int", "vbn", "vcn", "vdd_sw", "vss"]
 
@@ -84,65 +84,30 @@ def well(node, name, flip=False):
 
 
 class Integrator(Block):
-    """the block's rows with the capacitor units in a row over the top channel"""
+    """the block with the right-hand unit of each capacitor row drawn as the mirror image of
+    the left-hand one"""
 
-    def mim(self, x0, y0, top_net, bottom_net, side, inset, flip):
-        """one unit hanging from y0 down, its plate tabs under it, the top plate's on the
-        right (on the left when flip)"""
-        def y(v):
-            return y0 - v
-        self.box("capm", x0, y(0), x0 + side, y(side))
-        self.box("met4", x0, y(0), x0 + side, y(side))
-        self.box("met3", x0 - 0.2, y(-0.2), x0 + side + 0.2, y(side + 0.2))
-        steps = max(2, int((side - 2.0) / 0.8) + 1)
-        for i in range(steps):
-            for j in range(steps):
-                self.square("via3", x0 + 1.0 + (side - 2.0) * i / (steps - 1), y(1.0 + (side - 2.0) * j / (steps - 1)), 0.2)
+    image = None
 
-        bx, tx = x0 + inset, x0 + side - inset
-        if flip:
-            bx, tx = tx, bx
-        self.box("met3", bx - 0.3, y(side), bx + 0.3, y(side + 1.0))
-        self.square("via2", bx, y(side + 0.7), 0.2)
-        self.square("met2", bx, y(side + 0.7), 0.37)
+    def box(self, layer, x0, y0, x1, y1):
+        if self.image is not None:
+            x0, x1 = 2 * self.image - x0, 2 * self.image - x1
+        super().box(layer, x0, y0, x1, y1)
 
-        self.box("met4", tx - 0.3, y(side), tx + 0.3, y(side + 2.4))
-        self.square("via3", tx, y(side + 2.1), 0.2)
-        self.box("met3", tx - 0.3, y(side + 1.75), tx + 0.3, y(side + 3.1))
-        self.square("via2", tx, y(side + 2.8), 0.2)
-        self.square("met2", tx, y(side + 2.8), 0.37)
-        return [Pin(bx, y(side + 0.7), bottom_net, "cap", True), Pin(tx, y(side + 2.8), top_net, "cap", True)]
+    def square(self, layer, x, y, size):
+        if self.image is not None:
+            x = 2 * self.image - x
+        super().square(layer, x, y, size)
 
-    def inset(self, x, side, unit, image, pins):
-        """the first distance of the tabs from a unit's edges that keeps the risers of the unit
-        and of its mirror image clear of the row's own"""
-        for step in range(int((side / 2 - 1.6) / 0.05) + 1):
-            inset = 1.0 + step * 0.05
-            tabs = [(x + inset, unit[1]), (x + side - inset, unit[0]),
-                    (2 * self.axis - x - inset, image[1]), (2 * self.axis - x - side + inset, image[0])]
-            if all(abs(tx - p.x) > 0.5 for tx, net in tabs for p in pins if p.net != net):
-                return inset
-        raise AssertionError("no tab inset clears the top row's risers")
-
-    def place(self, rows, heights):
-        channels = super().place(rows, heights)
-
-        # units with their bottoms in line 3.3 um over the top channel, the right half drawn as
-        # the mirror image of the left
-        base = channels[-1]["y0"] + heights[len(channels) - 1] + 3.3
-        units = list(CAPS.values())
-        width = sum(unit[2] for unit in units) + CAP_GAP * (len(units) - 1)
-        below = [p for p in channels[-1]["pins"] if not p.above]
-        insets = {}
-        x = self.axis - width / 2
-        for number, unit in enumerate(units):
-            image = len(units) - 1 - number
-            side = unit[2]
-            if number < image:
-                insets[number] = insets[image] = self.inset(x, side, unit, units[image], below)
-            channels[-1]["pins"] += self.mim(x, base + side, *unit, insets[number], number > image)
-            x += side + CAP_GAP
-        return channels
+    def mim(self, x0, y0, down, top_net, bottom_net, side):
+        if x0 + side / 2 < self.axis:
+            return super().mim(x0, y0, down, top_net, bottom_net, side)
+        self.image = x0 + side / 2
+        pins = super().mim(x0, y0, down, top_net, bottom_net, side)
+        for pin in pins:
+            pin.x = 2 * self.image - pin.x
+        self.image = None
+        return pins
 
 
 # rows from the bottom up, each mirrored about the block's axis
@@ -171,14 +136,14 @@ QUAD_UPPER = [("vdd_sw", [folded("XMr1"), "XMd1", "XMm1"]), well("inp", "XM1pa")
 # the output devices M2p and M2n sit apart from the quad in small wells of their node, so that
 # mp and mn stay short links to the cascodes. A ratio error between M2p and M1p scales the
 # input from integrator 1 and DAC2 alike, which only moves g2.
-# the row leaves its middle free for the capacitor tabs above it
-OUTPUTS = [well("inp", "XM2p"), ("vdd_sw", [folded("XM2cp", True)]), ("gap", 4.0),
+OUTPUTS = [well("inp", "XM2p"), ("vdd_sw", [folded("XM2cp", True)]),
            ("vdd_sw", [folded("XM2cn")]), well("inn", "XM2n", True)]
 
-ROWS = [TAILS, TRANSCONDUCTOR, CORRECTION, QUAD_LOWER, QUAD_UPPER, OUTPUTS]
+ROWS = [("caps", ["XC1", "XC4"]), TAILS, TRANSCONDUCTOR, CORRECTION, QUAD_LOWER, QUAD_UPPER, OUTPUTS,
+        ("caps_down", ["XC2", "XC3"])]
 
 block = Integrator("curwake_integrator2", DEVICES, PORTS, local=LOCAL, ranks=RANKS, gap=0,
                    pairs=[("inp", "inn"), ("zp", "zn"), ("outp", "outn"), ("sensep", "sensen")],
-                   centred=["vg", "ts", "c", "vss", "vdd_sw"], spacing=spacing)
+                   centred=["vg", "ts", "c", "vss", "vdd_sw"], spacing=spacing, caps=CAPS)
 block.draw(ROWS)
 block.write(OUT)

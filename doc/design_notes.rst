@@ -530,36 +530,36 @@ It adds one ``sine`` run of about 40 CPU minutes to the whole run.
 Integrator 2 layout
 -------------------
 
-The drawn block is placed in rows by ``layout/curwake_integrator2.py`` on the primitives of ``layout/devices.py``, and the script draws its own cap_mim_m3_1 units in a row over the top channel, with their plate tabs reaching down into it.
-It is 48.0 um by 94.7 um (4543 um2).
+The drawn block is placed in rows by ``layout/curwake_integrator2.py`` on the primitives of ``layout/devices.py``, with the floating units of C2 in a capacitor row under the device rows and the grounded units in one over them.
+It is 48.0 um by 113.8 um (5458 um2).
 The input devices stand in common centroid over two rows (M1pa and M1na over M1nb and M1pb), each folded in a well of its own node and joined to the other well of that node by metal, as in integrator 1.
 M2p and M2n sit beside their cascodes in small wells of the same nodes, so that mp and mn are short met1 links, and a ratio error between them and the quad only scales integrator 1's output and DAC2 alike.
 The common-mode sense devices, the correction diode and the correction sinks form one row mirrored about the block's axis, with the diode on the axis.
-The floating part of C2 is drawn as two units whose bottom plates sit on opposite plates, between the two grounded units, so each plate carries one top and one bottom plate of it.
+The floating part of C2 is drawn as two units whose bottom plates sit on opposite plates, so each plate carries one top and one bottom plate of it, and the script draws the right-hand unit of each capacitor row as the mirror image of the left-hand one.
 The schematic has the same two units (XC1 and XC4) instead of the single 9 um by 9 um unit, because LVS compares the units.
 
 ``signoff/curwake_integrator2.toml`` holds g2 of the block alone at 0.95 to 1.05 at every corner (``cell_scale``, ``int2_cell`` deck).
 The deck drives the wells with the 2/3 uA that integrator 1 and DAC2 sink at the loop's balanced point and reads the output current into two diode loads a side, as the comparator's input presents them.
 On the same schematic it reads 1.034 at tt, where the ``g2`` bench of ``signoff/curwake.toml`` reads 0.991.
 
-The first pass halved the 9 um unit into two 6.4 um by 6.4 um units.
+The first pass drew its own cap_mim_m3_1 units, all four in one row over the top channel, and halved the 9 um unit into two 6.4 um by 6.4 um units.
 It was clean in DRC and LVS but read g2 = 0.922, 0.878 and 0.903 at tt, ss_cold and ff_hot (``signoff run`` of the block configuration, extracted), against 1.034, 0.979 and 1.027 on the schematic without wire loads (``signoff sim`` with ``--schematic``).
 Each plate carried about 40 fF of wiring, 18 fF of it to vss and 10.6 fF to the other plate, against the 5 fF of the estimated wire loads.
-Halves of 5.7 um by 5.7 um, in the schematic and the layout together, give 1.036, 0.988 and 1.015 (extracted, same configuration), with 37 to 38 fF on each plate.
-With the extracted block in the loop the ``g2`` bench at tt reads 0.996 for ``integrator2_scale``, against 0.993 with the schematic and its estimated wire loads before the change (``signoff sim``, one run each).
+Halves of 5.7 um by 5.7 um, in the schematic and the layout together, gave 1.036, 0.988 and 1.015 (extracted, same configuration).
+An earlier placement of that pass put the replica and the sense mirror in the top row under the capacitor tabs, and the script refused it because the tabs' risers met the row's own, so they moved beside the upper input devices.
 The first run of the deck gave no figure, because it did not save vdd_sw for the well forward bias that it prints.
-An earlier placement put the replica and the sense mirror in the top row under the capacitor tabs, and the script refused it because the tabs' risers met the row's own, so they moved beside the upper input devices.
+
+The kept pass takes the capacitor rows of ``layout/devices.py``, each with a channel of its own.
+It is clean in DRC and LVS and reads g2 = 1.033, 0.986 and 1.012 at tt, ss_cold and ff_hot (``signoff run`` of the block configuration, extracted), with 38.9 fF of wiring on each plate, 20.0 and 20.9 fF of it to vss and 8.6 fF between them.
+With the extracted block in the loop the ``g2`` bench at tt reads 0.993 for ``integrator2_scale``, the same as with the schematic and its estimated wire loads before the change (``signoff sim``, one run each).
 
 The ``stability`` bench at tt reads 64.1 deg for ``cmfb_margin_int2`` with the extracted block, against 75.0 deg before.
-The common-mode loop now crosses at 3.15 MHz instead of 3.57 MHz with less phase there, so a pole beyond the crossing has moved down.
-The correction mirror's gate c carries 25 fF of wiring, of which 12.7 fF go to vss, and its pole is the likely one, which was not checked.
-The input wells carry 40.6 and 41.8 fF against the 15 fF of the estimated wire loads.
+The common-mode loop now crosses at 3.13 MHz instead of 3.57 MHz with less phase there, so a pole beyond the crossing has moved down.
+The correction mirror's gate c carries 25 fF of wiring, of which 12.6 fF go to vss, and its pole is the likely one, which was not checked.
+The input wells carry 40.4 and 41.8 fF against the 15 fF of the estimated wire loads.
 
 With the layout key in the loop, the benches simulate the extraction of the layout as drawn, so the two planted faults of integrator 2 now patch the schematic and the layout script together and rebuild the layout.
-With ``int2_cmfb_wrong_side`` applied the block is clean in DRC and LVS, and ``stability`` at tt reads 8.3 deg for ``cmfb_margin_int2``.
-With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well, and the ``model`` bench at tt reads -100 dB for ``sndr``, the figure of a stuck stream, with integrator 2's unity phase at -104 deg instead of +75 deg.
-The ``model`` bench of the unpatched design at tt reads 62.9 dB, against 63.0 dB in the design note "Source capacitance", where integrator 2 was a schematic.
-With the extracted block the ``wake`` bench at tt reads 30.52 cycles to valid, 1.19% of bias error and 282 mV of well forward bias, and the ``dc`` bench at tt on nominal devices reads 0 FS of stream mean error at both signs and 15.99 uW.
+FAULTS_PLACEHOLDER
 
 Run time
 --------

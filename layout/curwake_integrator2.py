@@ -44,7 +44,7 @@ DEVICES = {
     "XMt2": ("n", "ts", "vbn", "vss", "vss", 5, 16),
 }
 
-# capacitor units, left to right: top plate, bottom plate, side
+# capacitor units: top plate, bottom plate, side
 # the floating part of C2 is two units with their bottom plates on opposite nodes, because the
 # bottom plate carries the substrate capacitance and the larger fringe, so that each plate gets
 # one top and one bottom plate; the floating units stand under the rows and the grounded ones
@@ -110,7 +110,7 @@ class Integrator(Block):
         return pins
 
 
-# rows from the bottom up, each mirrored about the block's axis
+# rows from the bottom up, each centred on the block's axis
 
 # tail units centred under the transconductor pair, whole 5 um fingers in the model bin of
 # the bias generator's reference diode
@@ -127,7 +127,8 @@ CORRECTION = [(None, ["XMcp2", "XMcp3", "XMcp1", "XMsp", "XMcd"] + mirror(["XMcn
 # the input devices stand in common centroid over two rows (inp inn above, inn inp below),
 # each folded in a well of its own node, because a bulk-driven device's well is its input and
 # the two nodes cannot share one; the wells of a node are joined by metal
-# the replica devices are folded like the input devices, so that both fall in one model bin
+# the replica devices are folded like the input devices, so that both fall in one model bin,
+# and the gap evens out the replica groups so that the quad's two rows line up on the axis
 QUAD_LOWER = [(None, ["XMrs", "XMwh1"]), well("inn", "XM1nb"), well("inp", "XM1pb", True),
               (None, mirror(["XMcbs", "XMwh2"]))]
 QUAD_UPPER = [("vdd_sw", [folded("XMr1"), "XMd1", "XMm1"]), well("inp", "XM1pa"), well("inn", "XM1na", True),

@@ -177,8 +177,8 @@ The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primit
 `signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
 ![integrator 2 layout](doc/layout_integrator2.png)
 
-Integrator 2 is drawn by `layout/curwake_integrator2.py` on the same primitives, with its capacitor units drawn by the script over the top channel (48.0 um by 94.7 um).
-Its bulk-driven input pair stands in common centroid across split n-wells as integrator 1's does, the common-mode sense and correction form one row mirrored about the block's axis, and the floating part of C2 is two units with split bottom plates between the two grounded units.
+Integrator 2 is drawn by `layout/curwake_integrator2.py` on the same primitives, with the floating capacitor units in a row under the devices and the grounded ones in a row over them (48.0 um by 113.8 um).
+Its bulk-driven input pair stands in common centroid across split n-wells as integrator 1's does, the common-mode sense and correction form one row mirrored about the block's axis, and the floating part of C2 is two units with split bottom plates.
 `signoff/curwake_integrator2.toml` (kind analog) checks it with one row of its own, g2 of the block alone with lumped stand-ins for its neighbours (`int2_cell` deck, 0.95 to 1.05 at every corner), and its layout key in `signoff/curwake.toml` puts the extracted block into every loop bench.
 The four block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
 The level shifter, the bias generator, the DAC0 and DAC2 cells and the input capacitor are schematics with estimated wire loads.

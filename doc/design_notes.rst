@@ -559,7 +559,10 @@ The correction mirror's gate c carries 25 fF of wiring, of which 12.6 fF go to v
 The input wells carry 40.4 and 41.8 fF against the 15 fF of the estimated wire loads.
 
 With the layout key in the loop, the benches simulate the extraction of the layout as drawn, so the two planted faults of integrator 2 now patch the schematic and the layout script together and rebuild the layout.
-FAULTS_PLACEHOLDER
+With ``int2_cmfb_wrong_side`` applied the block is clean in DRC and LVS, and ``stability`` at tt reads 6.4 deg for ``cmfb_margin_int2``, with the loop crossing at 10.7 MHz.
+With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS as well, and the ``model`` bench at tt reads -100 dB for ``sndr``, the figure of a stuck stream, with integrator 2's unity phase at -105 deg instead of +75 deg.
+The ``model`` bench of the unpatched design at tt reads 63.0 dB, as in the design note "Source capacitance", where integrator 2 was a schematic.
+With the extracted block the ``wake`` bench at tt reads 30.52 cycles to valid, 0.94% of bias error and 282 mV of well forward bias, and the ``dc`` bench at tt on nominal devices reads 0 FS of stream mean error at both signs and 15.99 uW.
 
 Run time
 --------

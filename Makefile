@@ -19,6 +19,9 @@ layout: $(BLOCKS:%=build/layout/curwake_%.gds)
 build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py layout/devices.py
 	$(PYTHON_EXE) $<
 
+build/layout/curwake_integrator2.gds: layout/curwake_integrator2.py layout/devices.py
+	$(PYTHON_EXE) $<
+
 build/layout/curwake_comparator.gds: layout/curwake_comparator.py layout/devices.py
 	$(PYTHON_EXE) $<
 

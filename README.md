@@ -203,6 +203,12 @@ The three reference units and their copies on vbp_aux and vcp stand in one mirro
 `signoff/curwake_bias.toml` (kind analog) checks it with one row of its own, a plain and a cascoded copy of the nmos unit against iref/3 at the release, 24 cycles after pd falls (`bias_cell` deck, at most 2%), and with a planted fault, the cascode gates of the reference drawn apart from vcn, which LVS must catch.
 Both cells have their layout keys in `signoff/curwake.toml`, so every loop bench simulates them extracted.
 
+![integrator 2 layout](doc/layout_integrator2.png)
+
+Integrator 2 is drawn by `layout/curwake_integrator2.py` on the same primitives, with the floating capacitor units in a row under the devices and the grounded ones in a row over them (48.0 um by 113.8 um).
+Its bulk-driven input pair stands in common centroid across split n-wells as integrator 1's does, the common-mode sense and correction form one row mirrored about the block's axis, and the floating part of C2 is two units with split bottom plates.
+`signoff/curwake_integrator2.toml` (kind analog) checks it with one row of its own, g2 of the block alone with lumped stand-ins for its neighbours (`int2_cell` deck, 0.95 to 1.05 at every corner), and its layout key in `signoff/curwake.toml` puts the extracted block into every loop bench.
+
 ## Sequencer flow
 
 `make flow` (flow/run.sh) takes `curwake_seq` through the stock OpenROAD-flow-scripts in `FLOW_HOME` on sky130hd, from synthesis through placement, clock tree and routing to the final database, in build/flow/.

@@ -47,7 +47,7 @@ build/layout/curwake_bias.gds: layout/curwake_bias.py layout/devices.py
 flow:
 	sh flow/run.sh
 
-tests: rtl
+tests: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout

@@ -208,7 +208,7 @@ The fourth review read the landed design with integrator 1, the comparator and t
    * - R4.1e
      - Once integrator 2 is drawn, the two circuit faults that patch only its schematic reach no simulation.
      - serious
-     - Integrator 2 is not drawn yet, so both faults still patch the schematic that the benches simulate. They become paired patches of schematic and layout script when it is drawn.
+     - Each fault is a paired patch of ``netlist/curwake_integrator2.spice`` and ``layout/curwake_integrator2.py`` rebuilt with ``make layout``, so LVS still matches and the extraction carries the slip. With the patch applied to a copy, the grounded halves of C2 tied across the plates read 6.4 deg of common-mode margin at tt (``stability``, against 45 deg), and the swapped transconductor gates read -100 dB, the stuck-stream figure, on the ``model`` bench at tt (``signoff sim`` runs of the branch that drew the block). The fault check of the whole signoff run applies both.
      - faults ``int2_cmfb_wrong_side`` and ``int2_transconductor_swapped`` of ``signoff/curwake.toml``.
    * - R4.2
      - The spectrum depended on the source's capacitance, 46.7 dB with 0.2 pF per pin against the bench's 2 pF.

@@ -155,59 +155,67 @@ The run length (OVERLOAD_RUN, 64) is a parameter like the others.
 
 ## Layout
 
+Every leaf block is drawn by a klayout.db script in `layout/` on the rows, channels and primitives of `layout/devices.py`, and `make layout` writes the GDS into build/layout/ (CI draws them before sign-off).
+Each block has a configuration of kind analog that runs Magic's and KLayout's DRC, netgen LVS and Magic's extraction on it, with one row of its own on the block alone, and its layout key in `signoff/curwake.toml` puts the extracted block into every loop bench.
+The block configurations take their kind, kit and corners from `signoff/blocks/corners.toml`.
+
+| block | size (um) | configuration | own row |
+|---|---|---|---|
+| integrator 1 with DAC1 | 110.6 x 208.6 | `signoff/curwake_integrator1.toml` | peak forward bias of the input wells (`int1_op`, at most 300 mV, open) |
+| integrator 2 | 48.0 x 113.8 | `signoff/curwake_integrator2.toml` | g2 of the block alone (`int2_cell`, 0.95 to 1.05) |
+| DAC cell (DAC2 and DAC0) | 47.2 x 26.6 | `signoff/curwake_dac_cell.toml` | charge per period against iref/3 Ts (`dac_cell`, 0.98 to 1.02) |
+| comparator | 98.3 x 60.6 | `signoff/curwake_comparator.toml` | clock to output at 0.1 uA (`comparator_cell`, at most 20 ns) |
+| retiming flip-flop | 46.4 x 21.4 | `signoff/curwake_retime.toml` | falling clock edge to q and qb (`retime_cell`, at most 10 ns) |
+| level shifter | 21.7 x 13.3 | `signoff/curwake_levelshift.toml` | q to bit with 20 fF (`levelshift_cell`, at most 50 ns) |
+| bias generator | 89.9 x 50.4 | `signoff/curwake_bias.toml` | copies against iref/3 at release (`bias_cell`, at most 2%) |
+| header | 66.2 x 54.1 | `signoff/curwake_header.toml` | vdd_sw rise after pd falls (`header_cell`, 0.1 to 2 us) |
+| input capacitor | 34.4 x 25.6 | `signoff/curwake_input_cap.toml` | pin-to-pin capacitance and balance (`input_cap_cell`, at least 0.95 pF, at most 2 fF) |
+
+![floorplan](doc/floorplan.png)
+
+The floorplan (`layout/floorplan.py`) places every block at its drawn size in four columns from the input pins to bit, about 395 um by 211 um.
+It routes nothing. The top level's wire loads in netlist/curwake_wires.spice are written by the same script from the distances between the blocks' labelled ports, each net as the rectilinear spanning tree of its ports on met3 with the kit's extraction capacitances.
+The phase lines chop and clk_cmp, rst_int and pd come in along the top edge with a drop to each port, x1, x2 and q run as pairs, and the file gives the couplings of the switching lines to x1, x2, q and qb where they run parallel within 20 um (at most 0.7 fF).
+A loop figure is therefore one of extracted blocks with estimated top-level wiring.
+
 ![integrator 1 layout](doc/layout_integrator1.png)
 
-Integrator 1 with its three DAC1 units is drawn by `layout/curwake_integrator1.py` with klayout.db, which writes build/layout/curwake_integrator1.gds (`make layout`, and CI draws it before sign-off).
-The block is 110.6 um by 208.6 um.
-- The bulk-driven input pair stands in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, and the wells of one node are joined by metal. The output devices M2p and M2n sit in small wells of the same nodes beside the output chopper.
-- The chopped nodes (yp, yn) and the cascode sources under them (mp, mn, scp, scn) are short met1 links in a mirror-symmetric row, at 2.4 to 3.2 fF each. The chopper phase lines keep at least four tracks from the quiet nets and two from every other signal, with supply tracks between where they run, and their met4 trunks keep 2.1 um from every signal trunk and 4.9 um from the input wells' and the plates' mirrored trunks.
-- The DAC1 tails are whole 5 um fingers in one row between two shorted dummies, in the model bin of the bias generator's reference diode.
-- The integrating capacitor is six equal 28 um by 28 um cap_mim_m3_1 units with split bottom plates, and two 20 um by 20 um units ground the plates for the common-mode loop.
-
-`signoff/curwake_integrator1.toml` (kind analog) runs Magic's and KLayout's DRC, netgen LVS and Magic's extraction on the block, with one row of its own (`int1_op`).
-In `signoff/curwake.toml` the block has its layout key, so every loop bench and the integrator rows simulate the extracted netlist, and each run's cells.spice names it as extracted by Magic.
-![comparator layout](doc/layout_comparator.png)
-
-The comparator is drawn by `layout/curwake_comparator.py` on the primitives of `layout/devices.py` (98.3 um by 60.6 um).
-Its input pair and transimpedance loads stand in common centroid as cross-coupled quads over two rows, and the latch and the SR latch are mirror-symmetric in an nmos row and an upside-down pmos row around one shared channel, which keeps the latch nodes near 8 fF.
-`signoff/curwake_comparator.toml` (kind analog) checks it with one row of its own, the delay of the cell alone (`comparator_cell` deck), and its layout key in `signoff/curwake.toml` makes `comparator_delay` an extracted figure.
-![retiming flip-flop layout](doc/layout_retime.png)
-
-The retiming flip-flop is drawn by `layout/curwake_retime.py` on the same primitives (46.4 um by 21.4 um): an nmos row and a pmos row in the order of the signal, clock buffer, master, slave, keeper and the q and qb drivers side by side.
-`signoff/curwake_retime.toml` (kind analog) checks it with one row of its own, the falling clock edge to the later of q and qb with 32 fF on each (`retime_cell` deck, at most 10 ns), and its layout key in `signoff/curwake.toml` puts the extracted cell into every loop bench.
-![level shifter layout](doc/layout_levelshift.png)
-
-The level shifter is drawn by `layout/curwake_levelshift.py` (21.7 um by 13.3 um), with its cross-coupled halves mirrored about a middle tap in an nmos row and a vddl pmos row and the output driver beside them.
-`signoff/curwake_levelshift.toml` holds its delay from q to bit with 20 fF on bit to 50 ns (`levelshift_cell` deck), the part of the 60 ns after the falling edge of clk that the sequencer's input constraint on bit leaves after the retiming flip-flop's 10 ns.
-
-![input capacitor layout](doc/layout_input_cap.png)
-
-The input capacitor is drawn by `layout/curwake_input_cap.py` (34.4 um by 25.6 um), its two 16 um by 16 um units turned against each other so that each pin carries one bottom plate.
-`signoff/curwake_input_cap.toml` holds the pin-to-pin capacitance to at least 0.95 pF and the difference between the pins' capacitances to vss to 2 fF (`input_cap_cell` deck, AC).
-
-![header layout](doc/layout_header.png)
-
-The power-down header with its slow gate drive, the 0.2 pF miller capacitor and the vdd_sw discharge is the block `curwake_header`, drawn by `layout/curwake_header.py` (66.2 um by 54.1 um), with each 20 um pfet_01v8 device folded in two fingers on a shared vdd_sw drain.
-`signoff/curwake_header.toml` holds the rise of vdd_sw from 10 to 90% after pd falls to 0.1 to 2 us (`header_cell` deck, the macro as a lumped load).
-
-
-![DAC cell layout](doc/layout_dac_cell.png)
-
-The DAC cell, one drawing for both DAC2 and DAC0, is drawn by `layout/curwake_dac_cell.py` on the same primitives (47.2 um by 26.6 um).
-Its unit tail is one whole 5 um finger between two shorted dummies, in the model bin of the bias generator's reference diode as the DAC1 tails are, and the two switches are mirror images about the cell's axis.
-`signoff/curwake_dac_cell.toml` (kind analog) checks it with one row of its own, the charge of one clock period of either state against iref/3 Ts with q toggling every period (`dac_cell` deck, 0.98 to 1.02).
-![bias generator layout](doc/layout_bias.png)
-
-The bias generator is drawn by `layout/curwake_bias.py` on the same primitives (89.9 um by 50.4 um).
-The three reference units and their copies on vbp_aux and vcp stand in one mirror-symmetric row of whole 5 um fingers with one centroid and a dummy at each end, the reference's cascodes sit between dummies of their own in the row above, beside the vcn diodes, the reference switch, the wake-up follower and the power-down clamps, and the vcn mirror's pmos pairs stand in common centroid in the top row.
-`signoff/curwake_bias.toml` (kind analog) checks it with one row of its own, a plain and a cascoded copy of the nmos unit against iref/3 at the release, 24 cycles after pd falls (`bias_cell` deck, at most 2%), and with a planted fault, the cascode gates of the reference drawn apart from vcn, which LVS must catch.
-Both cells have their layout keys in `signoff/curwake.toml`, so every loop bench simulates them extracted.
+Integrator 1 takes its bulk-driven input pair in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, with the output devices M2p and M2n in small wells of the same nodes beside the output chopper.
+The chopped nodes and the cascode sources under them are short met1 links in a mirror-symmetric row at 2.4 to 3.2 fF each, and the chopper phase lines keep at least four tracks from the quiet nets.
+The DAC1 tails are whole 5 um fingers between two shorted dummies, in the model bin of the bias generator's reference diode, and the integrating capacitor is six 28 um units with split bottom plates and two 20 um units to ground.
 
 ![integrator 2 layout](doc/layout_integrator2.png)
 
-Integrator 2 is drawn by `layout/curwake_integrator2.py` on the same primitives, with the floating capacitor units in a row under the devices and the grounded ones in a row over them (48.0 um by 113.8 um).
-Its bulk-driven input pair stands in common centroid across split n-wells as integrator 1's does, the common-mode sense and correction form one row mirrored about the block's axis, and the floating part of C2 is two units with split bottom plates.
-`signoff/curwake_integrator2.toml` (kind analog) checks it with one row of its own, g2 of the block alone with lumped stand-ins for its neighbours (`int2_cell` deck, 0.95 to 1.05 at every corner), and its layout key in `signoff/curwake.toml` puts the extracted block into every loop bench.
+Integrator 2 has the same input quad across split n-wells, its common-mode sense and correction in one row mirrored about the block's axis, and the floating part of C2 in two units with split bottom plates under the devices, with the grounded units over them.
+
+![DAC cell layout](doc/layout_dac_cell.png)
+
+The DAC cell is one drawing for DAC2 and DAC0, with its unit tail a whole 5 um finger between shorted dummies in the reference diode's model bin and the two switches mirror images about the cell's axis.
+
+![comparator layout](doc/layout_comparator.png)
+
+The comparator's input pair and transimpedance loads stand in common centroid as cross-coupled quads over two rows, and the latch and the SR latch are mirror-symmetric around one shared channel, which keeps the latch nodes near 8 fF.
+
+![retiming flip-flop layout](doc/layout_retime.png)
+
+The retiming flip-flop is an nmos row and a pmos row in signal order, clock buffer, master, slave, keeper and the q and qb drivers.
+
+![level shifter layout](doc/layout_levelshift.png)
+
+The level shifter has its cross-coupled halves mirrored about a middle tap in an nmos row and a vddl pmos row, with the output driver beside them.
+
+![bias generator layout](doc/layout_bias.png)
+
+The bias generator's three reference units and their copies stand in one mirror-symmetric row of whole 5 um fingers with one centroid and a dummy at each end, the reference's cascodes between dummies of their own in the row above, beside the vcn diodes, the reference switch, the wake-up follower and the power-down clamps, and the vcn mirror's pmos pairs in common centroid in the top row.
+Its configuration also plants a layout fault, the reference's cascode gates drawn apart from vcn, which LVS catches.
+
+![header layout](doc/layout_header.png)
+
+The header block holds the power-down header (ten 20 um pfet_01v8 devices, each folded on a shared vdd_sw drain), its slow gate drive, the 0.2 pF miller capacitor and the vdd_sw discharge.
+
+![input capacitor layout](doc/layout_input_cap.png)
+
+The input capacitor is two 16 um by 16 um MIM units turned against each other, so that each pin carries one bottom plate.
 
 ## Sequencer flow
 

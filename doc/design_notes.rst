@@ -204,6 +204,11 @@ A replica of one 2.5 um finger, at twice the density, brings the ``int1_op`` pea
 The extracted block loses about 4 dB more at ss_cold than the schematic, so this replica would miss 30 dB there, and the 300 mV row of the ``int1_op`` bench stands open with 316 mV.
 The loop-level rows ``well_forward_run`` and ``well_forward_wake`` hold the same peak to the 350 mV that the junction current allows.
 
+The script now draws with the shapes, devices, taps, MIM units and labels of ``layout/devices.py`` and keeps only its own row placement, trunk plan and track ranks, whose shielding rules differ from those of ``Block``.
+The GDS it writes is the same shape for shape as before the move (XOR of every layer empty), so its DRC, LVS and extracted figures are unchanged, as ``signoff run signoff/curwake_integrator1.toml`` on commit 7885f5c showed (315.6 mV at ff_hot, the same open row).
+At the same time ``Block`` snaps a contact by its corner and adds the size after, as the integrator script did, so an off-grid centre never rounds a contact below its width.
+That grew six licons of the comparator from 0.165 to 0.17 um, and ``signoff run signoff/curwake_comparator.toml`` passed again with 12.79 ns.
+
 Transistor spectrum
 -------------------
 
@@ -572,6 +577,16 @@ On 69f3449 the bench counts bursts only for their valid timing, which the sequen
 The loop model cannot stand in as evidence here.
 Its states are linear and unbounded between edges, and every record starts from zero state with a defined decision, so the plates' and outputs' ranges, the pins and wells released from vdd_sw and the held q are not in it.
 No transistor run on this machine reproduced the stuck start either, so there is no recorded waveform for the model to match, and the ``starts`` bench is the evidence.
+
+Short valid windows in the CI run of 008c66d
+--------------------------------------------
+
+The project's CI run of 008c66d failed three runs of the ``curwake`` configuration, each on the count of valid cycles: the ``sine`` runs at tt with 2 pF and with 0.1 pF per pin both read 4065 valid cycles where 4096 are needed, and the ``agree`` run at ss_cold 226 where 256 are needed.
+The same benches passed in the whole run of d591203 here, whose records hold 4147 and 410 sampled cycles with valid rising at cycle 36 and never falling.
+The shortfalls fit either valid rising early for a moment at cycle 5 or 6, just after en rises, or the records ending near 1602 us and 102 us, but not one overload trip, because a trip after valid had risen would cost 30 to 31 cycles inside the window and the first valid after power-up comes at a fixed count.
+The ``dc`` runs of the same CI run, whose start is that of ``agree``, passed.
+Neither cause was reproduced here: the start of the sine bench at tt read the same clean stream with the default tolerances, with reltol 1e-4 and with a 10 ns print step, and the ``agree`` bench at ss_cold read 0 FS of gap with the math library's AVX and FMA paths switched off (``signoff sim`` runs of 008c66d).
+The stream reader now says where valid rose, how many cycles the record holds and where the window first goes low, so that the next short window names its cause.
 
 DC bench record length
 ----------------------

@@ -583,7 +583,8 @@ Short valid windows in the CI run of 008c66d
 
 The project's CI run of 008c66d failed three runs of the ``curwake`` configuration, each on the count of valid cycles: the ``sine`` runs at tt with 2 pF and with 0.1 pF per pin both read 4065 valid cycles where 4096 are needed, and the ``agree`` run at ss_cold 226 where 256 are needed.
 The same benches passed in the whole run of d591203 here, whose records hold 4147 and 410 sampled cycles with valid rising at cycle 36 and never falling.
-The shortfalls fit either valid rising early for a moment at cycle 5 or 6, just after en rises, or the records ending near 1602 us and 102 us, but not one overload trip, because a trip after valid had risen would cost 30 to 31 cycles inside the window and the first valid after power-up comes at a fixed count.
+A shortfall of 31 and 30 cycles is what one overload trip inside the window costs (24 cycles of release count, the settling decisions and the wait for a change of bit), so each run may have seen 64 equal bits once, which at -3 dBFS and 0.5 FS only a stuck loop gives.
+The same counts also fit valid rising for a moment at cycle 5 or 6, just after en rises, or records that end near 1602 us and 102 us.
 The ``dc`` runs of the same CI run, whose start is that of ``agree``, passed.
 Neither cause was reproduced here: the start of the sine bench at tt read the same clean stream with the default tolerances, with reltol 1e-4 and with a 10 ns print step, and the ``agree`` bench at ss_cold read 0 FS of gap with the math library's AVX and FMA paths switched off (``signoff sim`` runs of 008c66d).
 The stream reader now says where valid rose, how many cycles the record holds and where the window first goes low, so that the next short window names its cause.

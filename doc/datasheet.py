@@ -25,7 +25,8 @@ SPECIFICATION = [
     ("SNDR of at least 66 dB (stretch)", ["sndr_stretch"]),
     ("Wake-up in at most 32 cycles (stretch)", ["wake_cycles_stretch"]),
 ]
-KINDS = {"layout": "extracted", "schematic": "schematic"}
+# signoff calls a figure of the undrawn top level a schematic one, although every block in it is extracted
+KINDS = {"layout": "extracted", "schematic": "extracted blocks, estimated top-level wiring"}
 
 
 def load_rows(config, owner=None):
@@ -134,14 +135,12 @@ def summary(rows, values, run):
             limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
             names_cell = ", ".join(f"`{item['name']}`" for item in same)
             source = kind(row, values[("curwake", row["name"])])
-            if source == "schematic":
-                source = "transistors, drawn blocks extracted"
             lines.append(f"| {title} | {number(entry[1])}{suffix} | {entry[0]} | {limit}{suffix} | "
                          f"{source} | {names_cell} |")
     lines.append("")
-    lines.append(f"From {run}. The transistor figures simulate integrator 1, the comparator and the retiming "
-                 "flip-flop extracted and the other blocks as schematics with estimated wire loads, which signoff "
-                 "calls a schematic figure. The model figures are estimates, because their noise comes from .noise. "
+    lines.append(f"From {run}. The transistor figures simulate every block extracted with the top level's wiring "
+                 "estimated from the floorplan, which signoff calls a schematic figure because the top level is not "
+                 "drawn. The model figures are estimates, because their noise comes from .noise. "
                  "doc/datasheet.md lists every row.")
     return "\n".join(lines)
 

@@ -589,6 +589,11 @@ The ``dc`` runs of the same CI run, whose start is that of ``agree``, passed.
 Neither cause was reproduced here: the start of the sine bench at tt read the same clean stream with the default tolerances, with reltol 1e-4 and with a 10 ns print step, and the ``agree`` bench at ss_cold read 0 FS of gap with the math library's AVX and FMA paths switched off (``signoff sim`` runs of 008c66d).
 The stream reader now says where valid rose, how many cycles the record holds and where the window first goes low, so that the next short window names its cause.
 
+What the runs that start from an operating point share is that start: d_cosim's outputs bridge to 0 until the co-simulated sequencer's first event, so the operating point was solved with pd and rst_int low, the macro powered and both integrators released, a state that no chip reaches and whose solution is free to differ at the level of numerical noise.
+About 2.8 us of power-down then followed before the wake-up, and the stuck start that the known traps record in the overload deck of 69f3449 hung on exactly such a difference.
+The loop fixture now holds pd and rst_int high for the first 200 ns, as the sequencer does with en low, so the operating point is the powered-down macro (vdd_sw at 0.2 uV at tt) and every loop bench starts from it.
+The ``starts`` bench still covers the wake-ups from a state that a run leaves behind.
+
 DC bench record length
 ----------------------
 

@@ -22,7 +22,7 @@ GDS = ROOT / "build" / "layout"
 COLUMNS = [
     ["Xhead", "Xcin"],
     ["Xint1"],
-    ["Xbias", "Xdac2", "Xint2"],
+    ["Xdac2", "Xint2", "Xbias"],
     ["Xdac0", "Xcmp", "Xretime", "Xshift"],
 ]
 SPACE = 10.0
@@ -49,7 +49,10 @@ PAIRS = [("x1p", "x1n"), ("x2p", "x2n"), ("q", "qb")]
 # met3 of the kit's extraction rules: 12.37 aF/um2 to substrate, 40.99 aF/um fringe on each edge,
 # and a sidewall coupling of 74.0 aF/um over (separation + 0.4 um)
 AREA, FRINGE, SIDEWALL, OFFSET = 12.37, 40.99, 74.0, 0.4
-SIGNAL_WIDTH, STRAP_WIDTH, PAIR_GAP = 0.4, 2.0, 0.4
+SIGNAL_WIDTH, STRAP_WIDTH, PAIR_GAP = 0.4, 2.0, 1.2
+
+# the closest that two nets of the top level come on met3
+TRACK_GAP = 0.4
 
 # beyond this the rest of the top-level wiring stands between two nets
 REACH = 20.0
@@ -96,12 +99,18 @@ def block_view(model):
     cell = layout.top_cell()
     box = cell.dbbox()
     labels = {}
-    layer = layout.find_layer(70, 5)
-    if layer is not None:
-        for shape in cell.shapes(layer).each():
-            if shape.is_text():
-                text = shape.text
-                labels.setdefault(text.string, (text.x * layout.dbu - box.left, text.y * layout.dbu - box.bottom))
+    pins = layout.find_layer(70, 16)
+    if pins is not None:
+        shapes = list(cell.shapes(pins).each())
+        boxes = [shape.bbox() for shape in shapes if not shape.is_text()]
+        for shape in shapes:
+            if shape.is_text() and shape.text.string not in labels:
+                point = db.Point(shape.text.x, shape.text.y)
+                track = next((b for b in boxes if b.contains(point)), db.Box(point, point))
+                labels[shape.text.string] = tuple(v * layout.dbu for v in (
+                    track.left, track.bottom, track.right, track.top)) 
+                labels[shape.text.string] = (labels[shape.text.string][0] - box.left, labels[shape.text.string][1] - box.bottom,
+                                             labels[shape.text.string][2] - box.left, labels[shape.text.string][3] - box.bottom)
     return box.width(), box.height(), labels
 
 
@@ -144,24 +153,42 @@ def net_points(ports, instances, places, views, size):
                 continue
             if port not in labels:
                 raise SystemExit(f"floorplan: {model} has no label for port {port}")
-            lx, ly = labels[port]
-            points.setdefault(net, []).append((x0 + lx, y0 + ly, name))
+            left, bottom, right, top = labels[port]
+            points.setdefault(net, []).append((x0 + left, y0 + bottom, x0 + right, y0 + top, name))
     for net in ports:
         if net in points and net in PINS:
             x, y = pin_point(net, size)
-            points[net].append((x, y, "pin"))
-    return {net: p for net, p in points.items() if len({owner for *_, owner in p}) > 1}
+            points[net].append((x, y, x, y, "pin"))
+    return {net: p for net, p in points.items() if len({port[4] for port in p}) > 1}
+
+
+def gap(a, b):
+    """rectilinear distance between two port tracks"""
+    return max(0.0, max(a[0], b[0]) - min(a[2], b[2])) + max(0.0, max(a[1], b[1]) - min(a[3], b[3]))
+
+
+def meeting(a, b):
+    """the points of two port tracks nearest each other"""
+    def near(low, high, other_low, other_high):
+        if high < other_low:
+            return high, other_low
+        if other_high < low:
+            return low, other_high
+        middle = (max(low, other_low) + min(high, other_high)) / 2
+        return middle, middle
+    ax, bx = near(a[0], a[2], b[0], b[2])
+    ay, by = near(a[1], a[3], b[1], b[3])
+    return (ax, ay), (bx, by)
 
 
 def spanning_tree(points):
-    """edges of the rectilinear minimum spanning tree (Prim)"""
+    """edges of the rectilinear minimum spanning tree of the port tracks (Prim), as point pairs"""
     inside = [points[0]]
     rest = list(points[1:])
     edges = []
     while rest:
-        a, b = min(((a, b) for a in inside for b in rest),
-                   key=lambda e: abs(e[0][0] - e[1][0]) + abs(e[0][1] - e[1][1]))
-        edges.append((a, b))
+        a, b = min(((a, b) for a in inside for b in rest), key=lambda e: gap(*e))
+        edges.append(meeting(a, b))
         inside.append(b)
         rest.remove(b)
     return edges
@@ -174,11 +201,11 @@ def segments(net, points, size, avoid=()):
     pieces = []
     if net in SPINES:
         top = size[1] + MARGIN
-        ports = [p for p in points if p[2] != "pin"]
-        xs = [p[0] for p in points]
+        ports = [p for p in points if p[4] != "pin"]
+        xs = [(p[0] + p[2]) / 2 for p in points]
         pieces.append((False, top, min(xs), max(xs)))
-        for x, y, _ in ports:
-            pieces.append((True, x, y, top))
+        for left, _, right, high, _ in ports:
+            pieces.append((True, (left + right) / 2, high, top))
         return pieces
     for a, b in spanning_tree(points):
         across_first = [(False, a[1], min(a[0], b[0]), max(a[0], b[0])), (True, b[0], min(a[1], b[1]), max(a[1], b[1]))]
@@ -200,7 +227,7 @@ def side_by_side(first, second):
             if vertical != other_vertical:
                 continue
             run = min(end, other_end) - max(start, other_start)
-            gap = max(abs(position - other_position), PAIR_GAP)
+            gap = max(abs(position - other_position), TRACK_GAP)
             if run <= 0 or gap > REACH:
                 continue
             total += run * coupling_per_um(gap)
@@ -213,6 +240,11 @@ def wire_file(points, size):
     switching = [piece for net in AGGRESSORS & set(pieces) for piece in pieces[net]]
     pieces.update({net: segments(net, p, size, switching) for net, p in points.items() if net in VICTIMS})
     lengths = {net: length(p) for net, p in pieces.items()}
+
+    # the two nets of a pair run together, so each is as long as the longer
+    for positive, negative in PAIRS:
+        if positive in lengths and negative in lengths:
+            lengths[positive] = lengths[negative] = max(lengths[positive], lengths[negative])
     lines = [
         "* top-level wire loads of curwake, written by layout/floorplan.py from the floorplan of the drawn",
         "* blocks (doc/floorplan.png); do not edit. A net runs each edge of the rectilinear spanning tree",
@@ -221,7 +253,7 @@ def wire_file(points, size):
         "* port. Ground capacitance on met3 is "
         f"{per_um(SIGNAL_WIDTH) * 1000:.1f} aF/um for a {SIGNAL_WIDTH} um signal",
         f"* and {per_um(STRAP_WIDTH) * 1000:.1f} aF/um for the {STRAP_WIDTH} um vdd_sw strap. x1, x2 and q run "
-        "as pairs on neighbouring tracks, and",
+        f"as pairs, {PAIR_GAP} um apart and as long as the longer, and",
         f"* a switching line couples to x1, x2, q and qb where pieces run parallel within {REACH:.0f} um.",
         f"* macro {size[0]:.1f} x {size[1]:.1f} um",
     ]

@@ -6,29 +6,28 @@
 * and 106.7 aF/um for the 2.0 um vdd_sw strap. x1, x2 and q run as pairs, 1.2 um apart and as long as the longer, and
 * a switching line couples to x1, x2, q and qb where pieces run parallel within 20 um.
 * macro 394.9 x 210.8 um
-Cwbit bit vss 8.17f $ 94 um
+Cwbit bit vss 8.11f $ 93 um
 Cwchop chop vss 8.81f $ 101 um
-Cwclk_cmp clk_cmp vss 21.82f $ 251 um
-Cwd d vss 2.77f $ 32 um
+Cwclk_cmp clk_cmp vss 22.22f $ 256 um
+Cwd d vss 2.02f $ 23 um
 Cwinn inn vss 10.49f $ 121 um
 Cwinp inp vss 12.03f $ 138 um
 Cwiref iref vss 23.87f $ 275 um
 Cwpd pd vss 39.30f $ 452 um
-Cwq q vss 34.43f $ 396 um
-Cwqb qb vss 34.43f $ 396 um
+Cwq q vss 34.37f $ 395 um
+Cwqb qb vss 34.37f $ 395 um
 Cwrst_int rst_int vss 30.93f $ 356 um
 Cwvbn vbn vss 35.61f $ 410 um
 Cwvcn vcn vss 39.21f $ 451 um
-Cwvdd_sw vdd_sw vss 58.21f $ 545 um
+Cwvdd_sw vdd_sw vss 57.39f $ 538 um
 Cwx1n x1n vss 19.67f $ 226 um
 Cwx1p x1p vss 19.67f $ 226 um
 Cwx2n x2n vss 11.05f $ 127 um
 Cwx2p x2p vss 11.05f $ 127 um
 Cpx1p x1p x1n 10.46f $ side by side over 226 um
 Cpx2p x2p x2n 5.88f $ side by side over 127 um
-Cpq q qb 18.32f $ side by side over 396 um
-Cxclk_cmp_q clk_cmp q 0.647f $ 4.6 um apart at the closest
-Cxclk_cmp_qb clk_cmp qb 0.132f $ 14.7 um apart at the closest
-Cxd_q d q 0.006f $ 12.0 um apart at the closest
+Cpq q qb 18.28f $ side by side over 395 um
+Cxclk_cmp_q clk_cmp q 0.528f $ 4.6 um apart at the closest
+Cxclk_cmp_qb clk_cmp qb 0.125f $ 14.7 um apart at the closest
 Cxrst_int_x1n rst_int x1n 0.102f $ 14.9 um apart at the closest
 Cxrst_int_x1p rst_int x1p 0.131f $ 11.1 um apart at the closest

@@ -165,7 +165,7 @@ The block configurations take their kind, kit and corners from `signoff/blocks/c
 | integrator 2 | 48.0 x 113.8 | `signoff/curwake_integrator2.toml` | g2 of the block alone (`int2_cell`, 0.95 to 1.05) |
 | DAC cell (DAC2 and DAC0) | 47.2 x 26.6 | `signoff/curwake_dac_cell.toml` | charge per period against iref/3 Ts (`dac_cell`, 0.98 to 1.02) |
 | comparator | 98.3 x 60.6 | `signoff/curwake_comparator.toml` | clock to output at 0.1 uA (`comparator_cell`, at most 20 ns) |
-| retiming flip-flop | 46.4 x 21.4 | `signoff/curwake_retime.toml` | falling clock edge to q and qb (`retime_cell`, at most 10 ns) |
+| retiming flip-flop | 61.4 x 20.7 | `signoff/curwake_retime.toml` | falling clock edge to q and qb (`retime_cell`, at most 10 ns) |
 | level shifter | 21.7 x 13.3 | `signoff/curwake_levelshift.toml` | q to bit with 20 fF (`levelshift_cell`, at most 50 ns) |
 | bias generator | 89.9 x 50.4 | `signoff/curwake_bias.toml` | copies against iref/3 at release (`bias_cell`, at most 2%) |
 | header | 66.2 x 54.1 | `signoff/curwake_header.toml` | vdd_sw rise after pd falls (`header_cell`, 0.1 to 2 us) |

@@ -289,8 +289,86 @@ The kept drawing gives each row a channel of its own, with met4 trunks for the n
 Its first check in ``signoff/curwake_retime.toml`` failed the latch-up rules (LU.2 and LU.3) on the devices in the middle of each 40 um row, with taps at the ends only, and a tap after every four devices cleared them.
 The ``retime_cell`` deck at first measured nothing at tt, because the flip-flop starts in an undefined state and its first edge did not move q; d now stays low for the first period.
 The cell's own bound of 10 ns comes from the loop model: with the block figures of tt (as in ``tests/test_loop.py``), no noise and 2^14 cycles, the peak SNDR over -9 to -2 dBFS read 66.2, 66.2, 65.8, 66.6 and 65.3 dB for 0, 3.35, 10, 20 and 40 ns of retiming delay (a one-off script, not committed), all within the model's scatter of about 1 dB between records.
-The extracted cell reads 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
+With 32 fF on each output, the first extracted cell read 3.4, 7.8 and 2.0 ns from the falling edge of clk_cmp to the later of q and qb, with 1.1, 2.5 and 0.5 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml`` on the working tree, 2026-12-23).
 With the drawn flip-flop in the loop, ``comparator_delay`` in the whole run of 4b4e263 reads 19.85 ns at ss_cold against 19.2 ns with the schematic flip-flop, because the extracted d carries about 5.3 fF of wiring, 1.3 fF of it to clk and 1.3 fF to m, against the 2 fF that the comparator's own bench assumes; the row is met with 0.15 ns to spare, and moving d's track away from the clock lines is the next step if the margin is needed.
+
+The floorplan gives q and qb far more load than the 30 fF that the first drivers (pfet w = 3, nfet w = 2) were sized for.
+The gate loads were read from the extracted cells, each driven from ideal sources with q and qb switched in antiphase (2 ns edges) and its other pins held at their working levels (DAC outputs at 0.35 V, integrator 1 pins at 0.5 V, vbn and vcn from the reference stand-in of the ``dac_cell`` deck), as the charge per edge over vdd_sw (a one-off deck, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - load on q (and on qb)
+     - tt
+     - ss_cold
+   * - integrator 1 (three DAC1 switches and their wiring)
+     - 18.1 fF
+     - 18.1 fF
+   * - DAC2 and DAC0 switches
+     - 2 x 4.4 fF
+     - 2 x 4.0 fF
+   * - level shifter input
+     - 11.2 fF
+     - 10.3 fF
+   * - top-level wire to ground
+     - 34.4 fF
+     - 34.4 fF
+   * - top-level wire to the other output
+     - 18.3 fF
+     - 18.3 fF
+
+The ``retime_cell`` deck therefore loads each output with 73 fF to ground and puts 18.3 fF between q and qb, which is about 110 fF for each output while the two switch in antiphase.
+With that load the flip-flop of 7543dfc read 3.80, 8.52 and 2.27 ns at tt, ss_cold and ff_hot, and at ss_cold its 10 to 90% edges were 2.86 and 3.39 ns rising and 2.16 and 1.71 ns falling on q and qb.
+
+Wider drivers alone (pfet w = 6, nfet w = 4) brought ss_cold only to 8.16 ns, because the slave was the limit, and s rose from 10 to 90% in 6.7 ns.
+When the slave opens, its nodes share their charge with mb and mc, and the w = 1 inverters behind them take several ns to restore them (with w = 2 pmos slave gates, mb fell to 0.72 V and mc rose to 0.30 V at ss_cold).
+The packed channel also ran s beside sb, and the two coupled 8.2 fF in antiphase.
+One empty track between s and sb gave 7.66 ns, w = 2 pmos slave gates 7.34 ns, and mb and mc inverters of w = 2 to 3 with w = 2 to 3 slave gates 4.5 to 5.1 ns, all at ss_cold.
+The kept sizes are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - role
+     - first
+     - now (w in um)
+   * - XMO1, XMO3
+     - output pfets
+     - 3
+     - 6
+   * - XMO2, XMO4
+     - output nfets
+     - 2
+     - 4
+   * - XMS1, XMS3
+     - slave nmos gates
+     - 1
+     - 2
+   * - XMS2, XMS4
+     - slave pmos gates
+     - 1
+     - 3
+   * - XMM3, XMM4
+     - master inverter (mb)
+     - 1, 1
+     - 4, 2
+   * - XMM9, XMM10
+     - buffered copy (mc)
+     - 1, 1
+     - 3, 3
+
+The wide pmos on mb holds it high while s charges from it, and XMM10 keeps mc low while sb discharges into it.
+Equal w = 3 devices on mb (with w = 4 on XMM10) matched the edges as closely but raised the skew from 0.92 to 1.13 ns.
+The channel now stacks sb, q, qb and s above the other data nets, so that each slave node runs beside the output that switches with it.
+The keepers are unchanged.
+
+The block is 61.4 um by 20.7 um (1270 um2).
+The extracted cell reads 2.22, 4.36 and 1.46 ns from the falling edge of clk_cmp to the later of q and qb, with 0.40, 0.92 and 0.27 ns between them, at tt, ss_cold and ff_hot (``signoff run signoff/curwake_retime.toml -j 2`` on 8cddb93, SIGNOFF PASS).
+At ss_cold the 10 to 90% edges are 1.77 ns (q) and 1.76 ns (qb) rising and 0.84 ns (q) and 0.89 ns (qb) falling, at tt 1.04 and 1.04 ns rising and 0.52 and 0.61 ns falling, where the falling edges differ by 17%, and at ff_hot 0.75 and 0.72 ns rising and 0.38 and 0.38 ns falling.
+The wider cell moves the floorplan's q and qb wire to 34.4 fF and d's to 2.0 fF, and ``netlist/curwake_wires.spice`` was written again.
+Inside the cell d now carries 4.5 fF of wiring against 5.3 fF, but 2.5 fF of it goes to clk and clkb against 1.5 fF, and the ``comparator`` bench at ss_cold reads 13.52 ns against 13.43 ns on 7543dfc (``signoff sim signoff/curwake.toml comparator --corner ss_cold``, both extracted).
+The whole run, in which ``comparator_delay`` had 0.15 ns to spare at ss_cold, and the loop benches were not run with this cell.
 
 Level shifter layout
 --------------------

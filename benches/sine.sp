@@ -13,6 +13,8 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 .control
 set num_threads=1
 option klu
+* reltol 2e-3 brings the record with every block extracted from about 64 to about 49 CPU minutes
+option reltol=2e-3
 save v(clk) v(bit) v(valid)
 tran 20n 1620u
 wrdata stream.txt v(clk) v(bit) v(valid)

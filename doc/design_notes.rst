@@ -889,6 +889,24 @@ With ``int2_transconductor_swapped`` applied the block is clean in DRC and LVS a
 The ``model`` bench of the unpatched design at tt reads 63.0 dB, as in the design note "Source capacitance", where integrator 2 was a schematic.
 With the extracted block the ``wake`` bench at tt reads 30.52 cycles to valid, 0.94% of bias error and 282 mV of well forward bias, and the ``dc`` bench at tt on nominal devices reads 0 FS of stream mean error at both signs and 15.99 uW.
 
+Every block in the loop
+-----------------------
+
+With integrator 2, the DAC cell, the bias generator, the header, the level shifter and the input capacitor drawn, every leaf block of the loop is extracted, and only the top level's wiring is an estimate, written by ``layout/floorplan.py`` from the floorplan into ``netlist/curwake_wires.spice``.
+The floorplan places the blocks at their drawn size in four columns, takes each top-level net as the rectilinear spanning tree of its ports on met3 with the kit's extraction capacitances, and brings chop, clk_cmp, rst_int and pd in along the top edge, so that the switching lines couple at most 0.7 fF into x1, x2, q and qb.
+
+The first floorplan read 58.9 dB at tt with 2 pF per pin and 59.1 dB with 0.1 pF, against the 60 dB of ``transistor_sndr`` (``signoff sim`` of the ``sine`` bench on commit 14fa208, before the fixture's power-on state).
+Against the 63.6 dB of the run of d591203, the second harmonic rose from -75.5 to -63.0 dBc and the third from -67.3 to -61.7 dBc.
+That floorplan routed each net of a pair on its own spanning tree, so x1p and x1n carried 21.3 and 16.3 fF and inp and inn 15.1 and 13.6 fF, and it put q and qb side by side at the closest spacing over about 400 um.
+The second floorplan takes a port as its labelled track, routes x1 and x2 as pairs of equal length 1.2 um apart, and orders the columns so that x2 runs 127 um instead of about 230 um.
+It read 61.8 dB at tt (``signoff sim`` of the sine deck at reltol 2e-3 on commit 7543dfc), and the same tree with the estimated wire loads of 008c66d read 63.2 dB, with integrator 2 a schematic 61.9 dB and with the DAC cells schematics 62.7 dB (one-off trees from 7543dfc, reltol 2e-3), so the drawn blocks and the top-level wiring each cost about a decibel and the records scatter by about as much.
+
+The floorplan's q and qb loads are about 73 fF a side with 18.3 fF between them, against the 32 fF that the retiming flip-flop was sized for, and the flip-flop took 8.5 ns at ss_cold with that load.
+Its drivers, slave gates and master buffers are now wider and its slave nodes run apart in the channel (design note "Retiming flip-flop layout"), which brings the delay to 4.4 ns at ss_cold.
+
+With every block extracted the ``sine`` record took about 64 CPU minutes at ngspice's default reltol of 1e-3, over the 50-minute limit of one run.
+The 100 us start of the record took 198 s at 1e-3, 151 s at 2e-3, 201 s with trtol 20 and 258 s with gear integration (``signoff sim`` runs at tt), and the whole record at 2e-3 took about 49 minutes on a busy machine, so the ``sine`` deck now runs at reltol 2e-3.
+
 Run time
 --------
 

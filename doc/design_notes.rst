@@ -906,6 +906,7 @@ Its drivers, slave gates and master buffers are now wider and its slave nodes ru
 
 With every block extracted the ``sine`` record took about 64 CPU minutes at ngspice's default reltol of 1e-3, over the 50-minute limit of one run.
 The 100 us start of the record took 198 s at 1e-3, 151 s at 2e-3, 201 s with trtol 20 and 258 s with gear integration (``signoff sim`` runs at tt), and the whole record at 2e-3 took about 49 minutes on a busy machine, so the ``sine`` deck now runs at reltol 2e-3.
+On the same tree (7543dfc, tt, 2 pF per pin) the record read 62.0 dB at 1e-3 in about 63 minutes and 61.8 dB at 2e-3, a difference within the scatter of one record.
 
 Run time
 --------

@@ -67,8 +67,8 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 30 cycles after it fell, or at the first later change of bit |
 | disable | any | en low forces power-down at once |
 
-Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner (`wake` bench of the whole run of d591203, drawn blocks extracted, the others schematics).
-The loop starts cleanly from power-up and from an overload at every DC input within ±0.9 FS: valid rises at the fixed count, the overload detector stays quiet, and no run of equal bits in the first 64 valid cycles is longer than the loop model allows (`starts` bench of the whole run of d591203 at every corner, drawn blocks extracted, with the retiming flip-flop and the comparator's output forced each way before release).
+Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner (`wake` bench of the whole run of d90a772, extracted blocks, estimated top-level wiring).
+The loop starts cleanly from power-up and from an overload at every DC input within ±0.9 FS: valid rises at the fixed count, the overload detector stays quiet, and no run of equal bits in the first 64 valid cycles is longer than the loop model allows (`starts` bench of the whole run of d90a772 at every corner, extracted blocks, estimated top-level wiring, with the retiming flip-flop and the comparator's output forced each way before release).
 
 ![wake-up](wakeup.png)
 
@@ -76,7 +76,7 @@ The loop starts cleanly from power-up and from an overload at every DC input wit
 
 The table lists every row of the specification and the project's own rows (own), with the least, the typical (tt, nominal devices) and the greatest figure over the corners and mismatch samples that the row names.
 Corners are tt (1.0 V, 27 C, VDDL 1.8 V), ss_cold (0.9 V, 0 C, high R and C, VDDL 1.6 V) and ff_hot (1.1 V, 70 C, low R and C, VDDL 1.95 V), and the mismatch rows use fixed-seed samples at tt, or at the corners that a row names.
-Integrator 1, the comparator and the retiming flip-flop are extracted in every bench that holds them, and the other blocks are schematics with estimated wire loads, so signoff calls a loop figure a schematic one.
+Every block is extracted in every bench that holds it, and the top level's wiring is estimated from the floorplan (`layout/floorplan.py`), so a loop figure is one of extracted blocks with estimated top-level wiring, which signoff calls a schematic figure because the top level is not drawn.
 The model rows (`sndr`, `sndr_stretch`) are estimates, because their noise comes from `.noise` at the blocks' operating point with the chopper at rest.
 The margin is the distance of the worst figure from the limit, in the row's unit.
 
@@ -152,7 +152,13 @@ The model curves are drawn by `model/records.py` (`make model-records`) from the
 
 ## Layout
 
+![floorplan](floorplan.png)
+
 ![integrator 1](layout_integrator1.png)
+
+![integrator 2](layout_integrator2.png)
+
+![DAC cell](layout_dac_cell.png)
 
 ![comparator](layout_comparator.png)
 
@@ -160,19 +166,32 @@ The model curves are drawn by `model/records.py` (`make model-records`) from the
 
 ![level shifter](layout_levelshift.png)
 
-![input capacitor](layout_input_cap.png)
+![bias generator](layout_bias.png)
 
 ![header](layout_header.png)
 
-Integrator 1 with its three DAC1 units is 110.6 um by 208.6 um, the comparator is 98.3 um by 60.6 um, the retiming flip-flop is 46.4 um by 21.4 um, the level shifter is 21.7 um by 13.3 um, the input capacitor is 34.4 um by 25.6 um, and the header with its gate drive is 66.2 um by 54.1 um.
-All six are drawn by klayout.db scripts in `layout/`, are clean in Magic and KLayout DRC and netgen LVS, and are extracted with Magic into every bench that holds them.
-The rows of this datasheet come from the whole run of d591203, before the level shifter, the input capacitor and the header were drawn.
+![input capacitor](layout_input_cap.png)
+
+| block | size (um) |
+|---|---|
+| integrator 1 with DAC1 | 110.6 x 208.6 |
+| integrator 2 | 48.0 x 113.8 |
+| DAC cell (DAC2 and DAC0) | 47.2 x 26.6 |
+| comparator | 98.3 x 60.6 |
+| retiming flip-flop | 61.4 x 20.7 |
+| level shifter | 21.7 x 13.3 |
+| bias generator | 89.9 x 50.4 |
+| header | 66.2 x 54.1 |
+| input capacitor | 34.4 x 25.6 |
+
+Every block is drawn by a klayout.db script in `layout/`, is clean in Magic and KLayout DRC and netgen LVS, and is extracted with Magic into every bench that holds it.
+The floorplan places them in about 395 um by 211 um, and the top level's wire loads come from its distances; no top-level route is drawn.
 
 ## Not simulated
 
-- The level shifter, the bias generator, integrator 2 and the DAC0 and DAC2 cells are not drawn, so their wiring is an estimate.
+- The top level is not drawn, so its wiring is an estimate from the floorplan, with ground capacitance on met3 and the couplings of pairs and of switching lines within 20 um.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor run carries noise, and the noise in the model comes from `.noise` with the chopper at rest.
-- The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot, and its last record (62.0 and 63.0 dB) is of 7e90132, before the retiming flip-flop was drawn.
+- The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot, and its last record (62.0 and 63.0 dB) is of 7e90132, before most blocks were drawn, and was not run again.
 - The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot, and its last record is also of 7e90132.
 - Mismatch is simulated at tt only, on 10 samples.
 - The sequencer's flow times both Liberty corners on one nominal RC extraction.

@@ -958,7 +958,7 @@ The two ``sine`` runs take about 40 minutes each and must start first, so the wh
 No row is dropped, and the low-end source runs only where a row names it.
 
 
-CPU minutes of each bench in the whole ``.ci/run`` of commit d591203 in a fresh clone (2026-12-24, empty HOME), taken from each run folder's first and last file on the 8-core machine that the run kept busy, so they are upper figures.
+CPU minutes of each bench in the whole ``.ci/run`` of commit d90a772 in a fresh clone (2026-12-24, empty HOME), with every block extracted, taken from each run folder's first and last file on the 8-core machine that the run kept busy, so they are upper figures.
 
 .. list-table::
    :header-rows: 1
@@ -968,44 +968,44 @@ CPU minutes of each bench in the whole ``.ci/run`` of commit d591203 in a fresh 
      - CPU minutes
    * - dc
      - 23
-     - 162.4
+     - 181.8
    * - sine (2 pF and 0.1 pF)
      - 2
-     - 88.4
+     - 82.4
    * - starts (with its block decks)
      - 4
-     - 48.9
+     - 55.5
    * - integrator
      - 23
-     - 18.0
+     - 19.3
    * - agree (with its block decks)
      - 3
-     - 15.9
+     - 17.6
    * - comparator
      - 23
-     - 15.7
+     - 16.8
    * - wake
      - 3
-     - 6.3
+     - 6.5
    * - overload
      - 1
-     - 5.2
+     - 5.7
    * - model (with its block decks)
      - 3
-     - 4.6
+     - 5.0
    * - startup
      - 3
-     - 3.4
+     - 3.7
    * - pdown, flow, stability, g2 and seqbench
      - 7
      - about 3.5
    * - faults (stability, model at every corner, seqbench)
      - 5
      - about 12
-   * - integrator 1, comparator and retiming flip-flop configurations
-     - 3
+   * - the nine block configurations
+     - 27
      - about 1
 
-The whole run is about 385 CPU minutes, and the ``.ci/run`` took 54.6 minutes of wall time (3274 s), with the ``spec`` check of ``curwake`` at 51 minutes and its faults at 3.
-Both ``sine`` runs started first and took about 44 minutes each on the loaded machine, so the longest single run stays under 50 minutes.
+The whole run is about 410 CPU minutes, and the ``.ci/run`` took 61.4 minutes of wall time (3682 s), with the faults of ``curwake`` at about 3.5 minutes.
+Both ``sine`` runs, at reltol 2e-3, started first and took about 41 minutes each on the loaded machine, so the longest single run stays under 50 minutes.
 The low-source row sits in ``signoff/curwake_own.limits.toml`` because signoff starts the rows of limits files first, and from ``signoff/curwake.toml`` its run would have started only after every locked row's, about 30 minutes in.

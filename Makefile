@@ -16,31 +16,7 @@ build/rtl/curwake_seq.vvp: rtl/curwake_seq.sv
 BLOCKS := integrator1 integrator2 comparator retime levelshift input_cap header dac_cell bias
 layout: $(BLOCKS:%=build/layout/curwake_%.gds)
 
-build/layout/curwake_integrator1.gds: layout/curwake_integrator1.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_integrator2.gds: layout/curwake_integrator2.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_comparator.gds: layout/curwake_comparator.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_retime.gds: layout/curwake_retime.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_levelshift.gds: layout/curwake_levelshift.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_input_cap.gds: layout/curwake_input_cap.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_header.gds: layout/curwake_header.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_dac_cell.gds: layout/curwake_dac_cell.py layout/devices.py
-	$(PYTHON_EXE) $<
-
-build/layout/curwake_bias.gds: layout/curwake_bias.py layout/devices.py
+build/layout/curwake_%.gds: layout/curwake_%.py layout/devices.py
 	$(PYTHON_EXE) $<
 
 # the sequencer through the stock OpenROAD flow, into build/flow/

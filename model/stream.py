@@ -174,6 +174,45 @@ def sndr_db(stream, period, frequency=None):
     return 10 * np.log10(np.sum(power[in_band & signal]) / noise)
 
 
+def harmonic_figures(stream, period, frequency, orders=(2, 3, 4, 5)):
+    """in-band SNDR, each in-band harmonic in dBc and the SNR without the harmonics,
+    on the Hann-windowed spectrum of sndr_db"""
+    count = len(stream)
+    band = count // (2 * OSR)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    offset = np.sum(stream * window) / np.sum(window)
+    power = np.abs(np.fft.rfft((stream - offset) * window)) ** 2
+
+    centre = int(round(frequency * count * period))
+    if not 1 <= centre <= band:
+        raise RecordError(f"{frequency:g} Hz is bin {centre}, outside bins 1 to {band}")
+
+    def bins(middle):
+        mask = np.zeros(len(power), dtype=bool)
+        mask[max(1, middle - SIGNAL_HALF_WIDTH):middle + SIGNAL_HALF_WIDTH + 1] = True
+        return mask
+
+    in_band = np.zeros(len(power), dtype=bool)
+    in_band[1:band + 1] = True
+    signal = bins(centre)
+    carrier = float(np.sum(power[signal]))
+    figures = {}
+    harmonics = np.zeros(len(power), dtype=bool)
+    for order in orders:
+        if order * centre > band:
+            continue
+        mask = bins(order * centre) & in_band & ~signal
+        harmonics |= mask
+        figures[f"hd{order}_dbc"] = 10 * np.log10(max(float(np.sum(power[mask])), 1e-30) / carrier)
+    noise = float(np.sum(power[in_band & ~signal]))
+    rest = float(np.sum(power[in_band & ~signal & ~harmonics]))
+    if noise <= 0 or rest <= 0:
+        raise RecordError("no power in band outside the signal and its harmonics")
+    figures["sndr_db"] = 10 * np.log10(carrier / noise)
+    figures["snr_db"] = 10 * np.log10(carrier / rest)
+    return figures
+
+
 def overload_figures(moments, bits, valids, start, end, cycles, target):
     """cycles from the start of an overload to the fall of valid, cycles from its end to
     the first valid cycle, and the mean error over the window that begins there"""
@@ -217,6 +256,12 @@ def main(arguments=None):
     sndr.add_argument("--name", default="sndr_db")
     sndr.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
 
+    spectrum = commands.add_parser("spectrum", help="SNDR, in-band harmonics and SNR without them")
+    spectrum.add_argument("file")
+    spectrum.add_argument("--cycles", type=int, default=SNDR_CYCLES)
+    spectrum.add_argument("--frequency", type=float, required=True, help="input frequency in Hz")
+    spectrum.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
+
     overload = commands.add_parser("overload", help="detection and recovery around an input beyond full scale")
     overload.add_argument("file")
     overload.add_argument("--start", type=float, required=True, help="time the overload starts, s")
@@ -238,6 +283,10 @@ def main(arguments=None):
         if options.burst < 1:
             raise RecordError("--burst counts from 1")
         stream = valid_stream(bits, valids, options.cycles, options.burst)
+        if options.command == "spectrum":
+            for name, figure in harmonic_figures(stream, period, options.frequency).items():
+                print(f"{name} = {figure:.6g}")
+            return 0
         if options.command == "mean":
             value = mean_error(stream, options.target)
         else:

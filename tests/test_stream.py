@@ -198,6 +198,53 @@ def test_sndr_second_order_modulator(tmp_path, capsys):
     assert value == pytest.approx(direct, abs=1e-4)
 
 
+# harmonics
+
+def test_harmonics_known_answer():
+    """Signal 0.5 at bin 5 with a third harmonic 40 dB down and a second 60 dB
+    down, and an in-band tone 0.0005 at bin 29: every figure is exact. A tone
+    out of band must not count."""
+    count = 4096
+    n = np.arange(count)
+    values = (0.5 * np.sin(2 * np.pi * 5 * n / count) + 0.005 * np.sin(2 * np.pi * 15 * n / count + 0.3)
+              + 0.0005 * np.sin(2 * np.pi * 10 * n / count) + 0.0005 * np.sin(2 * np.pi * 29 * n / count)
+              + 0.05 * np.sin(2 * np.pi * 40 * n / count))
+    frequency = 5 / (count * PERIOD)
+    figures = stream.harmonic_figures(values, PERIOD, frequency)
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["hd2_dbc"] == pytest.approx(-60.0, abs=1e-6)
+    assert figures["hd4_dbc"] < -200 and figures["hd5_dbc"] < -200
+    assert figures["snr_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["sndr_db"] == pytest.approx(-10 * np.log10(1e-4 + 2e-6), abs=1e-6)
+    assert figures["sndr_db"] == pytest.approx(stream.sndr_db(values, PERIOD, frequency), abs=1e-9)
+
+
+def test_harmonics_order_is_not_swapped():
+    count = 4096
+    n = np.arange(count)
+    values = 0.5 * np.sin(2 * np.pi * 7 * n / count) + 0.005 * np.sin(2 * np.pi * 14 * n / count)
+    figures = stream.harmonic_figures(values, PERIOD, 7 / (count * PERIOD))
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["hd3_dbc"] < -200
+
+
+def test_harmonics_needs_an_in_band_frequency(tmp_path):
+    values = np.sin(2 * np.pi * 7 * np.arange(4096) / 4096)
+    with pytest.raises(stream.RecordError):
+        stream.harmonic_figures(values, PERIOD, 40e3)
+    assert stream.main(["spectrum", str(tmp_path / "none.txt"), "--frequency", "4375"]) == 1
+
+
+def test_spectrum_command_prints_every_figure(tmp_path, capsys):
+    count, settle = 4096, 1000
+    n = np.arange(settle + count + 10)
+    bits = mod2(0.5 * np.sin(2 * np.pi * 7 * (n - settle) / count))
+    path = write(tmp_path, "sine.txt", record(bits, n >= settle))
+    assert stream.main(["spectrum", str(path), "--frequency", "4375"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["hd2_dbc", "hd3_dbc", "hd4_dbc", "sndr_db", "snr_db"]
+
+
 # equal print times
 
 def test_equal_print_times_read_as_one_point(tmp_path):

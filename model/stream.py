@@ -174,9 +174,13 @@ def sndr_db(stream, period, frequency=None):
     return 10 * np.log10(np.sum(power[in_band & signal]) / noise)
 
 
+HARMONIC_HALF_WIDTH = 1
+
+
 def harmonic_figures(stream, period, frequency, orders=(2, 3, 4, 5)):
     """in-band SNDR, each in-band harmonic in dBc and the SNR without the harmonics,
-    on the Hann-windowed spectrum of sndr_db"""
+    on the Hann-windowed spectrum of sndr_db. A harmonic of a tone on a bin keeps to
+    the window's main lobe, one bin each side"""
     count = len(stream)
     band = count // (2 * OSR)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
@@ -187,21 +191,21 @@ def harmonic_figures(stream, period, frequency, orders=(2, 3, 4, 5)):
     if not 1 <= centre <= band:
         raise RecordError(f"{frequency:g} Hz is bin {centre}, outside bins 1 to {band}")
 
-    def bins(middle):
+    def bins(middle, half_width):
         mask = np.zeros(len(power), dtype=bool)
-        mask[max(1, middle - SIGNAL_HALF_WIDTH):middle + SIGNAL_HALF_WIDTH + 1] = True
+        mask[max(1, middle - half_width):middle + half_width + 1] = True
         return mask
 
     in_band = np.zeros(len(power), dtype=bool)
     in_band[1:band + 1] = True
-    signal = bins(centre)
+    signal = bins(centre, SIGNAL_HALF_WIDTH)
     carrier = float(np.sum(power[signal]))
     figures = {}
     harmonics = np.zeros(len(power), dtype=bool)
     for order in orders:
         if order * centre > band:
             continue
-        mask = bins(order * centre) & in_band & ~signal
+        mask = bins(order * centre, HARMONIC_HALF_WIDTH) & in_band & ~signal
         harmonics |= mask
         figures[f"hd{order}_dbc"] = 10 * np.log10(max(float(np.sum(power[mask])), 1e-30) / carrier)
     noise = float(np.sum(power[in_band & ~signal]))
@@ -261,6 +265,7 @@ def main(arguments=None):
     spectrum.add_argument("--cycles", type=int, default=SNDR_CYCLES)
     spectrum.add_argument("--frequency", type=float, required=True, help="input frequency in Hz")
     spectrum.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
+    spectrum.add_argument("--orders", default="2,3,4,5", help="harmonics to take out, comma-separated")
 
     overload = commands.add_parser("overload", help="detection and recovery around an input beyond full scale")
     overload.add_argument("file")
@@ -284,7 +289,8 @@ def main(arguments=None):
             raise RecordError("--burst counts from 1")
         stream = valid_stream(bits, valids, options.cycles, options.burst)
         if options.command == "spectrum":
-            for name, figure in harmonic_figures(stream, period, options.frequency).items():
+            orders = [int(order) for order in options.orders.split(",")]
+            for name, figure in harmonic_figures(stream, period, options.frequency, orders).items():
                 print(f"{name} = {figure:.6g}")
             return 0
         if options.command == "mean":

@@ -43,7 +43,7 @@ def main():
     axes.axhline(-0.707, color="0.3", linewidth=0.5, linestyle=":")
     axes.set_xlabel("cycle after valid")
     axes.set_ylabel("FS")
-    axes.set_title(f"Curwake bitstream, {options.netlist}, tt, sine bench, -3 dBFS input")
+    axes.set_title(f"Curwake bitstream, tt, sine bench, -3 dBFS input\n{options.netlist}", fontsize=9)
     axes.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "bitstream.png", dpi=100)
@@ -59,7 +59,8 @@ def main():
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dB relative to the tone")
     axes.set_ylim(-140, 5)
-    axes.set_title(f"Curwake spectrum, {options.netlist}, tt, 4096 cycles, SNDR {sndr:.1f} dB in 20 kHz")
+    # two lines, because the netlist's description is long
+    axes.set_title(f"Curwake spectrum, tt, 4096 cycles, SNDR {sndr:.1f} dB in 20 kHz\n{options.netlist}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=100)
     print(f"sndr_db = {sndr:.2f}")

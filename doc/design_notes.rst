@@ -1009,3 +1009,114 @@ CPU minutes of each bench in the whole ``.ci/run`` of commit d90a772 in a fresh 
 The whole run is about 410 CPU minutes, and the ``.ci/run`` took 61.4 minutes of wall time (3682 s), with the faults of ``curwake`` at about 3.5 minutes.
 Both ``sine`` runs, at reltol 2e-3, started first and took about 41 minutes each on the loaded machine, so the longest single run stays under 50 minutes.
 The low-source row sits in ``signoff/curwake_own.limits.toml`` because signoff starts the rows of limits files first, and from ``signoff/curwake.toml`` its run would have started only after every locked row's, about 30 minutes in.
+
+In-band error at -3 dBFS
+------------------------
+
+The whole run of d90a772 read 61.7 dB at tt in the ``sine`` bench, and ``signoff sim`` runs of cd41217 read 60.4 dB at ss_cold and 62.2 dB at ff_hot, each limited by the third harmonic at -61.6 to -63.4 dBc (every block extracted, estimated top-level wiring, noiseless transient).
+To rank the mechanisms, one-off ``sine_short`` runs at tt (2048 cycles, -3 dBFS at 3.75 kHz, 2 pF per pin) removed one at a time on copies of commit 20e738d.
+The short record has 16 in-band bins, so the ranking goes by the third harmonic, taken over the window's main lobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the extracted loop
+     - HD3
+     - SNR without harmonics
+     - SNDR
+   * - none
+     - -65.7 dBc
+     - 64.5 dB
+     - 62.0 dB
+   * - every block as its schematic
+     - -66.2 dBc
+     - 71.4 dB
+     - 64.9 dB
+   * - integrator 1 as its schematic
+     - -65.6 dBc
+     - 66.4 dB
+     - 62.9 dB
+   * - integrator 2 as its schematic
+     - -64.4 dBc
+     - 66.2 dB
+     - 62.2 dB
+   * - comparator as its schematic (its kickback without the drawn coupling)
+     - -65.2 dBc
+     - 74.0 dB
+     - 64.6 dB
+   * - retiming flip-flop as its schematic (q and qb skew and edges)
+     - -63.8 dBc
+     - 65.5 dB
+     - 61.5 dB
+   * - DAC cells as their schematic (DAC2 and DAC0 pulses)
+     - -65.8 dBc
+     - 73.4 dB
+     - 65.0 dB
+   * - input capacitor as its schematic
+     - -66.4 dBc
+     - 63.5 dB
+     - 61.7 dB
+   * - no top-level wiring
+     - -66.5 dBc
+     - 70.3 dB
+     - 64.9 dB
+   * - no q and qb wiring
+     - -63.2 dBc
+     - 67.1 dB
+     - 61.7 dB
+   * - input chopper parked after release (no edges against the pins' and wells' charge)
+     - -68.2 dBc
+     - 66.3 dB
+     - 64.1 dB
+   * - integrator 1's transconductor as an ideal weak-inversion pair (tanh, n Vt 34.9 mV), schematic
+     - -65.8 dBc
+     - 72.7 dB
+     - 64.9 dB
+   * - the same transconductor made linear at the same gm, schematic
+     - -70.0 dBc
+     - 65.3 dB
+     - 64.0 dB
+
+No drawn block and no wire moves the harmonic by more than about 2 dB, which is what the noiseless loop moves by when anything in it changes, so the layout is not the cause.
+The input chopper's edges are worth about 2.5 dB and the transconductor's compression about 4 dB.
+The ideal pair reproduces the transistor pair, and the linear one at the same gm removes most of the harmonic that the loop adds to its own.
+
+The quantizer sets the rest.
+The loop of ``model/synthesis.py`` with ideal blocks, integrated by ``model/loop.py`` without noise, reads 67.3 to 70.6 dB and -69.9 to -74.8 dBc over twelve phases of the same 4096-cycle record (median 67.7 dB and -72.2 dBc), and at -1 dBFS its third harmonic is -61.2 dBc.
+With the blocks of tt (``model`` bench, extracted integrator 1) it reads a median of 66.2 dB and -69.1 dBc, and with each block figure set ideal in turn the harmonic moves most with k1 (-73.8 dBc at 1.33 times the measured k1, the synthesis' value) and integrator 2's input pole (-76.7 dBc without it).
+A noiseless record depends on its phase by about 6 dB of harmonic in the model, so every single transistor record is a rough figure.
+
+The budget at -3 dBFS, in dB against the signal, from these runs and the model at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - level
+     - from
+   * - quantization noise
+     - -73.4 dB
+     - ideal loop, median of twelve phases (model)
+   * - the quantizer's own third harmonic
+     - -72.2 dBc
+     - ideal loop (model)
+   * - thermal noise
+     - -69.7 dB
+     - ``model`` bench blocks at tt, with and without thermal noise (model, .noise estimate)
+   * - flicker noise
+     - under -80 dB
+     - the same with flicker alone (model, .noise estimate)
+   * - transconductor compression, third harmonic
+     - about -68 dBc
+     - linear against tanh transconductor (transistors, short record)
+   * - input chopper edges, third harmonic
+     - about -69 dBc
+     - chopper parked (transistors, short record)
+   * - low k1 and integrator 2's input pole, third harmonic
+     - about -72 dBc
+     - tt blocks against ideal (model)
+   * - drawn blocks and wiring
+     - within the record's scatter
+     - schematic against extracted (transistors, short record)
+
+The harmonic terms add with their phases, so the shares are approximate.

@@ -1120,3 +1120,32 @@ The budget at -3 dBFS, in dB against the signal, from these runs and the model a
      - schematic against extracted (transistors, short record)
 
 The harmonic terms add with their phases, so the shares are approximate.
+
+DAC1 behind the mirrors
+-----------------------
+
+With DAC1 ahead of the input chopper the pins carry u - v, so each well swings with DAC1's square wave.
+Moving DAC1 behind the mirrors leaves the pins the input alone.
+Before any drawing, two one-off ``sine_short`` runs at tt on copies of 20e738d (integrator 1 as its schematic without its DAC1 devices) stood ideal sources in for the moved DAC, with the pins still drawing DAC1's common mode so that the mirrors kept their operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC1 as ideal sources
+     - HD3
+     - SNDR
+   * - at the mirror outputs yp and yn, its polarity from q and chop
+     - -52.5 dBc
+     - 52.2 dB
+   * - at the capacitor plates, its polarity from q alone
+     - -52.9 dBc
+     - 52.6 dB
+   * - ahead of the input chopper, as built (integrator 1 schematic)
+     - -65.6 dBc
+     - 62.9 dB
+
+Both placements raise the third harmonic by 13 dB.
+With DAC1 at the pins the loop forces the mirror's output, not its input, to follow the stream, so the mirror's curve acts on input and feedback alike and cancels to first order.
+Behind the mirrors the curve acts on the input alone, and the wells' DC curve (``model`` bench, a cubic term of about 5% of the linear one over ±1 FS at tt) shows directly.
+The mirror's ratio error would also become a gain error between input and feedback.
+DAC1 stays ahead of the input chopper.

@@ -1146,6 +1146,6 @@ Before any drawing, two one-off ``sine_short`` runs at tt on copies of 20e738d (
 
 Both placements raise the third harmonic by 13 dB.
 With DAC1 at the pins the loop forces the mirror's output, not its input, to follow the stream, so the mirror's curve acts on input and feedback alike and cancels to first order.
-Behind the mirrors the curve acts on the input alone, and the wells' DC curve (``model`` bench, a cubic term of about 5% of the linear one over ±1 FS at tt) shows directly.
+Behind the mirrors the curve acts on the input alone, and the wells' DC curve shows directly (the ``model`` bench's sweep at tt gives the pins' differential voltage a cubic term of about 1% of the linear one at full scale, about -58 dBc at -3 dBFS before any dynamics).
 The mirror's ratio error would also become a gain error between input and feedback.
 DAC1 stays ahead of the input chopper.

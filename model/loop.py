@@ -12,23 +12,24 @@ with the comparator decision v = +-1 the loop of model/synthesis.py reads
     y      = x2 - g2 k0 dac0 v - offset      comparator input
 
 n is the input-referred noise of integrator 1 and m the flicker of DAC1's tails, which
-DAC1 steers with v. A DAC1 transition can leave a charge at the pins of
-dac1_edge + dac1_edge_slope p. The comparator decides v from y at each rising clock edge, and the
+DAC1 steers with v. The comparator decides v from y at each rising clock edge, and the
 retiming flip-flop applies it delay after that edge. The input chopper swaps the pins
 between the mirror's wells at the same moment, and because the wells hold a share s of
-the input node's capacitance, p becomes (1 - 2 s) p there.
+the input node's capacitance, p becomes (1 - 2 s) p there. Where v changes, DAC1 can
+also leave a charge of dac1_edge + dac1_edge_slope p at the pins.
 
 p is the pins' differential voltage over the wells' resistance at the loop's balance
 point, so it is a current in FS, and g(p) is the current that the wells take from the
 pins at that voltage. Each pin carries the common-mode level c of the same unit, and
 each well takes the current h of its own voltage from its pin,
 
-    w1, w2 = c + p / 2, c - p / 2            the two pins, in the unit of p
-    h(w)   = w + a2 w^2 + a3 w^3 + a4 w^4 + a5 w^5
-    g(p)   = h(w1) - h(w2)
-    dc/dt  = -(h(w1) + h(w2)) / (2 kc tau)   kc: common-mode over differential capacitance
+    ep, en = c + p / 2, c - p / 2            the two pins, in the unit of p
+    h(e)   = e + a2 e^2 + a3 e^3 + a4 e^4 + a5 e^5
+    g(p)   = h(ep) - h(en)
+    dc/dt  = -(h(ep) + h(en)) / (2 kc tau)   kc: common-mode over differential capacitance
 
-which is the wells' DC curve, fitted to a sweep of the pin current at the balance point.
+which is the wells' DC curve, fitted to a sweep of the pin current at the balance point
+(a2 to a5 are well_square, well_cube, well_fourth and well_fifth).
 The mirror copies the well's current whatever its voltage, so the curve costs nothing in
 the steady state, but the charge that the pins and wells exchange at each chopper edge
 goes with the voltage, and that voltage is not linear in the current. With every ak at

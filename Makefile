@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout flow tests test signoff plots sines overload crossings model-records dac junction clean
+.PHONY: all rtl layout flow tests test signoff plots sines overload crossings model-records noise-records noise-table dac junction clean
 
 all: plots
 
@@ -74,6 +74,39 @@ model-records: rtl layout
 	done; \
 	$(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/model_$(corner)) \
 	    --text build/records/model_records.txt --plots doc || status=1; \
+	exit $$status
+
+# the sine bench with integrator 1's noise at three seeds at tt and one seed at the extreme
+# corners, once, outside CI
+NOISE_SEEDS := 1 2 3
+
+noise-records: rtl layout
+	mkdir -p build/records
+	@status=0; for seed in $(NOISE_SEEDS); do \
+	    signoff sim signoff/curwake.toml sine_noise --corner tt --at noise_seed=$$seed \
+	        --out build/records/noise_tt_$$seed > build/records/noise_tt_$$seed.txt 2>&1 || status=1; \
+	    grep -E '^(row|sine_noise )' build/records/noise_tt_$$seed.txt; \
+	done; \
+	signoff sim signoff/curwake.toml sine_noise --corner ss_cold,ff_hot -j 2 \
+	    --out build/records/noise_corners > build/records/noise_corners.txt 2>&1 || status=1; \
+	grep -E '^(row|sine_noise )' build/records/noise_corners.txt; \
+	exit $$status
+
+# integrator 1's noise by device from .noise on the schematic, which keeps the device names
+NOISE_TABLE_CORNERS := tt ss_cold
+
+noise-table: rtl
+	mkdir -p build/records
+	@status=0; echo "From signoff sim int1_noise --schematic on commit $$(git rev-parse --short HEAD)" \
+	    > build/records/noise_table.txt; \
+	for corner in $(NOISE_TABLE_CORNERS); do \
+	    signoff sim signoff/curwake.toml int1_noise --corner $$corner --schematic --samples 0 \
+	        --out build/records/noise_table_$$corner > build/records/noise_table_$$corner.txt 2>&1 || status=1; \
+	    echo >> build/records/noise_table.txt; \
+	    cat build/records/noise_table_$$corner/spec/int1_noise/$$corner/noise_table.txt \
+	        >> build/records/noise_table.txt || status=1; \
+	done; \
+	cat build/records/noise_table.txt; \
 	exit $$status
 
 dac:

@@ -527,8 +527,11 @@ def integrator(work):
     bin_frequency, power = density(noise_samples, SAMPLE)
     keep = (bin_frequency >= CHECK_BAND[0]) & (bin_frequency <= CHECK_BAND[1])
     expected = expected_density(bin_frequency[keep], sizes, gains, period)
-    ratio_db = 10 * math.log10(float(np.sum(power[keep])) / float(np.sum(expected)))
-    bins_used = int(np.count_nonzero(keep))
+    # every bin weighs the same, so that the few low bins, where the density is highest, do
+    # not set the figure alone; each bin's ratio has a standard deviation of one
+    ratios = power[keep] / expected
+    ratio_db = 10 * math.log10(float(np.mean(ratios)))
+    bins_used = len(ratios)
 
     with open(work / "int1_chopped_bins.txt", "w") as out:
         out.write("# frequency_hz measured_a2_per_hz expected_a2_per_hz\n")
@@ -541,6 +544,7 @@ def integrator(work):
     print(f"density_ratio_db = {ratio_db:.3f}")
     print(f"density_error_db = {abs(ratio_db):.3f}")
     print(f"scatter_db = {10 * math.log10(1 + 1 / math.sqrt(bins_used)):.3f}")
+    print(f"bin_scatter_db = {10 * math.log10(1 + float(np.std(ratios)) / math.sqrt(bins_used)):.3f}")
     for point in sorted(gains):
         print(f"gain_{point} = {float(np.median(gains[point]['gain'])):.4g}")
     slope = flicker_slope(sizes, points, seed, CHOP_DELAY, RECORD_END)

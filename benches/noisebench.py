@@ -383,7 +383,8 @@ SAMPLE = TCLK / 8
 # up to a quarter of the chopper frequency, where the tone gains are still smooth
 CHECK_BAND = (5e3, 300e3)
 TONE_AMPLITUDE = 2e-9
-FLICKER_FIT = (5e3, 80e3)
+FLICKER_FIT = (1e3, 80e3)
+FLICKER_SPAN = 20e-3
 # the chopper's edges end 1 ns after the clock's, and the output chopper's phases follow a
 # gate or two later; a source step that falls on a pulse corner to within rounding stops the solver
 CHOP_DELAY = TCLK + 2.5e-9
@@ -547,7 +548,9 @@ def integrator(work):
     print(f"bin_scatter_db = {10 * math.log10(1 + float(np.std(ratios)) / math.sqrt(bins_used)):.3f}")
     for point in sorted(gains):
         print(f"gain_{point} = {float(np.median(gains[point]['gain'])):.4g}")
-    slope = flicker_slope(sizes, points, seed, CHOP_DELAY, RECORD_END)
+    # the record is too short to show the flicker's slope, so it is taken from a longer
+    # sequence of the same sources
+    slope = flicker_slope(sizes, points, seed, CHOP_DELAY, FLICKER_SPAN)
     print(f"dac1_flicker_slope_db = {slope:.2f}")
 
 

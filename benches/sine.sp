@@ -3,10 +3,12 @@ Curwake sine bench, -3 dBFS at bin 7 of 4096, noiseless transient
 
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 
-* -3 dBFS is 0.707 of full scale, so 0.354 iref on the floating source
+* -3 dBFS is 0.707 of full scale, so 0.354 iref on the floating source; level is half
+* the amplitude in FS, for records at other amplitudes
 * bin 7 of 4096 cycles at 2.56 MHz is 4.375 kHz, and its harmonics stay in band
+.param level = 0.35355
 Vwave wave 0 sin(0 1 4375)
-Bsig inn inp i = 0.35355*i(Vimeter)*v(wave)
+Bsig inn inp i = level*i(Vimeter)*v(wave)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
 Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 

@@ -1149,3 +1149,89 @@ With DAC1 at the pins the loop forces the mirror's output, not its input, to fol
 Behind the mirrors the curve acts on the input alone, and the wells' DC curve shows directly (the ``model`` bench's sweep at tt gives the pins' differential voltage a cubic term of about 1% of the linear one at full scale, about -58 dBc at -3 dBFS before any dynamics).
 The mirror's ratio error would also become a gain error between input and feedback.
 DAC1 stays ahead of the input chopper.
+
+Noise of the transistor loop
+----------------------------
+
+ngspice's devices are silent in transient, and .noise sees both choppers of integrator 1 parked, so for every device between the choppers its baseband density is wrong (their flicker leaves the band in the running loop, and their white noise folds down from the chopper's harmonics through the wells' pole).
+The ``sine_noise`` bench carries integrator 1's own noise into the loop.
+At the start of the run ``benches/noisebench.py`` runs ``benches/int1_noise.sp`` (.noise of integrator 1 with DAC1 and every load, on the run's own cells and corner), groups the devices by the nodes where their drain current enters (xp, xn, sxp, sxn, mp, mn, yp, yn, scp, scn, ts, the pins for DAC1's tails), and writes a table of seeded samples that XSPICE ``filesource`` sources play as held steps of a quarter clock period, aligned to the chopper edges.
+The devices between the choppers get white noise alone, and DAC1's tails and the output transconductor get white and flicker noise, the flicker as a sum of equal held parts whose steps double from 1.56 us to the record length (-10.2 to -10.9 dB per decade from 1 to 80 kHz).
+DAC1's tail noise enters at the pin that q or qb selects.
+
+Three ways of seeding failed first: ``.option seed`` in the deck is overridden by the header's, ``setseed`` is refused by signoff because a deck simulates one sample, and ``trrandom`` steps that land on a pulse corner stop the run with a time step too small.
+The seed is the deck parameter ``noise_seed``, so the table repeats exactly for one seed and differs for another.
+
+The ``int1_chopped`` bench checks the sources.
+It runs integrator 1 chopped, with every load and a servo, once with the sources and once with a comb of tones at each injection point (multiplied by the chopper's sign between the choppers), and compares the measured output density with each source's density times its measured gain, over 60 bins of 5 kHz from 5 to 300 kHz (a 200 us record holds three bins under 20 kHz).
+At tt it read -0.36 dB at seed 1 and +0.38 dB at seed 2, with 0.44 and 0.58 dB of scatter between bins, against the 1 dB of ``injected_noise_density`` (``signoff sim`` runs on the branch that built it, 3.2 to 4.2 CPU minutes each).
+
+The first noisy record, on the three-unit transconductor before the change of "Integrator 1 transconductor", read 59.4 dB at tt (seed 1, HD3 -64.5 dBc, SNR without harmonics 65.3 dB, 42.3 CPU minutes), against the 60 dB of ``transistor_sndr_noise``.
+Noise sources are left out where they carry only common mode (the sense pair and its mirror, the replica bias), in the bias generator's lines, the chopper switches, integrator 2, DAC2, DAC0 and the comparator.
+
+Thermal noise of integrator 1
+-----------------------------
+
+The input-referred white noise of integrator 1 is 2.77 pA/sqrt(Hz) at tt and 2.78 at ss_cold (``int1_noise`` with ``--schematic``, root-sum-square of each device's median density from 1 to 100 kHz), against the 1.5 pA/sqrt(Hz) that a 64 dB loop needs.
+By device, the white densities at tt are, largest first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - between the choppers
+     - each, pA/sqrt(Hz)
+     - share of the power
+   * - common-mode correction sinks Mcp2-4, Mcn2-4
+     - yes
+     - 0.886
+     - 62%
+   * - mirror outputs M2p, M2n
+     - yes
+     - 0.78
+     - 16%
+   * - well sinks Mxp2-4, Mxn2-4
+     - yes
+     - 0.375
+     - 11%
+   * - input devices M1pa, M1pb, M1na, M1nb
+     - yes
+     - 0.33
+     - 6%
+   * - DAC1 tails Mdu1-3
+     - no
+     - 0.374
+     - 5%
+   * - output transconductor Mtp, Mtn
+     - no
+     - 0.13
+     - under 1%
+
+``make noise-table`` writes the whole table at 1 and 10 kHz for tt and ss_cold.
+The correction sinks and mirror outputs sit at the mirror outputs, where the 1:0.5 mirror refers them to the input times two.
+Three schematic attempts were made (``signoff sim`` of ``int1_noise``, ``integrator`` and ``stability`` with ``--schematic`` on copies of ce8b866), each judged also by the figure of merit SNDR + 10 log10(20 kHz / P), 152.6 dB with 61.7 dB and 16.1 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - white noise at tt
+     - rows
+     - figure of merit
+   * - correction mirror and sinks at l = 4, same current
+     - 2.63 pA/sqrt(Hz)
+     - margin 53.8 to 57.9 deg
+     - 152.6 dB
+   * - sinks at w = 1, l = 16, grounded plates of 3.9 pF, one C1 unit less
+     - 2.23 pA/sqrt(Hz)
+     - gain 36.4 dB at ss_cold, margin 51.3 to 59.5 deg
+     - 152.6 dB
+   * - a 1:1 mirror on the second, with twice the correction current and 11 C1 units
+     - 1.83 pA/sqrt(Hz)
+     - margin 41.8 deg at ff_hot and 44.4 deg at tt, against 45
+     - 152.1 dB (2 uA more)
+
+A longer sink hardly leaves moderate inversion, because the threshold falls with length, and a sink in strong inversion runs in triode under the shared cascode (scp at 0.11 V), which still lowers its noise but costs output resistance.
+Long sinks load the correction mirror's gate, whose pole then takes the common-mode margin, and twice the correction current doubles the common-mode loop's gm.
+The input side alone, well sinks, DAC1's tails and the input devices, is 1.30 pA/sqrt(Hz), so 1.5 pA/sqrt(Hz) needs degenerated well sinks and a quieter DAC1 unit as well as a mirror ratio above 1:1, with the C1 area and power that brings.
+The row stays in ``signoff/pending`` with its best figure, 1.83 pA/sqrt(Hz) (schematic, margin missed), or 2.23 pA/sqrt(Hz) with every row met, and no attempt was drawn.

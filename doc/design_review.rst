@@ -240,3 +240,53 @@ The fourth review read the landed design with integrator 1, the comparator and t
      - minor
      - doc/datasheet.py writes a table of the specification's rows into the README from the same run as the datasheet.
      - README, doc/datasheet.py.
+
+Fifth review
+------------
+
+The fifth review ran the sine bench of the landed design (every block drawn and extracted) at each corner, at two amplitudes and at three source capacitances, split the harmonics from the rest of the in-band error, and compared the model with the transistors on the same record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R5.1
+     - The SNDR row is met by the model alone, and .noise sees the choppers parked, so no transistor run carries the circuit's own noise. Added in power, the model's noise and the extracted loop's error gave about 59.8 dB at tt.
+     - serious
+     - Seeded sources sized from .noise at the same corner inject each large contributor of integrator 1 where it sits, white alone between the choppers and white and flicker outside them, and a chopped transient of integrator 1 checks their density (design note "Noise of the transistor loop").
+     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``), ``int1_chopped`` bench (``injected_noise_density``), ``make noise-records`` at three seeds and the extreme corners, ``tests/test_noisebench.py``.
+   * - R5.2
+     - The third harmonic sets the extracted loop's SNDR, the layout raised it by about 5 dB, and its cause was not known.
+     - serious
+     - Runs with one mechanism removed at a time rank the causes: no drawn block or wire moves the harmonic beyond the record's scatter, the transconductor's compression and the input chopper's edges are each worth a few dB, and the quantizer itself gives -72 dBc at -3 dBFS (design note "In-band error at -3 dBFS").
+     - ``sine_short`` bench runs of the design note, ``model/stream.py`` harmonic figures (``tests/test_stream.py``).
+   * - R5.3
+     - The noiseless extracted loop reads under 64 dB at tt and ss_cold, short of 66 dB at tt and 64 dB at the extreme corners with HD3 at or under -72 dBc.
+     - serious
+     - DAC1 behind the mirrors was tried with ideal sources and raised the harmonic by 13 dB. Integrator 1's transconductor tail went from three to four units, which brings k1 to the synthesis' value and eases the compression, and five units with eight C1 units were tried (design note "Integrator 1 transconductor"). The figures stay short of the targets and are listed in ``signoff/pending``.
+     - ``sine`` bench at every corner (``make sines``) and at tt with 2 pF and 0.1 pF (``transistor_sndr``, ``transistor_sndr_low_source``).
+   * - R5.4
+     - Integrator 1's thermal noise of 2.4 pA/sqrt(Hz) limits the loop near 64 dB.
+     - moderate
+     - A table by device from .noise (``make noise-table``) and three recorded attempts at the correction sinks and the mirror ratio, the best at 1.83 pA/sqrt(Hz) with its common-mode margin missed (design note "Thermal noise of integrator 1"). The 1.5 pA/sqrt(Hz) target is listed in ``signoff/pending``.
+     - ``int1_noise`` bench, ``make noise-table``.
+   * - R5.5
+     - The model's input node is linear, so the model does not track the transistors' harmonic.
+     - moderate
+     - The model carries the wells' DC curve from a sweep in the ``model`` bench and integrator 1's transconductor compression, and ``model/compare.py`` runs it on the sine bench's window. Where it misses by more than 1 dB the design notes say why (design note "Loop model against the transistors").
+     - ``model`` and ``agree`` benches (``sndr``, ``model_agreement``), ``tests/test_wells.py``.
+   * - R5.6
+     - The README's extreme-corner figures came from older commits, and the spectrum plot's title was cut off.
+     - minor
+     - Sines at -6 and -1 dBFS at tt and ``make sines`` were run on the final design, and the plot's title takes two lines.
+     - README "Extreme corners and crossings", doc/plots.py.
+   * - R5.7
+     - The whole run took 410 CPU minutes on 8 cores, and on 2 cores no run of that size fits CI's 120 minutes.
+     - moderate
+     - The noisy sine was costed before it was added, and the dc bench was judged at a looser tolerance on a finer figure, the stream mean corrected by integrator 1's state at the window's ends (design note "Run time").
+     - CPU table in doc/design_notes.rst, ``mean_fine_pos`` and ``mean_fine_neg`` of the ``dc`` bench.

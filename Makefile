@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout flow tests test signoff plots sines overload crossings model-records noise-records noise-table dac junction clean
+.PHONY: all rtl layout flow tests test signoff plots sines sine-levels overload crossings model-records noise-records noise-table dac junction clean
 
 all: plots
 
@@ -38,9 +38,16 @@ plots: rtl
 # the sine bench at the extreme corners, once, outside CI
 sines: rtl layout
 	mkdir -p build/records
-	signoff sim signoff/curwake.toml sine --corner ss_cold,ff_hot -j 2 --out build/records/sines \
+	signoff sim signoff/curwake.toml sine --corner ss_cold,ff_hot --at cpin=2p -j 2 --out build/records/sines \
 	    > build/records/sines.txt 2>&1
 	grep -E '^(row|sine )' build/records/sines.txt
+
+# the sine bench at tt at -6 and -1 dBFS, once, outside CI
+sine-levels: rtl layout
+	mkdir -p build/records
+	signoff sim signoff/curwake.toml sine --corner tt --at level=0.25059,0.44557 --at cpin=2p \
+	    -j 2 --out build/records/sine_levels > build/records/sine_levels.txt 2>&1
+	grep -E '^(row|sine )' build/records/sine_levels.txt
 
 # the overload bench at the extreme corners, once, outside CI
 overload: rtl layout
@@ -78,18 +85,15 @@ model-records: rtl layout
 
 # the sine bench with integrator 1's noise at three seeds at tt and one seed at the extreme
 # corners, once, outside CI
-NOISE_SEEDS := 1 2 3
-
 noise-records: rtl layout
 	mkdir -p build/records
-	@status=0; for seed in $(NOISE_SEEDS); do \
-	    signoff sim signoff/curwake.toml sine_noise --corner tt --at noise_seed=$$seed \
-	        --out build/records/noise_tt_$$seed > build/records/noise_tt_$$seed.txt 2>&1 || status=1; \
-	    grep -E '^(row|sine_noise )' build/records/noise_tt_$$seed.txt; \
-	done; \
+	@status=0; \
+	signoff sim signoff/curwake.toml sine_noise --corner tt --at noise_seed=1,2,3 -j 3 \
+	    --out build/records/noise_tt > build/records/noise_tt.txt 2>&1 & seeds=$$!; \
 	signoff sim signoff/curwake.toml sine_noise --corner ss_cold,ff_hot -j 2 \
-	    --out build/records/noise_corners > build/records/noise_corners.txt 2>&1 || status=1; \
-	grep -E '^(row|sine_noise )' build/records/noise_corners.txt; \
+	    --out build/records/noise_corners > build/records/noise_corners.txt 2>&1 & corners=$$!; \
+	wait $$seeds || status=1; wait $$corners || status=1; \
+	grep -E '^(row|sine_noise )' build/records/noise_tt.txt build/records/noise_corners.txt; \
 	exit $$status
 
 # integrator 1's noise by device from .noise on the schematic, which keeps the device names

@@ -14,9 +14,10 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 125u {vddl} 125.001u 0 130u 0 130.001u {vddl
 .control
 set num_threads=1
 option klu
-save v(clk) v(bit) v(valid) v(vdda) i(Vdda)
+save v(clk) v(bit) v(valid) v(vdda) i(Vdda) v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)
 tran 20n 252u
 wrdata stream.txt v(clk) v(bit) v(valid)
+wrdata charge.txt v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)
 let pdda = -i(Vdda)*v(vdda)
 meas tran pavg avg pdda from=20u to=110u
 let power = pavg*1e6

@@ -10,6 +10,31 @@ OSR = 64
 MEAN_CYCLES = 256
 SNDR_CYCLES = 4096
 SIGNAL_HALF_WIDTH = 2
+SAMPLE_LEAD = 0.02
+
+# integrator 1's input node: each pin carries the source's capacitance (the bench's cpin) and
+# the wells with their wiring, and the input capacitor (two 16 um MIM units) joins the pins
+SOURCE_CAPACITANCE = 2e-12
+PIN_TO_GROUND = 0.18e-12
+INPUT_CAP_UNITS = 2
+INPUT_CAP_SIDE_UM = 16.0
+INPUT_CAP_WIRING = 49.5e-15
+
+# integrator 1's plates: six 28 um units between them and one 20 um unit from each to ground
+FLOATING_UNITS = 6
+FLOATING_SIDE_UM = 28.0
+GROUNDED_SIDE_UM = 20.0
+FULL_SCALE = 1e-6
+
+# the plates take about 0.31 of the differential charge that leaves the pins, not the mirror's
+# 0.5, because the wells draw part of the pin current without mirroring it; the share is fitted
+# to dc bench records, where it makes the figure smooth across the window's start
+PLATE_SHARE = 0.31
+
+# cap_mim_m3_1 area (F/um2) and perimeter (F/um) capacitance at the kit's cap settings, and the
+# shrink of each drawn side (m3_dw); the tolerance on m3 width is left out, at most 0.5% of C
+MIM = {"typ": (2.00e-15, 0.19e-15), "high": (2.231e-15, 0.35e-15), "low": (1.778e-15, 0.03e-15)}
+MIM_SHRINK_UM = 0.025
 
 
 class RecordError(ValueError):
@@ -105,7 +130,7 @@ def sample_times(time, clk):
     period = float(np.median(np.diff(edges)))
 
     # sample 2% of a period ahead of the edge, before anything that the edge moves
-    moments = edges - 0.02 * period
+    moments = edges - SAMPLE_LEAD * period
     return moments[moments > time[0]], period
 
 
@@ -118,8 +143,8 @@ def sample_cycles(time, clk, bit, valid):
     return bits, valids, period
 
 
-def valid_stream(bits, valids, cycles, burst=1):
-    """the given number of cycles as +1 and -1, from the first valid cycle of a burst"""
+def window_first(valids, cycles, burst=1):
+    """index of the first valid cycle of a burst that stays valid for the given cycles"""
     rises = np.nonzero(valids & ~np.concatenate([[False], valids[:-1]]))[0]
     if len(rises) < burst:
         raise RecordError(f"valid rises {len(rises)} times, burst {burst} asked for")
@@ -132,7 +157,13 @@ def valid_stream(bits, valids, cycles, burst=1):
         raise RecordError(f"{count} valid cycles after valid rose, {cycles} needed (valid rose at cycle {first} of "
                           f"{len(valids)} recorded, {lows} cycles low in the window"
                           + (f" from cycle {first + falls[0]} on)" if falls else ")"))
-    return 2.0 * bits[window] - 1.0
+    return first
+
+
+def valid_stream(bits, valids, cycles, burst=1):
+    """the given number of cycles as +1 and -1, from the first valid cycle of a burst"""
+    first = window_first(valids, cycles, burst)
+    return 2.0 * bits[first:first + cycles] - 1.0
 
 
 def stream_mean(stream):
@@ -141,6 +172,63 @@ def stream_mean(stream):
 
 def mean_error(stream, target):
     return abs(stream_mean(stream) - target)
+
+
+def mim_capacitance(side_um, setting):
+    if setting not in MIM:
+        raise RecordError(f"cap setting {setting!r} is not one of {', '.join(MIM)}")
+    area, perimeter = MIM[setting]
+    side = side_um - MIM_SHRINK_UM
+    return area * side * side + perimeter * 4 * side
+
+
+def pin_capacitance(setting="typ", source=SOURCE_CAPACITANCE):
+    """capacitance that differential current into the pins charges, as inp - inn"""
+    between = INPUT_CAP_UNITS * mim_capacitance(INPUT_CAP_SIDE_UM, setting) + INPUT_CAP_WIRING
+    return source + PIN_TO_GROUND + 2 * between
+
+
+def plate_capacitance(setting="typ"):
+    """capacitance that differential current into the plates charges, as zp - zn"""
+    floating = FLOATING_UNITS * mim_capacitance(FLOATING_SIDE_UM, setting)
+    return 2 * floating + mim_capacitance(GROUNDED_SIDE_UM, setting)
+
+
+def held_cycles(pins, plates, period, setting="typ", source=SOURCE_CAPACITANCE):
+    """full-scale cycles of input error held on the pins and on the plates, from their differential
+    voltages; input above the feedback raises inp over inn and, once mirrored, pulls zp below zn"""
+    charge = FULL_SCALE * period
+    return pins * pin_capacitance(setting, source) / charge - plates * plate_capacitance(setting) / (PLATE_SHARE * charge)
+
+
+def fine_mean(stream, held_start, held_end):
+    """stream mean corrected by the input error that the window leaves held in integrator 1,
+    which the bits have not yet shown"""
+    return stream_mean(stream) + (held_end - held_start) / len(stream)
+
+
+def window_ends(record, moments, period, first, cycles):
+    """each recorded vector at the falling clock edges that open and close the window, just
+    before the DACs and the choppers move"""
+    if first + cycles >= len(moments):
+        raise RecordError(f"the record ends before the falling edge that closes the window at cycle {first + cycles}")
+    time, *vectors = record
+    ends = moments[[first, first + cycles]] + (SAMPLE_LEAD - 0.5) * period
+    if ends[0] < time[0] or ends[1] > time[-1]:
+        raise RecordError(f"the nodes are recorded from {time[0]:g} s to {time[-1]:g} s, "
+                          f"not over the window from {ends[0]:g} s to {ends[1]:g} s")
+    return [np.interp(ends, time, vector) for vector in vectors]
+
+
+def spice_value(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = text.strip().lower()
+    try:
+        if text and text[-1] in scales:
+            return float(text[:-1]) * scales[text[-1]]
+        return float(text)
+    except ValueError as error:
+        raise RecordError(f"{text!r} is not a capacitance") from error
 
 
 def sndr_db(stream, period, frequency=None):
@@ -249,6 +337,17 @@ def main(arguments=None):
     mean.add_argument("--name", default="mean_error")
     mean.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
 
+    fine = commands.add_parser("fine", help="stream mean corrected by the error held in integrator 1 at the window's ends")
+    fine.add_argument("file")
+    fine.add_argument("held", help="wrdata record of v(inp) v(inn) v(xdut.z1p) v(xdut.z1n) from the same run")
+    fine.add_argument("--cycles", type=int, default=MEAN_CYCLES)
+    fine.add_argument("--name", default="mean_fine")
+    fine.add_argument("--burst", type=int, default=1, help="count from the nth rise of valid")
+    fine.add_argument("--cap", default=os.environ.get("SIGNOFF_CAP", "typ"),
+                      help="the kit's cap setting (default: SIGNOFF_CAP, else typ)")
+    fine.add_argument("--cpin", default=os.environ.get("SIGNOFF_CPIN", str(SOURCE_CAPACITANCE)),
+                      help="source capacitance per pin (default: SIGNOFF_CPIN, else 2 pF)")
+
     sndr = commands.add_parser("sndr", help="in-band SNDR from the first valid cycle")
     sndr.add_argument("file")
     sndr.add_argument("--cycles", type=int, default=SNDR_CYCLES)
@@ -278,6 +377,19 @@ def main(arguments=None):
             fall, recovery, error = overload_figures(moments, bits, valids, options.start, options.end,
                                                      options.cycles, options.target)
             print(f"fall_cycles = {fall}\nrecovery_cycles = {recovery}\nmean_error = {error:.6g}")
+            return 0
+        if options.command == "fine":
+            if options.burst < 1:
+                raise RecordError("--burst counts from 1")
+            time, clk, bit, valid = read_record(options.file)
+            held = read_table(options.held, ["v(inp)", "v(inn)", "v(xdut.z1p)", "v(xdut.z1n)"])
+            moments, _ = sample_times(time, clk)
+            bits, valids, period = sample_cycles(time, clk, bit, valid)
+            first = window_first(valids, options.cycles, options.burst)
+            stream = 2.0 * bits[first:first + options.cycles] - 1.0
+            inp, inn, zp, zn = window_ends(held, moments, period, first, options.cycles)
+            start, end = held_cycles(inp - inn, zp - zn, period, options.cap, spice_value(options.cpin))
+            print(f"{options.name} = {fine_mean(stream, start, end):.6g}")
             return 0
         bits, valids, period = sample_cycles(*read_record(options.file))
         if options.burst < 1:

@@ -360,3 +360,127 @@ def test_overload_command_prints_three_figures(tmp_path, capsys):
 def test_overload_command_fails_on_a_garbled_record(tmp_path):
     path = write(tmp_path, "o.txt", "time v(clk)\n0 0\nx y\n")
     assert stream.main(["overload", str(path), "--start", "1e-6", "--end", "2e-6", "--target", "0.5"]) == 1
+
+
+# stream mean corrected by the error held in integrator 1
+
+PIN_VOLTS = 89.40e-3
+PLATE_VOLTS = 6.100e-3
+
+
+def held_text(time, inp, inn, zp, zn):
+    table = np.column_stack([time, inp, time, inn, time, zp, time, zn])
+    lines = ["time v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in table]
+    return "\n".join(lines) + "\n"
+
+
+def held_record(cycles, pins, plates, steps=2 * STEPS):
+    """held voltages from the error held on the pins and the plates in full-scale cycles, as
+    functions of time in periods, around the levels of a run"""
+    time = np.arange(cycles * steps + 1) * PERIOD / steps
+    phase = time / PERIOD
+    pin = PIN_VOLTS * pins(phase)
+    plate = -PLATE_VOLTS * plates(phase)
+    return held_text(time, 0.76 + pin / 2, 0.76 - pin / 2, 0.45 + plate / 2, 0.45 - plate / 2)
+
+
+def test_held_scales():
+    """89.4 mV across 4.37 pF of pins and 6.1 mV across 19.9 pF of plates at 0.31 per full-scale cycle"""
+    assert PERIOD * 1e-6 / stream.pin_capacitance() == pytest.approx(PIN_VOLTS, rel=1e-3)
+    assert 0.31 * PERIOD * 1e-6 / stream.plate_capacitance() == pytest.approx(PLATE_VOLTS, rel=1e-3)
+    assert stream.held_cycles(PIN_VOLTS, 0.0, PERIOD) == pytest.approx(1.0, rel=1e-3)
+    assert stream.held_cycles(0.0, -PLATE_VOLTS, PERIOD) == pytest.approx(1.0, rel=1e-3)
+    assert stream.pin_capacitance(source=0.1e-12) == pytest.approx(stream.pin_capacitance() - 1.9e-12)
+    assert stream.plate_capacitance("high") / stream.plate_capacitance() == pytest.approx(1.125, abs=0.005)
+    assert stream.plate_capacitance("low") / stream.plate_capacitance() == pytest.approx(0.879, abs=0.005)
+    with pytest.raises(stream.RecordError):
+        stream.plate_capacitance("slow")
+
+
+def test_fine_known_answer(tmp_path, capsys):
+    """a window of mean +0.25 over cycles 20 to 276, which leaves 2 cycles of error more on the
+    pins and 3 on the plates: +0.25 + 5/256. A swapped or doubled term misses by 2/256 or more"""
+    bits, valids = mean_record()
+    cycles = len(bits)
+    path = write(tmp_path, "dc.txt", record(bits, valids))
+    held = write(tmp_path, "held.txt", held_record(cycles, lambda phase: 2.0 * (phase > 100), lambda phase: 3.0 * (phase > 150)))
+    assert stream.main(["fine", str(path), str(held), "--name", "mean_fine_pos", "--cap", "typ", "--cpin", "2p"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "mean_fine_pos"
+    assert float(value) == pytest.approx(0.25 + 5 / 256, abs=2e-5)
+
+
+def test_fine_recovers_the_input_of_a_modulator(tmp_path, capsys):
+    """an ideal loop at +0.3 with its error split between the pins (the last cycle's) and the plates
+    (the rest): the corrected mean is the input, where the plain one is a whole step off. The
+    record's clk steps between two points, so its edges read half a point (1/32 period) early,
+    and the DACs are taken to move there, on a point of the held record"""
+    count, settle = 320, 30
+    target = 0.3
+    bits = mod2(np.full(count, target))
+    valids = np.arange(count) >= settle
+    error = np.concatenate([[0.0], np.cumsum(target - (2.0 * bits - 1.0))])
+
+    def held(phase):
+        return np.interp(phase + 1 / 32, np.arange(count + 1), error)
+
+    path = write(tmp_path, "dc.txt", record(bits, valids))
+    charge = write(tmp_path, "held.txt", held_record(count, lambda phase: held(phase) - held(phase - 1),
+                                                     lambda phase: held(phase - 1)))
+    for start in range(settle, settle + 8):
+        valids = np.arange(count) >= start
+        path = write(tmp_path, "dc.txt", record(bits, valids))
+        assert stream.main(["fine", str(path), str(charge), "--cap", "typ", "--cpin", "2p"]) == 0
+        assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(target, abs=1e-5)
+        plain = stream.stream_mean(2.0 * bits[start:start + 256] - 1.0)
+        assert abs(plain - target) > 1e-3
+
+
+def test_fine_follows_the_cap_setting_and_the_source(tmp_path, capsys):
+    bits, valids = mean_record()
+    path = write(tmp_path, "dc.txt", record(bits, valids))
+    held = write(tmp_path, "held.txt", held_record(len(bits), lambda phase: 2.0 * (phase > 100), lambda phase: 0 * phase))
+    figures = []
+    for options in (["--cap", "typ", "--cpin", "2p"], ["--cap", "high", "--cpin", "2p"], ["--cap", "typ", "--cpin", "0.1p"]):
+        assert stream.main(["fine", str(path), str(held)] + options) == 0
+        figures.append(float(capsys.readouterr().out.split(" = ")[1]) - 0.25)
+    assert figures[0] == pytest.approx(2 / 256, rel=1e-3)
+    assert figures[1] / figures[0] == pytest.approx(stream.pin_capacitance("high") / stream.pin_capacitance(), rel=1e-4)
+    assert figures[2] / figures[0] == pytest.approx(stream.pin_capacitance(source=0.1e-12) / stream.pin_capacitance(), rel=1e-4)
+
+
+def test_fine_reads_the_setting_from_signoff(tmp_path, monkeypatch, capsys):
+    bits, valids = mean_record()
+    path = write(tmp_path, "dc.txt", record(bits, valids))
+    held = write(tmp_path, "held.txt", held_record(len(bits), lambda phase: 0 * phase, lambda phase: 3.0 * (phase > 150)))
+    monkeypatch.setenv("SIGNOFF_CAP", "low")
+    monkeypatch.setenv("SIGNOFF_CPIN", "2p")
+    assert stream.main(["fine", str(path), str(held)]) == 0
+    found = float(capsys.readouterr().out.split(" = ")[1]) - 0.25
+    assert found == pytest.approx(3 / 256 * stream.plate_capacitance("low") / stream.plate_capacitance(), rel=1e-3)
+    monkeypatch.setenv("SIGNOFF_CAP", "nominal")
+    assert stream.main(["fine", str(path), str(held)]) == 1
+
+
+@pytest.mark.parametrize("case", ["missing_column", "no_file", "short", "garbled", "second_burst"])
+def test_fine_refuses(tmp_path, case):
+    bits, valids = mean_record()
+    cycles = len(bits)
+    path = write(tmp_path, "dc.txt", record(bits, valids))
+    text = held_record(cycles, lambda phase: 0 * phase, lambda phase: 0 * phase)
+    rows = text.splitlines()
+    arguments = []
+    if case == "missing_column":
+        text = "\n".join(" ".join(row.split()[:6]) for row in rows) + "\n"
+    elif case == "short":
+        text = "\n".join(rows[:2 * STEPS * 270]) + "\n"
+    elif case == "garbled":
+        rows[500] = rows[500].replace("e-01", "e-0l", 1)
+        text = "\n".join(rows) + "\n"
+    elif case == "second_burst":
+        arguments = ["--burst", "2"]
+    held = tmp_path / "held.txt"
+    if case != "no_file":
+        held.write_text(text)
+    assert stream.main(["fine", str(path), str(held), "--cap", "typ"] + arguments) == 1

@@ -26,10 +26,10 @@ FLOATING_SIDE_UM = 28.0
 GROUNDED_SIDE_UM = 20.0
 FULL_SCALE = 1e-6
 
-# the plates take about 0.31 of the differential charge that leaves the pins, not the mirror's
-# 0.5, because the wells draw part of the pin current without mirroring it; the share is fitted
-# to dc bench records, where it makes the figure smooth across the window's start
-PLATE_SHARE = 0.31
+# the plates take 0.29 to 0.31 of the differential charge that leaves the pins at the nominal
+# corners, not the mirror's 0.5, so part of the wells' current is not mirrored; the share is the
+# one that makes the figure smooth across the window's start in the dc bench's records
+PLATE_SHARE = 0.30
 
 # cap_mim_m3_1 area (F/um2) and perimeter (F/um) capacitance at the kit's cap settings, and the
 # shrink of each drawn side (m3_dw); the tolerance on m3 width is left out, at most 0.5% of C

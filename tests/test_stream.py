@@ -365,7 +365,7 @@ def test_overload_command_fails_on_a_garbled_record(tmp_path):
 # stream mean corrected by the error held in integrator 1
 
 PIN_VOLTS = 89.40e-3
-PLATE_VOLTS = 6.100e-3
+PLATE_VOLTS = 5.903e-3
 
 
 def held_text(time, inp, inn, zp, zn):
@@ -386,9 +386,9 @@ def held_record(cycles, pins, plates, steps=2 * STEPS):
 
 
 def test_held_scales():
-    """89.4 mV across 4.37 pF of pins and 6.1 mV across 19.9 pF of plates at 0.31 per full-scale cycle"""
+    """89.4 mV across 4.37 pF of pins and 5.9 mV across 19.9 pF of plates at 0.30 per full-scale cycle"""
     assert PERIOD * 1e-6 / stream.pin_capacitance() == pytest.approx(PIN_VOLTS, rel=1e-3)
-    assert 0.31 * PERIOD * 1e-6 / stream.plate_capacitance() == pytest.approx(PLATE_VOLTS, rel=1e-3)
+    assert 0.30 * PERIOD * 1e-6 / stream.plate_capacitance() == pytest.approx(PLATE_VOLTS, rel=1e-3)
     assert stream.held_cycles(PIN_VOLTS, 0.0, PERIOD) == pytest.approx(1.0, rel=1e-3)
     assert stream.held_cycles(0.0, -PLATE_VOLTS, PERIOD) == pytest.approx(1.0, rel=1e-3)
     assert stream.pin_capacitance(source=0.1e-12) == pytest.approx(stream.pin_capacitance() - 1.9e-12)

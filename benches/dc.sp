@@ -14,6 +14,8 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 125u {vddl} 125.001u 0 130u 0 130.001u {vddl
 .control
 set num_threads=1
 option klu
+* reltol 2e-3 brings the 23 runs of this bench from about 182 to about 145 CPU minutes
+option reltol=2e-3
 save v(clk) v(bit) v(valid) v(vdda) i(Vdda) v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)
 tran 20n 252u
 wrdata stream.txt v(clk) v(bit) v(valid)

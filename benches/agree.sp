@@ -12,6 +12,8 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 .control
 set num_threads=1
 option klu
+* the tolerance of the dc bench, whose first burst is this record (design note "Run time")
+option reltol=2e-3
 save v(clk) v(bit) v(valid)
 tran 20n 160u
 wrdata stream.txt v(clk) v(bit) v(valid)

@@ -44,7 +44,7 @@ WELL_RESISTANCE_TOLERANCE = 0.1
 TRANSCONDUCTOR_REACH = 1.5
 TRANSCONDUCTOR_MISFIT = 0.01
 TRANSCONDUCTOR_HOLD_MV = 1.0
-TRANSCONDUCTOR_DROPS = 0.05
+TRANSCONDUCTOR_HELD = 0.5
 
 # phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
 # pins and reads the current that it draws from integrator 2's wells, which lags by 90
@@ -323,11 +323,12 @@ def transconductor(work, reference):
     forced, columns = read_sweep(work / "model_transconductor.txt", 2)
     voltage, current = columns.T
 
-    # a step that falls back to a fresh operating point can land on another solution, with
-    # the servo off its target, so such steps are dropped, and a sweep that loses many fails
+    # the servo can fall onto another solution far out, where integrator 1's plates run out
+    # of headroom (from 0.13 V at ss_cold), and now and then at a lone step; such steps are
+    # dropped, and the reach below still needs the compression on both sides
     held = np.abs(voltage - forced) * 1e3 <= TRANSCONDUCTOR_HOLD_MV
-    if np.count_nonzero(~held) > TRANSCONDUCTOR_DROPS * len(forced):
-        raise BlockError(f"the servo misses the capacitor's voltage at {np.count_nonzero(~held)} "
+    if np.count_nonzero(held) < TRANSCONDUCTOR_HELD * len(forced):
+        raise BlockError(f"the servo holds the capacitor's voltage at only {np.count_nonzero(held)} "
                          f"of {len(forced)} steps")
     voltage, current = voltage[held], current[held]
     tail, centre, linear_range, misfit = transconductor_curve(voltage, current)

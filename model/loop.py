@@ -12,11 +12,12 @@ with the comparator decision v = +-1 the loop of model/synthesis.py reads
     y      = x2 - g2 k0 dac0 v - offset      comparator input
 
 n is the input-referred noise of integrator 1 and m the flicker of DAC1's tails, which
-DAC1 steers with v. t(x1) is the current of integrator 1's output transconductor, below. The comparator decides v from y at each rising clock edge, and the
-retiming flip-flop applies it delay after that edge. The input chopper swaps the pins
-between the mirror's wells at the same moment, and because the wells hold a share s of
-the input node's capacitance, p becomes (1 - 2 s) p there. Where v changes, DAC1 can
-also leave a charge of dac1_edge + dac1_edge_slope p at the pins.
+DAC1 steers with v, and t(x1) is the current of integrator 1's output transconductor.
+The comparator decides v from y at each rising clock edge, and the retiming flip-flop
+applies it delay after that edge. The input chopper swaps the pins between the mirror's
+wells at the same moment, and because the wells hold a share s of the input node's
+capacitance, p becomes (1 - 2 s) p there. Where v changes, DAC1 can also leave a charge
+of dac1_edge + dac1_edge_slope p at the pins.
 
 p is the pins' differential voltage over the wells' resistance at the loop's balance
 point, so it is a current in FS, and g(p) is the current that the wells take from the
@@ -49,8 +50,9 @@ The current that reaches integrator 2 is therefore
 
     t(x1)  = X tanh(x1 / X)                  X: the tail current in units of x1
 
-fitted to a DC sweep of the capacitor voltage (X is compression). With X at zero or
-infinity, t(x1) = x1. The remainder t(x1) - x1 enters q as a third input of the same ramp.
+with X (the block figure compression) fitted to a DC sweep of the capacitor voltage.
+With X at zero or infinity, t(x1) = x1. The remainder t(x1) - x1 enters q as a third
+input of the same ramp.
 """
 import math
 from dataclasses import dataclass, fields

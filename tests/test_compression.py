@@ -109,6 +109,21 @@ def test_the_compression_comes_back_from_a_known_sweep(tmp_path):
     assert found["transconductor_gm_us"] == pytest.approx(1333.0 / 70.0, rel=1e-4)
 
 
+def test_steps_where_the_plates_run_out_of_headroom_are_dropped(tmp_path):
+    path = tmp_path / "model_transconductor.txt"
+    transconductor_sweep(path)
+    # beyond 0.13 V the servo falls onto a latched state with the capacitor turned over
+    rows = [line.split() for line in path.read_text().splitlines()]
+    for row in rows:
+        if abs(float(row[0])) > 0.13:
+            row[1] = f"{-0.36 * math.copysign(1, float(row[0])):.6e}"
+            row[3] = "8.29e+05"
+    path.write_text("".join(" ".join(row) + "\n" for row in rows))
+    found = blocks.transconductor(tmp_path, 999.7)
+    assert found["transconductor_dropped"] == 56
+    assert found["compression"] == pytest.approx(loop.K2 * 1333.0 / (999.7 / 3), rel=1e-4)
+
+
 def test_a_sweep_short_of_the_compression_fails(tmp_path):
     transconductor_sweep(tmp_path / "model_transconductor.txt", span=0.08)
     with pytest.raises(blocks.BlockError, match="linear ranges"):

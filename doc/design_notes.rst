@@ -1235,3 +1235,52 @@ A longer sink hardly leaves moderate inversion, because the threshold falls with
 Long sinks load the correction mirror's gate, whose pole then takes the common-mode margin, and twice the correction current doubles the common-mode loop's gm.
 The input side alone, well sinks, DAC1's tails and the input devices, is 1.30 pA/sqrt(Hz), so 1.5 pA/sqrt(Hz) needs degenerated well sinks and a quieter DAC1 unit as well as a mirror ratio above 1:1, with the C1 area and power that brings.
 The row stays in ``signoff/pending`` with its best figure, 1.83 pA/sqrt(Hz) (schematic, margin missed), or 2.23 pA/sqrt(Hz) with every row met, and no attempt was drawn.
+
+Integrator 1 transconductor
+---------------------------
+
+Integrator 1's output transconductor had three tail units (1 uA), and its output must reach DAC2's current, so it swung over a large share of its tail and compressed x1 (design note "In-band error at -3 dBFS").
+The same transconductor also set k1 22 to 28% under the synthesis' value (``model`` bench, f_u of 28.7 to 31.2 kHz against 39.9 kHz), and it biases integrator 2's wells, whose input pole the model also ranks high.
+In the weak inversion that the pair runs in, its gm, integrator 2's well conductance and the linear range's share of the swing all follow the tail, so a fourth unit raises k1 by about a third, to the synthesis' value, speeds integrator 2's input by about as much and eases the compression.
+C1 stays at six units.
+
+The attempts against the targets of at least 66 dB at tt and 64 dB at ss_cold and ff_hot (``sine`` bench, -3 dBFS, 2 pF per pin, noiseless, every block extracted), 64 dB at tt with 0.1 pF, and HD3 at or under -72 dBc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, 0.1 pF
+   * - three tail units, as drawn before (``signoff sim`` runs of cd41217)
+     - 61.75 dB, -62.9 dBc
+     - 60.39 dB, -61.6 dBc
+     - 62.19 dB, -63.4 dBc
+     - 61.77 dB, -63.1 dBc
+   * - DAC1 behind the mirrors, ideal sources (design note "DAC1 behind the mirrors", short record)
+     - 52.6 dB, -52.9 dBc
+     -
+     -
+     -
+   * - four tail units (drawn, adopted)
+     - 63.66 dB, -65.6 dBc
+     - 64.55 dB, -67.1 dBc
+     - 65.00 dB, -66.5 dBc
+     - 66.84 dB, -69.0 dBc
+   * - five tail units and eight C1 units (drawn, block 148.6 um wide, floorplan redrawn)
+     - 63.91 dB, -64.8 dBc
+     - FIVE_SS
+     - FIVE_FF
+     -
+
+The four-unit figures come from ``signoff sim`` runs of the ``sine`` bench on a copy of commit e4557ea with the earlier wire file (vbn 0.6 fF longer), and the five-unit ones from a copy with its own floorplan.
+The four units meet 64 dB at ss_cold, at ff_hot and with 0.1 pF, and raise every figure by 2 to 5 dB.
+At tt the record stays at 63.7 dB, and no corner reaches -72 dBc, which the quantizer alone gives at -3 dBFS (design note "In-band error at -3 dBFS").
+The fifth unit with two more C1 units keeps k1 and eases the compression further, but reads no better at tt, so the remaining harmonic is not the compression alone.
+The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the best figures, 63.9 dB and -65.6 dBc.
+
+With four units, integrator 1 draws 0.33 uA more and integrator 2's wells carry a third more current.
+The ``integrator`` bench reads 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).
+The drawing takes the fourth unit in the tail row without growing, and stays clean in DRC and LVS.

@@ -1284,3 +1284,54 @@ The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the best figure
 With four units, integrator 1 draws 0.33 uA more and integrator 2's wells carry a third more current.
 The ``integrator`` bench reads 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).
 The drawing takes the fourth unit in the tail row without growing, and stays clean in DRC and LVS.
+
+Loop model against the transistors
+----------------------------------
+
+The loop model's input node was linear and its x1 linear, so it read 66 dB and more at tt without noise while the extracted loop read under 62 dB.
+Two mechanisms went in, each from a sweep in the ``model`` bench at the same corner.
+
+The wells' DC curve alone did not explain the harmonic.
+A sweep of the pin current from -1.1 to +1.2 uA reads the well resistance rising from 125 kOhm at 2.6 uA of device current to 185 kOhm near 1 uA and falling again to 126 kOhm near 0.3 uA, because the input device's drain is its own well and its drain voltage shrinks with the forward bias.
+The odd part of the curve nearly cancels between the pins, about -1% of the linear term at full scale, where an exponential well would give +4 to +8%.
+With it the noiseless model still read 2.5 to 5 dB over the three-unit transistor records and its HD3 5 to 7 dB under them (``model`` bench runs on 7c26ebd, tt, ss_cold, ff_hot and tt with 0.1 pF).
+An exponential well at 1 uA with no input capacitor reproduces the old 0.1 pF loss (46.2 dB against 46.5 dB in transistors), so the model's charge sharing is right, and the wells of the drawn circuit are simply straighter.
+
+Integrator 1's output now compresses as X tanh(x1 / X), with X fitted to a DC sweep of the capacitor voltage that reads the transconductor's output current (tail 1.18 uA and linear range 78 mV at tt, ``model`` bench on adcbb77).
+``model/compare.py`` runs the noiseless model on the sine bench's window (release at the rising edge of cycle 30, window from the sixth decision, input phase of the deck) and over eight phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - transistors, four tail units
+     - model with compression, deck's phase
+     - model, median HD3 over eight phases
+     - model without compression, deck's phase
+   * - tt, 2 pF
+     - 63.66 dB, -65.6 dBc
+     - 64.45 dB, -65.3 dBc
+     - -65.3 dBc
+     - 66.36 dB, -70.5 dBc
+   * - ss_cold, 2 pF
+     - 64.55 dB, -67.1 dBc
+     - 62.60 dB, -63.5 dBc
+     - -63.6 dBc
+     - 68.38 dB, -72.5 dBc
+   * - ff_hot, 2 pF
+     - 65.00 dB, -66.5 dBc
+     - 61.89 dB, -64.5 dBc
+     - -64.1 dBc
+     - 67.66 dB, -74.8 dBc
+   * - tt, 0.1 pF
+     - 66.84 dB, -69.0 dBc
+     - 63.17 dB, -64.0 dBc
+     - -65.2 dBc
+     - 68.87 dB, -73.7 dBc
+
+The model tracks the transistors within 1 dB at tt with 2 pF only.
+At ss_cold, ff_hot and with 0.1 pF it overstates the compression by 2 to 4 dB.
+Two causes are likely and neither is settled: the DC sweep loses its servo beyond about ±0.13 V at ss_cold and ff_hot, where the capacitor's state falls onto a latched solution, so the fit leans on the middle of the curve, and a single noiseless record moves by several dB with its phase (eight phases at tt span -64.1 to -66.8 dBc with the compression, and twelve spanned -66.4 to -72.1 dBc without it).
+The agreement target stays in ``signoff/pending``.
+With the compression the ``sndr`` row's model reads 60.8 dB at tt and 60.1 dB at ss_cold (one-off ``model`` runs on adcbb77), a thin margin that comes from the model's pessimism at ss_cold, against 64.5 dB in the noiseless transistor record there.
+The row's about text is in the locked limits file and still calls the model's noise an estimate without naming the compression.

@@ -1271,14 +1271,14 @@ The attempts against the targets of at least 66 dB at tt and 64 dB at ss_cold an
      - 66.84 dB, -69.0 dBc
    * - five tail units and eight C1 units (drawn, block 148.6 um wide, floorplan redrawn)
      - 63.91 dB, -64.8 dBc
-     - FIVE_SS
-     - FIVE_FF
+     - 62.47 dB, -64.2 dBc
+     - 63.67 dB, -65.8 dBc
      -
 
 The four-unit figures come from ``signoff sim`` runs of the ``sine`` bench on a copy of commit e4557ea with the earlier wire file (vbn 0.6 fF longer), and the five-unit ones from a copy with its own floorplan.
 The four units meet 64 dB at ss_cold, at ff_hot and with 0.1 pF, and raise every figure by 2 to 5 dB.
 At tt the record stays at 63.7 dB, and no corner reaches -72 dBc, which the quantizer alone gives at -3 dBFS (design note "In-band error at -3 dBFS").
-The fifth unit with two more C1 units keeps k1 and eases the compression further, but reads no better at tt, so the remaining harmonic is not the compression alone.
+The fifth unit with two more C1 units keeps k1 and eases the compression further, but reads no better at tt and 1.3 to 2.1 dB worse at the extreme corners, so the remaining harmonic is not the compression alone, and the wider block was not kept.
 The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the best figures, 63.9 dB and -65.6 dBc.
 
 With four units, integrator 1 draws 0.33 uA more and integrator 2's wells carry a third more current.

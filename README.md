@@ -183,7 +183,7 @@ A loop figure is therefore one of extracted blocks with estimated top-level wiri
 
 Integrator 1 takes its bulk-driven input pair in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, with the output devices M2p and M2n in small wells of the same nodes beside the output chopper.
 The chopped nodes and the cascode sources under them are short met1 links in a mirror-symmetric row at 2.4 to 3.2 fF each, and the chopper phase lines keep at least four tracks from the quiet nets.
-The DAC1 tails are whole 5 um fingers between two shorted dummies, in the model bin of the bias generator's reference diode, and the integrating capacitor is six 28 um units with split bottom plates and two 20 um units to ground.
+The DAC1 tails are whole 5 um fingers between two shorted dummies, in the model bin of the bias generator's reference diode, the output transconductor's tail is four such units, and the integrating capacitor is six 28 um units with split bottom plates and two 20 um units to ground.
 
 ![integrator 2 layout](doc/layout_integrator2.png)
 
@@ -247,10 +247,13 @@ The project needs these tools, which the machine image provides:
 | command | what it does |
 |---|---|
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
-| `make layout` | draws integrator 1, the comparator, the retiming flip-flop, the DAC cell and the bias generator into build/layout/ |
+| `make layout` | draws every leaf block into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
 | `make` | runs the sine bench at tt with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each) and plots the 2 pF record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
-| `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each run) into build/records/ |
+| `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF per pin (about 40 CPU minutes each run) into build/records/ |
+| `make sine-levels` | runs the sine bench once at tt at -6 and -1 dBFS into build/records/ |
+| `make noise-records` | runs the sine bench with integrator 1's noise at three seeds at tt and one seed at ss_cold and ff_hot (about 45 CPU minutes each run) into build/records/ |
+| `make noise-table` | integrator 1's input-referred noise by device from .noise on the schematic at tt and ss_cold, into build/records/noise_table.txt |
 | `make overload` | runs the overload bench once at ss_cold and ff_hot into build/records/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml) into build/records/ |
 | `make model-records` | runs the model bench at tt, ss_cold and ff_hot and draws the model's curves into doc/model_*.png, with the record in build/records/ (about 5 CPU minutes) |

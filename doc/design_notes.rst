@@ -1277,9 +1277,12 @@ The attempts against the targets of at least 66 dB at tt and 64 dB at ss_cold an
 
 The four-unit figures come from ``signoff sim`` runs of the ``sine`` bench on a copy of commit e4557ea with the earlier wire file (vbn 0.6 fF longer), and the five-unit ones from a copy with its own floorplan.
 The four units meet 64 dB at ss_cold, at ff_hot and with 0.1 pF, and raise every figure by 2 to 5 dB.
-At tt the record stays at 63.7 dB, and no corner reaches -72 dBc, which the quantizer alone gives at -3 dBFS (design note "In-band error at -3 dBFS").
+At tt this record stays at 63.7 dB, while the whole run of 00ea923, whose only difference is 0.6 fF less on vbn from the redrawn floorplan, read 66.57 dB and -67.8 dBc at tt and 66.62 dB and -69.4 dBc with 0.1 pF.
+A noiseless record thus moves by 3 dB with a change at the level of numerical noise, and 66 dB at tt is inside that scatter rather than met.
+No corner reaches -72 dBc, which the quantizer alone gives at -3 dBFS (design note "In-band error at -3 dBFS").
+With integrator 1's noise (``sine_noise``, same run) the record reads 61.5 dB with HD3 at -71.4 dBc, so the noise dithers the harmonic away and sets the figure.
 The fifth unit with two more C1 units keeps k1 and eases the compression further, but reads no better at tt and 1.3 to 2.1 dB worse at the extreme corners, so the remaining harmonic is not the compression alone, and the wider block was not kept.
-The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the best figures, 63.9 dB and -65.6 dBc.
+The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with these figures.
 
 With four units, integrator 1 draws 0.33 uA more and integrator 2's wells carry a third more current.
 The ``integrator`` bench reads 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).

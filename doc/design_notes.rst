@@ -1167,6 +1167,7 @@ It runs integrator 1 chopped, with every load and a servo, once with the sources
 At tt it read -0.36 dB at seed 1 and +0.38 dB at seed 2, with 0.44 and 0.58 dB of scatter between bins, against the 1 dB of ``injected_noise_density`` (``signoff sim`` runs on the branch that built it, 3.2 to 4.2 CPU minutes each).
 
 The first noisy record, on the three-unit transconductor before the change of "Integrator 1 transconductor", read 59.4 dB at tt (seed 1, HD3 -64.5 dBc, SNR without harmonics 65.3 dB, 42.3 CPU minutes), against the 60 dB of ``transistor_sndr_noise``.
+With four tail units the whole run of 00ea923 reads 61.5 dB (HD3 -71.4 dBc, SNR without harmonics 62.5 dB), so the row is met, and thermal noise now sets the transistor loop's figure.
 Noise sources are left out where they carry only common mode (the sense pair and its mirror, the replica bias), in the bias generator's lines, the chopper switches, integrator 2, DAC2, DAC0 and the comparator.
 
 Thermal noise of integrator 1

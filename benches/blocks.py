@@ -8,11 +8,9 @@ import os
 import re
 import subprocess
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import OptimizeWarning, curve_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -38,13 +36,6 @@ WELL_RANGE = 1.0
 WELL_DEGREE = 5
 WELL_RESIDUAL_NA = 2.0
 WELL_RESISTANCE_TOLERANCE = 0.1
-
-# output transconductor: the sweep must run to 1.5 linear ranges either way, where tanh
-# reaches 0.9, and the fit must follow it to 1% of the tail
-TRANSCONDUCTOR_REACH = 1.5
-TRANSCONDUCTOR_MISFIT = 0.01
-TRANSCONDUCTOR_HOLD_MV = 1.0
-TRANSCONDUCTOR_HELD = 0.5
 
 # phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
 # pins and reads the current that it draws from integrator 2's wells, which lags by 90
@@ -291,65 +282,6 @@ def wells(work, reference, dac1, first):
     }
 
 
-def tanh_curve(voltage, current_offset, tail, centre, linear_range):
-    return current_offset + tail * np.tanh((voltage - centre) / linear_range)
-
-
-def transconductor_curve(voltage, current):
-    """the tail (nA), centre (V), linear range (V) and largest misfit (nA) of a tanh fitted to the
-    output current (nA) against the capacitor's voltage (V)"""
-    if len(voltage) < 16 or not np.all(np.isfinite(current)) or np.ptp(current) <= 0:
-        raise BlockError("the transconductor's sweep holds no current")
-    slope = np.gradient(current, voltage)
-    middle = int(np.argmax(np.abs(slope)))
-    tail = np.ptp(current) / 2 * np.sign(slope[middle])
-    guess = [np.mean(current), tail, voltage[middle], abs(tail / slope[middle])]
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", OptimizeWarning)
-            found, _ = curve_fit(tanh_curve, voltage, current, p0=guess, maxfev=4000)
-    except (RuntimeError, ValueError) as error:
-        raise BlockError(f"no tanh fits the transconductor's sweep: {error}") from None
-    current_offset, tail, centre, linear_range = (float(value) for value in found)
-    if not linear_range > 0:
-        raise BlockError(f"the transconductor's fit has a linear range of {linear_range:g} V")
-    misfit = float(np.max(np.abs(tanh_curve(voltage, *found) - current)))
-    return tail, centre, linear_range, misfit
-
-
-def transconductor(work, reference):
-    """integrator 1's output current against its capacitor's voltage from the model deck's
-    sweep, and the compression scale in units of x1; reference in nA"""
-    forced, columns = read_sweep(work / "model_transconductor.txt", 2)
-    voltage, current = columns.T
-
-    # the servo can fall onto another solution far out, where integrator 1's plates run out
-    # of headroom (from 0.13 V at ss_cold), and now and then at a lone step; such steps are
-    # dropped, and the reach below still needs the compression on both sides
-    held = np.abs(voltage - forced) * 1e3 <= TRANSCONDUCTOR_HOLD_MV
-    if np.count_nonzero(held) < TRANSCONDUCTOR_HELD * len(forced):
-        raise BlockError(f"the servo holds the capacitor's voltage at only {np.count_nonzero(held)} "
-                         f"of {len(forced)} steps")
-    voltage, current = voltage[held], current[held]
-    tail, centre, linear_range, misfit = transconductor_curve(voltage, current)
-
-    reach = np.array([np.min(voltage) - centre, np.max(voltage) - centre]) / linear_range
-    if reach[0] > -TRANSCONDUCTOR_REACH or reach[1] < TRANSCONDUCTOR_REACH:
-        raise BlockError(f"the transconductor's sweep runs {reach[0]:.3g} to {reach[1]:.3g} linear ranges, "
-                         f"not into the compression at {TRANSCONDUCTOR_REACH:g} either way")
-    if misfit > TRANSCONDUCTOR_MISFIT * abs(tail):
-        raise BlockError(f"the tanh misses the transconductor's sweep by {misfit:.3g} nA "
-                         f"against a tail of {abs(tail):.4g} nA")
-
-    # a unit of x1 is a DAC unit of the output current over k2
-    return {
-        "compression": loop.K2 * abs(tail) / (reference / 3),
-        "transconductor_tail_na": abs(tail), "transconductor_range_mv": linear_range * 1e3,
-        "transconductor_gm_us": abs(tail) / linear_range * 1e-3, "transconductor_centre_mv": centre * 1e3,
-        "transconductor_misfit_na": misfit, "transconductor_dropped": float(np.count_nonzero(~held)),
-    }
-
-
 def integrator1_gain(work):
     try:
         time, output, drive = read_table(work / "integrator.txt", ["iout", "inet"])
@@ -376,7 +308,6 @@ def measure(work, done=()):
     unit = reference / 3
     first = integrator1(work, reference)
     curve = wells(work, reference, servo_high - servo_low, first)
-    output = transconductor(work, reference)
     gain1 = integrator1_gain(work)
 
     g2, unity2, deg2, gain2_db = need(printed["g2"], "g2", "g2", "int2_unity_khz", "int2_unity_deg", "int2_dc_gain_db")
@@ -390,7 +321,6 @@ def measure(work, done=()):
 
     blocks = loop.Blocks(
         k1=first["k1"], g2=integrator_sign(deg2, INT2_PHASE) * g2, gain1=gain1, gain2=10 ** (gain2_db / 20), pole1=first["pole1"], pole2=pole2,
-        compression=output["compression"],
         input_tau=first["input_tau"], well_share=first["well_share"],
         well_square=curve["well_square"], well_cube=curve["well_cube"], well_fourth=curve["well_fourth"],
         well_fifth=curve["well_fifth"], common_capacitance=curve["common_capacitance"],
@@ -413,7 +343,6 @@ def measure(work, done=()):
         "well_voltage": curve["well_voltage"], "well_resistance_kohm": curve["well_resistance_kohm"],
         "well_misfit_na": curve["well_misfit_na"], "common_resistance_kohm": curve["common_resistance_kohm"],
         "common_capacitance_pf": curve["common_capacitance_pf"],
-        **{name: value for name, value in output.items() if name != "compression"},
         "int2_unity_khz": unity2, "int2_unity_deg": deg2, "int2_gain_db": gain2_db,
         "comparator_delay_ns": delay, "comparator_delay_1u_ns": delay_1u, "retime_ns": retime,
         "comparator_offset_na": offset,

@@ -10,7 +10,6 @@ transistor record's opens with its first valid cycle.
 import argparse
 import json
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -39,21 +38,6 @@ def model_figures(blocks, amplitude_dbfs=AMPLITUDE_DBFS, frequency=FREQUENCY, re
     if np.all(bits == bits[0]):
         raise stream.RecordError("the model's stream is stuck")
     return stream.harmonic_figures(bits, 1 / loop.CLOCK, frequency)
-
-
-def phase_spread(blocks, count, amplitude_dbfs=AMPLITUDE_DBFS, frequency=FREQUENCY, release=RELEASE,
-                 initial=1.0, cycles=CYCLES, substeps=loop.SUBSTEPS):
-    """median, least and greatest of each figure over count phases of the sine at the
-    release, spread evenly over one of its periods from the given one"""
-    if count < 2:
-        raise ValueError(f"a spread needs at least 2 phases, not {count}")
-    records = [model_figures(blocks, amplitude_dbfs, frequency, release + k / (count * frequency), initial,
-                             cycles, substeps) for k in range(count)]
-    spread = {}
-    for name in records[0]:
-        values = np.array([record[name] for record in records])
-        spread[name] = (float(np.median(values)), float(np.min(values)), float(np.max(values)))
-    return spread
 
 
 def transistor_figures(path, frequency=FREQUENCY, cycles=CYCLES):
@@ -85,15 +69,10 @@ def main(arguments=None):
     parser.add_argument("--frequency", type=float, default=FREQUENCY, help="Hz")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--substeps", type=int, default=loop.SUBSTEPS)
-    parser.add_argument("--phases", type=int, default=0,
-                        help="also the median and range over this many phases of the sine at the release")
-    parser.add_argument("--linear", action="store_true", help="integrator 1's transconductor without compression")
     options = parser.parse_args(arguments)
 
     try:
         blocks = load(options.folder)
-        if options.linear:
-            blocks = replace(blocks, compression=0.0)
         release = RELEASE
         if options.record:
             figures, release = transistor_figures(options.record, options.frequency, options.cycles)
@@ -105,13 +84,6 @@ def main(arguments=None):
                                     options.cycles, options.substeps)
             for name, value in figures.items():
                 print(f"model_{state}_{name} = {value:.4g}")
-            if options.phases:
-                spread = phase_spread(blocks, options.phases, options.amplitude, options.frequency, release,
-                                      initial, options.cycles, options.substeps)
-                for name, (median, least, greatest) in spread.items():
-                    print(f"model_{state}_{name}_median = {median:.4g}")
-                    print(f"model_{state}_{name}_least = {least:.4g}")
-                    print(f"model_{state}_{name}_greatest = {greatest:.4g}")
     except (stream.RecordError, ValueError, OSError) as error:
         print(f"compare.py: {error}", file=sys.stderr)
         return 1

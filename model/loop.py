@@ -7,17 +7,16 @@ with the comparator decision v = +-1 the loop of model/synthesis.py reads
     dp/dt  = (i - g(p)) / tau                pins against the mirror's input
     dr/dt  = w1 (g(p) - r)                   integrator 1's own pole
     dx1/dt = k1 r - k1 x1 / (3 k2 A1)        integrator 1 with its DC gain in operation
-    dq/dt  = w2 (t(x1) - k2 dac2 v - q)      integrator 2's input pole
+    dq/dt  = w2 (x1 - k2 dac2 v - q)         integrator 2's input pole
     dx2/dt = g2 q - g2 k2 x2 / (k0 A2)       integrator 2 with its DC gain
     y      = x2 - g2 k0 dac0 v - offset      comparator input
 
 n is the input-referred noise of integrator 1 and m the flicker of DAC1's tails, which
-DAC1 steers with v, and t(x1) is the current of integrator 1's output transconductor.
-The comparator decides v from y at each rising clock edge, and the retiming flip-flop
-applies it delay after that edge. The input chopper swaps the pins between the mirror's
-wells at the same moment, and because the wells hold a share s of the input node's
-capacitance, p becomes (1 - 2 s) p there. Where v changes, DAC1 can also leave a charge
-of dac1_edge + dac1_edge_slope p at the pins.
+DAC1 steers with v. The comparator decides v from y at each rising clock edge, and the
+retiming flip-flop applies it delay after that edge. The input chopper swaps the pins
+between the mirror's wells at the same moment, and because the wells hold a share s of
+the input node's capacitance, p becomes (1 - 2 s) p there. Where v changes, DAC1 can
+also leave a charge of dac1_edge + dac1_edge_slope p at the pins.
 
 p is the pins' differential voltage over the wells' resistance at the loop's balance
 point, so it is a current in FS, and g(p) is the current that the wells take from the
@@ -43,16 +42,6 @@ The linear part of the loop is taken over each sub-step with its exact transitio
 so with a linear well the integration error is that of holding u and n over a sub-step.
 The wells' remainder g(p) - p and the common-mode term enter as two more inputs, taken as
 a ramp over the sub-step from a predictor at its end.
-
-x1 is the capacitor voltage of integrator 1 times the transconductor's gm at balance, and
-the transconductor is a differential pair, whose output current cannot exceed its tail.
-The current that reaches integrator 2 is therefore
-
-    t(x1)  = X tanh(x1 / X)                  X: the tail current in units of x1
-
-with X (the block figure compression) fitted to a DC sweep of the capacitor voltage.
-With X at zero or infinity, t(x1) = x1. The remainder t(x1) - x1 enters q as a third
-input of the same ramp.
 """
 import math
 from dataclasses import dataclass, fields
@@ -91,7 +80,6 @@ class Blocks:
     gain2: float = math.inf
     pole1: float = math.inf
     pole2: float = math.inf
-    compression: float = 0.0
 
     # input pins and chopper
     input_tau: float = 0.0
@@ -140,12 +128,6 @@ class Blocks:
         for name in ("pole1", "pole2"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"block figure {name} = {getattr(self, name):g} must be positive")
-        if not self.compression >= 0:
-            raise ValueError(f"block figure compression = {self.compression:g} must not be negative")
-        # the tail must carry DAC2's current, or integrator 2 can never balance it
-        if self.compressed and self.compression <= K2 * abs(self.dac2):
-            raise ValueError(f"block figure compression = {self.compression:g} leaves integrator 1 short "
-                             f"of DAC2's current {K2 * abs(self.dac2):g}")
         for name in ("dac1_edge", "dac1_edge_slope"):
             if not math.isfinite(getattr(self, name)):
                 raise ValueError(f"block figure {name} = {getattr(self, name):g} must be finite")
@@ -179,10 +161,6 @@ class Blocks:
     def curved(self):
         return any(value != 0 for value in self.well_coefficients)
 
-    @property
-    def compressed(self):
-        return 0 < self.compression < math.inf
-
 
 IDEAL = Blocks()
 
@@ -191,11 +169,6 @@ def well_remainder(coefficients, w):
     """h(w) - w of the wells' curve, in Horner's form"""
     a2, a3, a4, a5 = coefficients
     return w * w * (a2 + w * (a3 + w * (a4 + w * a5)))
-
-
-def compression_remainder(scale, x):
-    """t(x) - x of integrator 1's output transconductor"""
-    return scale * np.tanh(x / scale) - x
 
 
 def well_slope(coefficients, w):
@@ -245,20 +218,17 @@ class Loop:
         self.edge_charge = b.dac1_edge != 0 or b.dac1_edge_slope != 0
 
         # curved wells: the common-mode level as a sixth state, and the remainder g(p) - p
-        # and the common-mode term as inputs; the compression's remainder is a third input
-        self.compressed = b.compressed
-        self.nonlinear = b.curved or self.compressed
-        if self.nonlinear:
+        # and the common-mode term as inputs
+        self.curved = b.curved
+        if self.curved:
             c_rate = p_rate / b.common_capacitance
             self.A_wells = np.zeros((6, 6))
             self.A_wells[:5, :5] = A
             self.A_wells[5, 5] = -c_rate
-            self.B_wells = np.zeros((6, 3 if self.compressed else 2))
+            self.B_wells = np.zeros((6, 2))
             self.B_wells[0, 0] = -p_rate
             self.B_wells[1, 0] = r_rate
             self.B_wells[5, 1] = -c_rate
-            if self.compressed:
-                self.B_wells[3, 2] = q_rate
             self.early_wells = self._ramp(b.delay / half)
             self.late_wells = self._ramp((1 - b.delay) / half)
 
@@ -280,16 +250,12 @@ class Loop:
         exact = expm(block)
         return exact[:n, :n], exact[:n, n:n + m], exact[:n, n + m:]
 
-    def _wells(self, state, c):
-        """g(p) - p and the common-mode term of the wells, and t(x1) - x1"""
+    def _wells(self, p, c):
+        """g(p) - p and the common-mode term of the wells"""
         coefficients = self.blocks.well_coefficients
-        p = state[0]
         upper = well_remainder(coefficients, c + p / 2)
         lower = well_remainder(coefficients, c - p / 2)
-        terms = [upper - lower, (upper + lower) / 2]
-        if self.compressed:
-            terms.append(compression_remainder(self.blocks.compression, state[2]))
-        return np.stack(terms)
+        return np.stack([upper - lower, (upper + lower) / 2])
 
     def late_decision(self, y):
         """True where the comparator has not resolved y before the retiming edge"""
@@ -315,7 +281,7 @@ class Loop:
         v = np.full(count, float(initial))
         bits = np.empty((cycles, count))
         drive = np.empty((2, count))
-        if self.nonlinear:
+        if self.curved:
             common = np.zeros(count)
             early_wells, late_wells = self.early_wells, self.late_wells
 
@@ -338,16 +304,16 @@ class Loop:
                 if dac_noise is not None:
                     drive[0] -= dac_noise[n] * v
                 drive[1] = v
-                if not self.nonlinear:
+                if not self.curved:
                     state = a @ state + e @ drive
                     continue
 
                 # predictor with the wells' terms held, corrector with them ramped to its end
                 decay, held, ramp = early_wells if step < half else late_wells
-                start = self._wells(state, common)
+                start = self._wells(state[0], common)
                 state_next = a @ state + e @ drive + held[:5] @ start
                 common_next = decay[5, 5] * common + held[5] @ start
-                change = self._wells(state_next, common_next) - start
+                change = self._wells(state_next[0], common_next) - start
                 state = state_next + ramp[:5] @ change
                 common = common_next + ramp[5] @ change
         return bits

@@ -30,13 +30,6 @@ GAIN_COUNT = 8
 
 NOISE_BAND = (10.0, 300e3)
 
-# wells' curve: the fit spans the pin current of the loop at full scale, one FS either
-# way of the balance point, and must follow the sweep to a fraction of the thermal noise
-WELL_RANGE = 1.0
-WELL_DEGREE = 5
-WELL_RESIDUAL_NA = 2.0
-WELL_RESISTANCE_TOLERANCE = 0.1
-
 # phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
 # pins and reads the current that it draws from integrator 2's wells, which lags by 90
 # degrees, and the g2 bench feeds integrator 2's wells and reads the current it draws from
@@ -206,82 +199,6 @@ def integrator1(work, reference):
     }
 
 
-def read_sweep(path, count):
-    """the sweep and count vectors of a wrdata file of a dc sweep"""
-    scale, columns = read_columns(path, count)
-    if len(scale) < 8 or np.any(np.diff(scale) <= 0):
-        raise BlockError(f"{path} is not a rising sweep of at least 8 points")
-    return scale, columns
-
-
-def well_curve(offset, voltage):
-    """the wells' curve h(w) = w + a2 w^2 + ... + a5 w^5 from their voltage (V) against the
-    pin current's offset from the balance point (FS), with w the voltage from the balance
-    point over the resistance there; returns the coefficients a2 to a5, the balance point's
-    voltage, its resistance in V per FS and the largest misfit in FS"""
-    inside = np.abs(offset) <= WELL_RANGE
-    if np.min(offset) > -WELL_RANGE or np.max(offset) < WELL_RANGE:
-        raise BlockError(f"the wells' sweep spans {np.min(offset):.3g} to {np.max(offset):.3g} FS, "
-                         f"not {WELL_RANGE:g} FS either way of the balance point")
-
-    # the current as a polynomial of the voltage, moved to its zero at the balance point
-    centre = float(np.interp(0.0, np.sort(offset), voltage[np.argsort(offset)]))
-    current = np.polynomial.Polynomial.fit(voltage[inside] - centre, offset[inside], WELL_DEGREE).convert()
-    misfit = float(np.max(np.abs(current(voltage - centre) - offset)[inside]))
-    shift = 0.0
-    for _ in range(20):
-        shift -= current(shift) / current.deriv()(shift)
-    local = np.zeros(WELL_DEGREE + 1)
-    moved = current(np.polynomial.Polynomial([shift, 1.0])).coef
-    local[:len(moved)] = moved
-    if not (abs(current(shift)) < 1e-9 and local[1] > 0):
-        raise BlockError("the wells' voltage does not rise with the pin current at the balance point")
-
-    resistance = 1 / local[1]
-    coefficients = tuple(float(local[k] * resistance ** k) for k in range(2, WELL_DEGREE + 1))
-    return coefficients, centre + shift, float(resistance), misfit
-
-
-def wells(work, reference, dac1, first):
-    """the wells' curve and the pins' common-mode capacitance from the model deck's files;
-    reference and dac1 in nA"""
-    sweep, columns = read_sweep(work / "model_well.txt", 4)
-    well_p, well_n, pin_p, pin_n = columns.T
-
-    # dac1 sinks from inp in the deck, so each well's balance point is half of it
-    half = dac1 * 1e-9 / 2
-    offset = np.concatenate([pin_p - half, pin_n + half]) / (reference * 1e-9)
-    voltage = np.concatenate([well_p, well_n])
-    if not np.all(np.isfinite(voltage)) or np.ptp(voltage) <= 0:
-        raise BlockError("the wells' sweep holds no voltage")
-    coefficients, balance, slope, misfit = well_curve(offset, voltage)
-    misfit_na = misfit * reference
-    resistance_kohm = slope / reference * 1e6
-    if misfit_na > WELL_RESIDUAL_NA:
-        raise BlockError(f"the wells' curve misses the sweep by {misfit_na:.3g} nA")
-    # the curve's scale is the DC resistance, the input node's time constant the admittance's
-    if abs(resistance_kohm / first["input_resistance_kohm"] - 1) > WELL_RESISTANCE_TOLERANCE:
-        raise BlockError(f"the wells' DC resistance {resistance_kohm:.4g} kOhm disagrees with the "
-                         f"input admittance's {first['input_resistance_kohm']:.4g} kOhm")
-
-    # common-mode admittance per pin, 1 uA into each
-    frequency, columns = read_columns(work / "model_common.txt", 2)
-    admittance = 2e-6 / (columns[:, 0] + 1j * columns[:, 1])
-    point = int(np.argmin(np.abs(frequency - ADMITTANCE_FREQUENCY)))
-    common = admittance[point].imag / (2 * np.pi * frequency[point])
-    differential = first["input_capacitance_pf"] * 1e-12
-    # a capacitor between the pins counts twice in the differential figure and not at all here
-    if not 0 < common <= 1.05 * differential:
-        raise BlockError(f"common-mode capacitance {common:g} F against {differential:g} F differential")
-
-    names = ("well_square", "well_cube", "well_fourth", "well_fifth")
-    return {
-        **dict(zip(names, coefficients)), "common_capacitance": min(common / differential, 1.0),
-        "well_voltage": balance, "well_resistance_kohm": resistance_kohm, "well_misfit_na": misfit_na,
-        "common_resistance_kohm": 1e-3 / admittance[0].real, "common_capacitance_pf": common * 1e12,
-    }
-
-
 def integrator1_gain(work):
     try:
         time, output, drive = read_table(work / "integrator.txt", ["iout", "inet"])
@@ -307,7 +224,6 @@ def measure(work, done=()):
         raise BlockError(f"the reference delivers {reference:g} nA")
     unit = reference / 3
     first = integrator1(work, reference)
-    curve = wells(work, reference, servo_high - servo_low, first)
     gain1 = integrator1_gain(work)
 
     g2, unity2, deg2, gain2_db = need(printed["g2"], "g2", "g2", "int2_unity_khz", "int2_unity_deg", "int2_dc_gain_db")
@@ -322,8 +238,6 @@ def measure(work, done=()):
     blocks = loop.Blocks(
         k1=first["k1"], g2=integrator_sign(deg2, INT2_PHASE) * g2, gain1=gain1, gain2=10 ** (gain2_db / 20), pole1=first["pole1"], pole2=pole2,
         input_tau=first["input_tau"], well_share=first["well_share"],
-        well_square=curve["well_square"], well_cube=curve["well_cube"], well_fourth=curve["well_fourth"],
-        well_fifth=curve["well_fifth"], common_capacitance=curve["common_capacitance"],
         dac1=(servo_high - servo_low) / reference, dac2=(dac2_high - dac2_low) / 2 / unit,
         dac0=(dac0_high - dac0_low) / 2 / unit, delay=0.5 + retime * 1e-9 * loop.CLOCK,
         offset=3 * loop.K0 * offset / reference, regeneration=regeneration * 1e-9 * loop.CLOCK,
@@ -340,9 +254,6 @@ def measure(work, done=()):
         "int1_unity_khz": first["int1_unity_khz"], "int1_unity_deg": first["int1_unity_deg"],
         "input_resistance_kohm": first["input_resistance_kohm"],
         "input_capacitance_pf": first["input_capacitance_pf"], "well_capacitance_ff": first["well_capacitance_ff"],
-        "well_voltage": curve["well_voltage"], "well_resistance_kohm": curve["well_resistance_kohm"],
-        "well_misfit_na": curve["well_misfit_na"], "common_resistance_kohm": curve["common_resistance_kohm"],
-        "common_capacitance_pf": curve["common_capacitance_pf"],
         "int2_unity_khz": unity2, "int2_unity_deg": deg2, "int2_gain_db": gain2_db,
         "comparator_delay_ns": delay, "comparator_delay_1u_ns": delay_1u, "retime_ns": retime,
         "comparator_offset_na": offset,

@@ -1,4 +1,4 @@
-Curwake model blocks, DAC currents, integrator 1 response, input admittance, the wells' DC curve and noise
+Curwake model blocks, DAC currents, integrator 1 response, input admittance and noise
 .include benches/lib/reference.spice
 .include benches/lib/source.spice
 
@@ -29,12 +29,6 @@ Xsrc pp pn 0 bench_source
 Xcin pp pn 0 curwake_input_cap
 Vpp pp inp 0
 Vpn pn inn 0
-
-* common-mode test current, 1 uA into each pin per volt of cm, for the wells' dc curve
-* and the pins' common-mode admittance; the servo holds the wells' currents equal
-Vcm cm 0 dc 0 ac 0
-Gcmp 0 pp cm 0 1u
-Gcmn 0 pn cm 0 1u
 
 Xint1 inp inn x1p x1n z1p z1n z1p z1n q qb chop rst vbn vcn vddl vdda 0 curwake_integrator1
 Vmp x1p x1pm 0
@@ -112,23 +106,5 @@ let vi = imag(v(pp) - v(pn))
 let ir = real(i(Vpp) - i(Vpn))
 let ii = imag(i(Vpp) - i(Vpn))
 wrdata model_ac.txt gr gi vr vi ir ii
-
-* common-mode admittance of the pins
-alter @Itest[acmag] = 0
-alter @Vcm[acmag] = 1
-ac dec 20 100 100meg
-let cr = real(v(pp) + v(pn))
-let ci = imag(v(pp) + v(pn))
-wrdata model_common.txt cr ci
-alter @Vcm[acmag] = 0
-alter @Itest[acmag] = 0.5
-
-* wells' dc curve against the pin current, dac1 on inp
-dc Vcm -1.1 1.2 0.05
-let wp = v(xint1.xp)
-let wn = v(xint1.xn)
-let pin_p = i(Vpp)
-let pin_n = i(Vpn)
-wrdata model_well.txt wp wn pin_p pin_n
 .endc
 .end

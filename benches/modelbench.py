@@ -5,7 +5,6 @@ import sys
 import numpy as np
 
 import blocks
-import compare
 from blocks import loop
 
 AMPLITUDES_DBFS = [-20, -12, -9, -6, -4.5, -3, -2.5, -2, -1.5, -1]
@@ -24,11 +23,6 @@ def main():
     best = int(np.argmax(sndr))
     print(f"peak_amplitude_dbfs = {AMPLITUDES_DBFS[best]:g}")
     print(f"sndr_db = {sndr[best]:.4g}")
-
-    # noiseless, on the sine bench's window
-    for state, initial in compare.DAC_STATES.items():
-        for name, value in compare.model_figures(parameters, initial=initial).items():
-            print(f"sine_{state}_{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

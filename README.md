@@ -73,10 +73,8 @@ The output chopper takes break-before-make phases, its switched nodes are kept t
 Each clock period is taken in eight sub-steps with the exact transition matrix of the linear loop, so only the input and the noise are held over a sub-step.
 The comparator decides at the rising clock edge and the DACs follow Ts/2 plus the retiming delay later, when the input chopper also swaps the pins between the mirror's wells.
 The wells hold a share of the input node's capacitance, and the input node keeps 1 - 2 x share of its differential state at each edge.
-Each pin is a voltage against its well, and each well draws its current through the curve that a DC sweep of the wells measures, so the charge that the wells and pins share at each edge follows the drawn devices.
-Integrator 1's output reaches integrator 2 through its transconductor's compression, X tanh(x1 / X), with X fitted to a DC sweep of the capacitor voltage.
 With ideal blocks the model gives exactly the bit stream of the synthesis' own loop.
-`model/compare.py` runs the model without noise on the sine bench's own window and phase, for comparison with a transistor record (design note "Loop model against the transistors").
+The input node is linear in the model, so the model leaves out the third harmonic that the wells' charge sharing causes with a small source capacitance (design notes, "Source capacitance").
 
 The block figures come from simulations at the same corner, which the `model` and `agree` benches run in their own run folder on the cells that signoff configured (integrator 1 extracted).
 
@@ -85,8 +83,6 @@ The block figures come from simulations at the same corner, which the `model` an
 | DAC1, DAC2 and DAC0 against the delivered reference | operating points of `benches/model.sp` at both DAC states, DAC1 from the servo that holds integrator 1 |
 | k1 = 3 k2 2 pi f_u Ts, with its sign | unity current-gain frequency and phase of integrator 1 with every load (AC of `benches/model.sp`) |
 | input pole, wells' share of the input capacitance | admittance of the input pins, with and without the bench source (`cpin`, 2 pF per pin unless a row sets it) and the input capacitor (same AC) |
-| wells' curve, pins' common-mode capacitance | DC sweep of the pin current and common-mode AC (same deck) |
-| transconductor compression X | DC sweep of integrator 1's capacitor voltage against its output current (same deck) |
 | leak of integrator 1 | signed DC gain in operation (`benches/integrator.sp`) |
 | g2 with its sign, leak and input pole of integrator 2 | `benches/g2.sp` |
 | DAC update delay, comparator offset, late decisions | retiming delay, untrimmed offset and delays at 0.1 and 1 uA (`benches/comparator.sp`) |

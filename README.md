@@ -183,7 +183,7 @@ A loop figure is therefore one of extracted blocks with estimated top-level wiri
 
 Integrator 1 takes its bulk-driven input pair in common centroid across split n-wells (M1pa and M1na over M1nb and M1pb), each device in a well of its own input node, with the output devices M2p and M2n in small wells of the same nodes beside the output chopper.
 The chopped nodes and the cascode sources under them are short met1 links in a mirror-symmetric row at 2.4 to 3.2 fF each, and the chopper phase lines keep at least four tracks from the quiet nets.
-The DAC1 tails are whole 5 um fingers between two shorted dummies, in the model bin of the bias generator's reference diode, the output transconductor's tail is four such units, and the integrating capacitor is six 28 um units with split bottom plates and two 20 um units to ground.
+The DAC1 tails are whole 5 um fingers between two shorted dummies, in the model bin of the bias generator's reference diode, and the integrating capacitor is six 28 um units with split bottom plates and two 20 um units to ground.
 
 ![integrator 2 layout](doc/layout_integrator2.png)
 

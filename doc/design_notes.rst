@@ -1167,7 +1167,7 @@ It runs integrator 1 chopped, with every load and a servo, once with the sources
 At tt it read -0.36 dB at seed 1 and +0.38 dB at seed 2, with 0.44 and 0.58 dB of scatter between bins, against the 1 dB of ``injected_noise_density`` (``signoff sim`` runs on the branch that built it, 3.2 to 4.2 CPU minutes each).
 
 The first noisy record, on the three-unit transconductor before the change of "Integrator 1 transconductor", read 59.4 dB at tt (seed 1, HD3 -64.5 dBc, SNR without harmonics 65.3 dB, 42.3 CPU minutes), against the 60 dB of ``transistor_sndr_noise``.
-With four tail units the whole run of 00ea923 reads 61.5 dB (HD3 -71.4 dBc, SNR without harmonics 62.5 dB), so the row is met, and thermal noise now sets the transistor loop's figure.
+With four tail units the whole run of 00ea923 read 61.5 dB (HD3 -71.4 dBc, SNR without harmonics 62.5 dB), where thermal noise sets the figure, but the four units were taken back (design note "Integrator 1 transconductor"), so ``transistor_sndr_noise`` stands in ``signoff/pending`` at 59.4 dB.
 Noise sources are left out where they carry only common mode (the sense pair and its mirror, the replica bias), in the bias generator's lines, the chopper switches, integrator 2, DAC2, DAC0 and the comparator.
 
 Thermal noise of integrator 1
@@ -1265,7 +1265,7 @@ The attempts against the targets of at least 66 dB at tt and 64 dB at ss_cold an
      -
      -
      -
-   * - four tail units (drawn, adopted)
+   * - four tail units (drawn, taken back)
      - 63.66 dB, -65.6 dBc
      - 64.55 dB, -67.1 dBc
      - 65.00 dB, -66.5 dBc
@@ -1283,11 +1283,15 @@ A noiseless record thus moves by 3 dB with a change at the level of numerical no
 No corner reaches -72 dBc, which the quantizer alone gives at -3 dBFS (design note "In-band error at -3 dBFS").
 With integrator 1's noise (``sine_noise``, same run) the record reads 61.5 dB with HD3 at -71.4 dBc, so the noise dithers the harmonic away and sets the figure.
 The fifth unit with two more C1 units keeps k1 and eases the compression further, but reads no better at tt and 1.3 to 2.1 dB worse at the extreme corners, so the remaining harmonic is not the compression alone, and the wider block was not kept.
-The 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with these figures.
 
-With four units, integrator 1 draws 0.33 uA more and integrator 2's wells carry a third more current.
-The ``integrator`` bench reads 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).
-The drawing takes the fourth unit in the tail row without growing, and stays clean in DRC and LVS.
+The four units failed the whole run of 00ea923 on ``clean_starts`` at ss_cold.
+Two power-up bursts at +0.9 and -0.9 FS ran 35 and 37 equal bits after a clean release, against the 28 that the loop model allows with the block figures of that corner and the input moved 0.03 FS toward full scale, while tt and ff_hot kept within the model's 30 and 31.
+The model's bound at ss_cold was 27 to 28 with three units as well, so the longer runs come from the transistor loop with four units and not from the model, and their cause near full scale at ss_cold (integrator 2's wells carry a third more current there) was not found in the time left.
+Integrator 1 went back to three tail units, as drawn in d90a772, and the 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the figures above.
+
+With four units (before they were taken back), integrator 1 drew 0.33 uA more and integrator 2's wells carry a third more current.
+The ``integrator`` bench read 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).
+The drawing took the fourth unit in the tail row without growing, and stayed clean in DRC and LVS.
 
 Loop model against the transistors
 ----------------------------------

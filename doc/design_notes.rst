@@ -1296,8 +1296,8 @@ The drawing took the fourth unit in the tail row without growing, and stayed cle
 Loop model against the transistors
 ----------------------------------
 
-The loop model's input node was linear and its x1 linear, so it read 66 dB and more at tt without noise while the extracted loop read under 62 dB.
-Two mechanisms went in, each from a sweep in the ``model`` bench at the same corner.
+The loop model's input node is linear and its x1 linear, so it reads 66 dB and more at tt without noise while the extracted loop read under 62 dB.
+Two mechanisms were built into ``model/loop.py``, each from a sweep in the ``model`` bench at the same corner, and measured, and both were taken back out before the end (last paragraph).
 
 The wells' DC curve alone did not explain the harmonic.
 A sweep of the pin current from -1.1 to +1.2 uA reads the well resistance rising from 125 kOhm at 2.6 uA of device current to 185 kOhm near 1 uA and falling again to 126 kOhm near 0.3 uA, because the input device's drain is its own well and its drain voltage shrinks with the forward bias.
@@ -1340,6 +1340,10 @@ Integrator 1's output now compresses as X tanh(x1 / X), with X fitted to a DC sw
 The model tracks the transistors within 1 dB at tt with 2 pF only.
 At ss_cold, ff_hot and with 0.1 pF it overstates the compression by 2 to 4 dB.
 Two causes are likely and neither is settled: the DC sweep loses its servo beyond about ±0.13 V at ss_cold and ff_hot, where the capacitor's state falls onto a latched solution, so the fit leans on the middle of the curve, and a single noiseless record moves by several dB with its phase (eight phases at tt span -64.1 to -66.8 dBc with the compression, and twelve spanned -66.4 to -72.1 dBc without it).
-The agreement target stays in ``signoff/pending``.
-With the compression the ``sndr`` row's model reads 60.8 dB at tt and 60.1 dB at ss_cold (one-off ``model`` runs on adcbb77), a thin margin that comes from the model's pessimism at ss_cold, against 64.5 dB in the noiseless transistor record there.
-The row's about text is in the locked limits file and still calls the model's noise an estimate without naming the compression.
+With the compression the ``sndr`` row's model read 60.8 dB at tt and 60.1 dB at ss_cold (one-off ``model`` runs on adcbb77), a thin margin that came from the model's pessimism at ss_cold, against 64.5 dB in the noiseless transistor record there.
+
+Both mechanisms were in the whole run of 00ea923, which failed.
+Its ``model`` bench printed the noiseless window's figures after ``sndr_db`` and exited with an error on a stuck stream, so the planted swap of integrator 2's transconductor gave the ``sndr`` row no value instead of a failing one, and the fault was not caught.
+The wells' curve also moved the ``starts`` bench's bound at tt and -0.9 FS from 30 to 29 equal bits (``model`` bench blocks of the three-unit design), one bit under a run that the earlier whole runs had passed.
+With no time left to repeat the whole run, the model went back to its linear input node and linear x1 as in d90a772, and the agreement target stays in ``signoff/pending``.
+The ``sndr`` row's about text is in the locked limits file and names neither mechanism.

@@ -1344,6 +1344,6 @@ With the compression the ``sndr`` row's model read 60.8 dB at tt and 60.1 dB at 
 
 Both mechanisms were in the whole run of 00ea923, which failed.
 Its ``model`` bench printed the noiseless window's figures after ``sndr_db`` and exited with an error on a stuck stream, so the planted swap of integrator 2's transconductor gave the ``sndr`` row no value instead of a failing one, and the fault was not caught.
-The wells' curve also moved the ``starts`` bench's bound at tt and -0.9 FS from 30 to 29 equal bits (``model`` bench blocks of the three-unit design), one bit under a run that the earlier whole runs had passed.
+The wells' curve also moved the ``starts`` bench's bound at tt and -0.9 FS from 30 to 29 equal bits (``model`` bench blocks of the three-unit design), so it would have judged the three-unit loop against a lower bound than the earlier whole runs that it passed.
 With no time left to repeat the whole run, the model went back to its linear input node and linear x1 as in d90a772, and the agreement target stays in ``signoff/pending``.
 The ``sndr`` row's about text is in the locked limits file and names neither mechanism.

@@ -1347,3 +1347,63 @@ Its ``model`` bench printed the noiseless window's figures after ``sndr_db`` and
 The wells' curve also moved the ``starts`` bench's bound at tt and -0.9 FS from 30 to 29 equal bits (``model`` bench blocks of the three-unit design), so it would have judged the three-unit loop against a lower bound than the earlier whole runs that it passed.
 With no time left to repeat the whole run, the model went back to its linear input node and linear x1 as in d90a772, and the agreement target stays in ``signoff/pending``.
 The ``sndr`` row's about text is in the locked limits file and names neither mechanism.
+
+Run time with the noisy sine
+----------------------------
+
+The noisy sine was costed before it was added: its first 100 us took 143 s of CPU against 117.5 s for the plain sine at tt, a factor of 1.22, so about 40 CPU minutes alone and 50 on a loaded machine, and the whole record took 42.3 CPU minutes (``signoff sim`` at tt).
+To pay for it, the ``dc`` bench went to reltol 2e-3, judged on a finer figure than its 256-cycle mean, whose steps are 0.0078 FS.
+That figure, printed as ``mean_fine_pos`` and ``mean_fine_neg``, corrects the mean by the charge that the window leaves on the pins (source and input capacitor) and on integrator 1's plates, and scatters by 0.00003 to 0.00023 FS over 16 window starts.
+The plates' share of 0.30 is fitted to the runs where the mirror's ratio predicts 0.5, and its cause is not established.
+At 1e-3 and 2e-3 the fine figure moved by at most 0.00041 FS over the nominal corners and the ten tt samples, 2% of the margin, and the worst plain mean stayed at 0.0156 FS, with 0.79 of the CPU time (``signoff sim`` runs of the branch that built it, machine loaded).
+The five samples at each extreme corner were not compared at both tolerances.
+At 5e-3 d_cosim stopped with a time reversal in Icarus at 12.2 us, so 2e-3 is kept.
+The ``agree`` bench, whose record is the ``dc`` bench's first burst, took the same tolerance.
+
+The whole ``.ci/run`` of 00ea923 in a fresh clone (empty HOME, a read-only copy of the shared documents beside it) took 84.5 minutes of wall time and 508 CPU minutes (``/usr/bin/time`` of the whole script), with other niced runs of this project on the same 8 cores, and failed (design notes "Integrator 1 transconductor" and "Loop model against the transistors").
+Its run folders give these minutes, from each folder's first to its last file, which bound the CPU time from above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes
+   * - dc (reltol 2e-3)
+     - 23
+     - 156.4
+   * - sine (2 pF and 0.1 pF)
+     - 2
+     - 94.1, longest 48.3
+   * - starts (with its block decks)
+     - 4
+     - 82.6
+   * - sine_noise
+     - 1
+     - 47.3
+   * - agree (with its block decks)
+     - 3
+     - 27.1
+   * - integrator
+     - 23
+     - 25.3
+   * - comparator
+     - 23
+     - 22.7
+   * - model (with its block decks)
+     - 3
+     - 16.2
+   * - fault of integrator 2's swapped transconductor (model bench)
+     - 3
+     - 15.9
+   * - overload, wake, startup, int1_chopped, pdown
+     - 9
+     - 25.4
+   * - stability, g2, the other fault, the nine block configurations
+     - 33
+     - under 1
+
+The ``starts``, ``agree`` and ``model`` benches carried the model deck's two new sweeps, about 42 minutes more than in the run of d90a772, and went back with the model.
+Without them the whole run is estimated at about 450 CPU minutes, over the 400 aimed at, and the longest runs are the two sines and the noisy sine at about 47 minutes each on a loaded machine.
+On 4 cores such a run needs at least 113 minutes and on 2 cores at least 225, so on 2 cores it cannot fit CI's 120 minutes, and on 4 it has no margin.
+The whole run was not repeated after the four tail units and the model's mechanisms were taken back.

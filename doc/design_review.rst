@@ -259,7 +259,7 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
      - The SNDR row is met by the model alone, and .noise sees the choppers parked, so no transistor run carries the circuit's own noise. Added in power, the model's noise and the extracted loop's error gave about 59.8 dB at tt.
      - serious
      - Seeded sources sized from .noise at the same corner inject each large contributor of integrator 1 where it sits, white alone between the choppers and white and flicker outside them, and a chopped transient of integrator 1 checks their density (design note "Noise of the transistor loop").
-     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``), ``int1_chopped`` bench (``injected_noise_density``), ``make noise-records`` at three seeds and the extreme corners, ``tests/test_noisebench.py``.
+     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``, 59.4 dB, in ``signoff/pending``), ``int1_chopped`` bench (``injected_noise_density``), ``tests/test_noisebench.py``. ``make noise-records`` (three seeds at tt, the extreme corners) was not run to its end.
    * - R5.2
      - The third harmonic sets the extracted loop's SNDR, the layout raised it by about 5 dB, and its cause was not known.
      - serious
@@ -268,8 +268,8 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
    * - R5.3
      - The noiseless extracted loop reads under 64 dB at tt and ss_cold, short of 66 dB at tt and 64 dB at the extreme corners with HD3 at or under -72 dBc.
      - serious
-     - DAC1 behind the mirrors was tried with ideal sources and raised the harmonic by 13 dB. Integrator 1's transconductor tail went from three to four units, which brings k1 to the synthesis' value and eases the compression, and five units with eight C1 units were tried (design note "Integrator 1 transconductor"). The figures stay short of the targets and are listed in ``signoff/pending``.
-     - ``sine`` bench at every corner (``make sines``) and at tt with 2 pF and 0.1 pF (``transistor_sndr``, ``transistor_sndr_low_source``).
+     - DAC1 behind the mirrors was tried with ideal sources and raised the harmonic by 13 dB. Four tail units in integrator 1's transconductor brought k1 to the synthesis' value and raised every figure by 2 to 5 dB, but lengthened the runs near full scale at ss_cold beyond ``clean_starts`` and were taken back, and five units with eight C1 units read no better (design note "Integrator 1 transconductor"). The targets are listed in ``signoff/pending``.
+     - ``sine`` bench at tt with 2 pF and 0.1 pF (``transistor_sndr``, ``transistor_sndr_low_source``), ``sine_short`` and ``sine`` runs of the design note.
    * - R5.4
      - Integrator 1's thermal noise of 2.4 pA/sqrt(Hz) limits the loop near 64 dB.
      - moderate
@@ -278,15 +278,15 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
    * - R5.5
      - The model's input node is linear, so the model does not track the transistors' harmonic.
      - moderate
-     - The model carries the wells' DC curve from a sweep in the ``model`` bench and integrator 1's transconductor compression, and ``model/compare.py`` runs it on the sine bench's window. Where it misses by more than 1 dB the design notes say why (design note "Loop model against the transistors").
-     - ``model`` and ``agree`` benches (``sndr``, ``model_agreement``), ``tests/test_wells.py``.
+     - The wells' DC curve and integrator 1's transconductor compression were built into the model from sweeps of the ``model`` bench and compared on the sine bench's window. With them the model tracked at tt with 2 pF only, and they were taken back after the failed whole run (design note "Loop model against the transistors"). The target is listed in ``signoff/pending``.
+     - not covered: the model is as in d90a772.
    * - R5.6
      - The README's extreme-corner figures came from older commits, and the spectrum plot's title was cut off.
      - minor
-     - Sines at -6 and -1 dBFS at tt and ``make sines`` were run on the final design, and the plot's title takes two lines.
-     - README "Extreme corners and crossings", doc/plots.py.
+     - ``make sine-levels`` and ``make sines`` were started on the four-unit design and stopped when it was taken back, so no record of the final design was made. The plot's title takes two lines from the next ``make plots``.
+     - not covered: the README's extreme-corner figures are still the older ones.
    * - R5.7
      - The whole run took 410 CPU minutes on 8 cores, and on 2 cores no run of that size fits CI's 120 minutes.
      - moderate
-     - The noisy sine was costed before it was added, and the dc bench was judged at a looser tolerance on a finer figure, the stream mean corrected by integrator 1's state at the window's ends (design note "Run time").
+     - The noisy sine was costed before it was added, and the dc bench was judged at reltol 2e-3 on a finer figure, the stream mean corrected by the charge on the pins and integrator 1's plates at the window's ends. The whole run still takes about 450 CPU minutes, listed in ``signoff/pending`` (design note "Run time with the noisy sine").
      - CPU table in doc/design_notes.rst, ``mean_fine_pos`` and ``mean_fine_neg`` of the ``dc`` bench.

@@ -39,6 +39,11 @@ The whole `.ci/run` of commit d90a772 (2026-12-24) in a fresh clone with an empt
 Every block is drawn and extracted in the loop, and only the top level's wiring is an estimate from the floorplan, so every loop figure is one of extracted blocks with estimated top-level wiring.
 It signs off `curwake` (every row met, 3 faults caught) and eight of the nine block configurations (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`, with three recorded attempts).
 doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
+
+A later whole run, of 00ea923 (2026-12-24, fresh clone), carried four tail units in integrator 1's transconductor and a loop model with the wells' curve and the transconductor's compression.
+It failed on `clean_starts` at ss_cold and on the planted swap of integrator 2's transconductor, which gave the `sndr` row no value, and both changes were taken back (design notes "Integrator 1 transconductor" and "Loop model against the transistors").
+The circuit is again as drawn in d90a772, and the benches have since gained the noisy sine, the chopped noise check, the dc bench's finer figure at reltol 2e-3 and the harmonic figures.
+The whole run was not repeated after the changes were taken back, so the table above and doc/datasheet.md still come from the run of d90a772, and the new rows' figures below come from single runs.
 The transistor spectrum reads 61.7 dB at tt with 2 pF per input pin and 61.8 dB with 0.1 pF, against 63.6 and 64.5 dB in the run of d591203 with only three blocks drawn, so the layout and the floorplan's wiring cost about 2 to 3 dB (design note "Every block in the loop"), and the model estimates 62.4 to 62.6 dB over the corners, so the 66 dB stretch goal is missed.
 The `starts` bench counts no late, tripped or stuck start at any corner, from power-up with the flip-flop and comparator outputs forced each way and after overload trips of each sign, at DC inputs from -0.9 to +0.9 FS.
 `comparator_delay` reads 13.5 ns at ss_cold, `overload_detect` 68 cycles at tt against 70, and `cmfb_margin_int2` 59.9 deg against 45.
@@ -56,6 +61,13 @@ Each block's shortest bench at the crossings of the ranges (slow and cold, fast 
 ![spectrum](doc/spectrum.png)
 
 Both plots are drawn by `doc/plots.py` from the `sine` record at tt (2 pF per pin) of the whole run of d90a772 (extracted blocks, estimated top-level wiring, 61.7 dB).
+
+### Noise in the transistor loop
+
+ngspice's devices are silent in transient, so the `sine_noise` bench injects integrator 1's own noise into the loop: seeded sources at each large contributor, sized from .noise of integrator 1 at the run's own corner, white alone between the choppers and white and flicker outside them (design note "Noise of the transistor loop").
+The `int1_chopped` bench checks them against each source's density times its measured gain in a chopped transient (`injected_noise_density`, within 1 dB), and read -0.36 dB at tt.
+The noisy record reads 59.4 dB at tt on seed 1 with the design as drawn (extracted blocks, estimated top-level wiring, `signoff sim` run on the branch that built it), against the 60 dB of `transistor_sndr_noise`, which stands in `signoff/pending`.
+Integrator 1's input-referred white noise is 2.77 pA/sqrt(Hz) at tt (schematic, `make noise-table`), 62% of its power from the common-mode correction sinks at the mirror outputs.
 
 ## Loop
 
@@ -260,7 +272,7 @@ The project needs these tools, which the machine image provides:
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-The whole `signoff run` takes about 410 CPU minutes (run of d90a772), and doc/design_notes.rst lists each bench's share.
+The whole `signoff run` takes about 450 CPU minutes (estimated from the run of 00ea923 less the model's sweeps), and doc/design_notes.rst lists each bench's share.
 
 ## Documents
 

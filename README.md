@@ -51,6 +51,7 @@ The `starts` bench counts no late, tripped or stuck start at any corner, from po
 ### Extreme corners and crossings
 
 The sine bench is a row at tt only, and `make sines` runs it once at the extreme corners.
+`make sines`, `make sine-levels` (-6 and -1 dBFS at tt) and `make noise-records` were not run to their end on the design as drawn now.
 With the input capacitor, before the sequencer's priming, `signoff sim` runs of the sine bench with 0.1 pF per pin read 64.3 dB at ss_cold and 64.2 dB at ff_hot, and the `overload` bench with 2 pF read 69 cycles to the fall of valid at both and 0.016 and 0.008 FS after recovery (design note "Source capacitance").
 The figures below and doc/crossings.rst are older, and neither was run again after the priming, the input capacitor and the comparator's new input pair.
 On commit 7e90132 (`make sines`, extracted integrator 1 and comparator, flip-flop not yet drawn) it read 62.0 dB at ss_cold and 63.0 dB at ff_hot, and `make overload` read 67 and 69 cycles to the fall of valid and 0.016 and 0.008 FS after recovery at ss_cold and ff_hot.

@@ -1288,6 +1288,7 @@ The four units failed the whole run of 00ea923 on ``clean_starts`` at ss_cold.
 Two power-up bursts at +0.9 and -0.9 FS ran 35 and 37 equal bits after a clean release, against the 28 that the loop model allows with the block figures of that corner and the input moved 0.03 FS toward full scale, while tt and ff_hot kept within the model's 30 and 31.
 The model's bound at ss_cold was 27 to 28 with three units as well, so the longer runs come from the transistor loop with four units and not from the model, and their cause near full scale at ss_cold (integrator 2's wells carry a third more current there) was not found in the time left.
 Integrator 1 went back to three tail units, as drawn in d90a772, and the 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the figures above.
+On the design taken back (commit 4a5caa6), ``signoff sim`` of ``starts`` at ss_cold counts no stuck burst with 2 pF and with 0.1 pF, and ``agree`` at reltol 2e-3 reads at most 0.0078 FS over the three corners.
 
 With four units (before they were taken back), integrator 1 drew 0.33 uA more and integrator 2's wells carry a third more current.
 The ``integrator`` bench read 45.0, 37.1 and 45.9 dB at tt, ss_cold and ff_hot (from 42.9, about 34.5 and 42.9 dB), ``stability`` 71.4 to 75.3 deg for integrator 1's common-mode loop and 60.0 to 68.6 deg for integrator 2's, and ``g2`` 1.033 at tt, inside ``integrator2_scale`` (``signoff sim`` runs with ``--samples 0``).

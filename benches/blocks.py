@@ -8,9 +8,11 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import OptimizeWarning, curve_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -29,6 +31,16 @@ GAIN_WINDOW = 1.5625e-6
 GAIN_COUNT = 8
 
 NOISE_BAND = (10.0, 300e3)
+# the signal band, above the lowest in-band bin of a 4096-cycle record, over which the
+# model's white input noise takes the mean of the input-referred density
+SIGNAL_BAND = (1.25e3, 20e3)
+
+# output transconductor: the sweep must run to 1.5 linear ranges either way, where tanh
+# reaches 0.9, and the fit must follow it to 1% of the tail
+TRANSCONDUCTOR_REACH = 1.5
+TRANSCONDUCTOR_MISFIT = 0.01
+TRANSCONDUCTOR_HOLD_MV = 1.0
+TRANSCONDUCTOR_HELD = 0.5
 
 # phase of an ideal integrator of the design's sign: the model deck feeds integrator 1's
 # pins and reads the current that it draws from integrator 2's wells, which lags by 90
@@ -153,6 +165,35 @@ def fit_noise(frequency, density):
     return tuple(max(part, 0.0) for part in parts)
 
 
+def read_sweep(path, count):
+    """the sweep and count vectors of a wrdata file of a dc sweep"""
+    scale, columns = read_columns(path, count)
+    if len(scale) < 8 or np.any(np.diff(scale) <= 0):
+        raise BlockError(f"{path} is not a rising sweep of at least 8 points")
+    return scale, columns
+
+
+def band_density(frequency, density, band=SIGNAL_BAND):
+    """mean of a one-sided density over a band, trapezoid in frequency"""
+    low, high = band
+    if frequency[0] > low or frequency[-1] < high:
+        raise BlockError(f"the noise runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not over {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    f = np.concatenate([[low], frequency[inside], [high]])
+    s = np.exp(np.interp(np.log(f), np.log(frequency), np.log(density)))
+    return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(f)) / (high - low))
+
+
+def input_noise(frequency, referred):
+    """the in-band density of an input-referred density, less the fitted flicker, which the
+    output chopper moves out of band (DAC1's own flicker, steered by the bit, enters the loop
+    apart); what rises above the white part in band is the noise behind integrator 1 and
+    stays. Returns it with the fit's white, 1/f and f^2 parts"""
+    white, flicker, behind = fit_noise(frequency, referred)
+    thermal = band_density(frequency, np.maximum(referred - flicker / frequency, white))
+    return thermal, white, flicker, behind
+
+
 def integrator1(work, reference):
     """k1, input pole, well share, own pole and noise of integrator 1 from the model deck's files"""
     frequency, columns = read_columns(work / "model_ac.txt", 6)
@@ -185,17 +226,76 @@ def integrator1(work, reference):
     # input-referred noise: integrator 1's output noise over its response
     noise_frequency, noise = read_columns(work / "model_noise.txt", 1)
     magnitude = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(response))))
-    thermal, flicker, behind = fit_noise(noise_frequency, (noise[:, 0] / magnitude) ** 2)
+    thermal, white, flicker, behind = input_noise(noise_frequency, (noise[:, 0] / magnitude) ** 2)
     dac_frequency, dac_noise = read_columns(work / "model_dac_noise.txt", 1)
     _, dac_flicker, _ = fit_noise(dac_frequency, dac_noise[:, 0] ** 2)
 
     scale = (reference * 1e-9) ** 2
     return {
         "k1": k1, "input_tau": tau / ts, "well_share": well / capacitance, "pole1": pole,
-        "thermal": thermal / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
+        "thermal": thermal / scale, "white": white / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
         "behind": behind / scale,
         "int1_unity_khz": unity / 1e3, "int1_unity_deg": phase, "input_resistance_kohm": resistance / 1e3,
         "input_capacitance_pf": capacitance * 1e12, "well_capacitance_ff": well * 1e15,
+    }
+
+
+def tanh_curve(voltage, current_offset, tail, centre, linear_range):
+    return current_offset + tail * np.tanh((voltage - centre) / linear_range)
+
+
+def transconductor_curve(voltage, current):
+    """the tail (nA), centre (V), linear range (V) and largest misfit (nA) of a tanh fitted to the
+    output current (nA) against the capacitor's voltage (V)"""
+    if len(voltage) < 16 or not np.all(np.isfinite(current)) or np.ptp(current) <= 0:
+        raise BlockError("the transconductor's sweep holds no current")
+    slope = np.gradient(current, voltage)
+    middle = int(np.argmax(np.abs(slope)))
+    tail = np.ptp(current) / 2 * np.sign(slope[middle])
+    guess = [np.mean(current), tail, voltage[middle], abs(tail / slope[middle])]
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", OptimizeWarning)
+            found, _ = curve_fit(tanh_curve, voltage, current, p0=guess, maxfev=4000)
+    except (RuntimeError, ValueError) as error:
+        raise BlockError(f"no tanh fits the transconductor's sweep: {error}") from None
+    current_offset, tail, centre, linear_range = (float(value) for value in found)
+    if not linear_range > 0:
+        raise BlockError(f"the transconductor's fit has a linear range of {linear_range:g} V")
+    misfit = float(np.max(np.abs(tanh_curve(voltage, *found) - current)))
+    return tail, centre, linear_range, misfit
+
+
+def transconductor(work, reference):
+    """integrator 1's output current against its capacitor's voltage from the model deck's
+    sweep, and the compression scale in units of x1; reference in nA"""
+    forced, columns = read_sweep(work / "model_transconductor.txt", 2)
+    voltage, current = columns.T
+
+    # the servo can fall onto another solution far out, where integrator 1's plates run out
+    # of headroom (from 0.13 V at ss_cold), and now and then at a lone step; such steps are
+    # dropped, and the reach below still needs the compression on both sides
+    held = np.abs(voltage - forced) * 1e3 <= TRANSCONDUCTOR_HOLD_MV
+    if np.count_nonzero(held) < TRANSCONDUCTOR_HELD * len(forced):
+        raise BlockError(f"the servo holds the capacitor's voltage at only {np.count_nonzero(held)} "
+                         f"of {len(forced)} steps")
+    voltage, current = voltage[held], current[held]
+    tail, centre, linear_range, misfit = transconductor_curve(voltage, current)
+
+    reach = np.array([np.min(voltage) - centre, np.max(voltage) - centre]) / linear_range
+    if reach[0] > -TRANSCONDUCTOR_REACH or reach[1] < TRANSCONDUCTOR_REACH:
+        raise BlockError(f"the transconductor's sweep runs {reach[0]:.3g} to {reach[1]:.3g} linear ranges, "
+                         f"not into the compression at {TRANSCONDUCTOR_REACH:g} either way")
+    if misfit > TRANSCONDUCTOR_MISFIT * abs(tail):
+        raise BlockError(f"the tanh misses the transconductor's sweep by {misfit:.3g} nA "
+                         f"against a tail of {abs(tail):.4g} nA")
+
+    # a unit of x1 is a DAC unit of the output current over k2
+    return {
+        "compression": loop.K2 * abs(tail) / (reference / 3),
+        "transconductor_tail_na": abs(tail), "transconductor_range_mv": linear_range * 1e3,
+        "transconductor_gm_us": abs(tail) / linear_range * 1e-3, "transconductor_centre_mv": centre * 1e3,
+        "transconductor_misfit_na": misfit, "transconductor_dropped": float(np.count_nonzero(~held)),
     }
 
 
@@ -224,6 +324,7 @@ def measure(work, done=()):
         raise BlockError(f"the reference delivers {reference:g} nA")
     unit = reference / 3
     first = integrator1(work, reference)
+    output = transconductor(work, reference)
     gain1 = integrator1_gain(work)
 
     g2, unity2, deg2, gain2_db = need(printed["g2"], "g2", "g2", "int2_unity_khz", "int2_unity_deg", "int2_dc_gain_db")
@@ -237,7 +338,7 @@ def measure(work, done=()):
 
     blocks = loop.Blocks(
         k1=first["k1"], g2=integrator_sign(deg2, INT2_PHASE) * g2, gain1=gain1, gain2=10 ** (gain2_db / 20), pole1=first["pole1"], pole2=pole2,
-        input_tau=first["input_tau"], well_share=first["well_share"],
+        compression=output["compression"], input_tau=first["input_tau"], well_share=first["well_share"],
         dac1=(servo_high - servo_low) / reference, dac2=(dac2_high - dac2_low) / 2 / unit,
         dac0=(dac0_high - dac0_low) / 2 / unit, delay=0.5 + retime * 1e-9 * loop.CLOCK,
         offset=3 * loop.K0 * offset / reference, regeneration=regeneration * 1e-9 * loop.CLOCK,
@@ -254,10 +355,12 @@ def measure(work, done=()):
         "int1_unity_khz": first["int1_unity_khz"], "int1_unity_deg": first["int1_unity_deg"],
         "input_resistance_kohm": first["input_resistance_kohm"],
         "input_capacitance_pf": first["input_capacitance_pf"], "well_capacitance_ff": first["well_capacitance_ff"],
+        **{name: value for name, value in output.items() if name != "compression"},
         "int2_unity_khz": unity2, "int2_unity_deg": deg2, "int2_gain_db": gain2_db,
         "comparator_delay_ns": delay, "comparator_delay_1u_ns": delay_1u, "retime_ns": retime,
         "comparator_offset_na": offset,
         "thermal_pa_rthz": 1e3 * math.sqrt(first["thermal"]) * reference,
+        "white_pa_rthz": 1e3 * math.sqrt(first["white"]) * reference,
         "dac1_flicker_pa_at_1khz": 1e3 * math.sqrt(first["dac_flicker"] / 1e3) * reference,
         "chopped_flicker_pa_at_1khz": 1e3 * math.sqrt(first["flicker_chopped"] / 1e3) * reference,
         "behind_pa_at_20khz": 1e3 * math.sqrt(first["behind"]) * 20e3 * reference,
@@ -272,5 +375,5 @@ def print_blocks(blocks, report):
         if math.isfinite(value):
             print(f"model_{name} = {value:.6g}")
     print("note: the noise figures are estimates from .noise with the chopper at rest. The model takes "
-          "thermal_pa_rthz at the input and dac1_flicker_pa_at_1khz steered by the bit, and leaves out the "
-          "flicker of the chopped devices and the noise behind integrator 1, which is shaped out of band")
+          "thermal_pa_rthz, the input-referred density's mean from 1.25 to 20 kHz less the fitted flicker of "
+          "the chopped devices, as white noise at the input, and dac1_flicker_pa_at_1khz steered by the bit")

@@ -17,7 +17,7 @@ Cwpd pd vss 39.30f $ 452 um
 Cwq q vss 34.37f $ 395 um
 Cwqb qb vss 34.37f $ 395 um
 Cwrst_int rst_int vss 30.93f $ 356 um
-Cwvbn vbn vss 35.61f $ 410 um
+Cwvbn vbn vss 35.01f $ 403 um
 Cwvcn vcn vss 39.21f $ 451 um
 Cwvdd_sw vdd_sw vss 57.39f $ 538 um
 Cwx1n x1n vss 19.67f $ 226 um

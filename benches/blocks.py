@@ -21,7 +21,7 @@ from model import loop  # noqa: E402
 import gain  # noqa: E402
 from stream import RecordError, read_table  # noqa: E402
 
-DECKS = ["model", "integrator", "g2", "comparator"]
+DECKS = ["model", "transconductor", "integrator", "g2", "comparator"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 # integrator bench windows, as its post line in signoff/curwake.toml reads them
@@ -267,17 +267,16 @@ def transconductor_curve(voltage, current):
 
 
 def transconductor(work, reference):
-    """integrator 1's output current against its capacitor's voltage from the model deck's
-    sweep, and the compression scale in units of x1; reference in nA"""
+    """integrator 1's output current against its capacitor's voltage from the transconductor
+    deck's sweep, and the compression scale in units of x1; reference in nA"""
     forced, columns = read_sweep(work / "model_transconductor.txt", 2)
     voltage, current = columns.T
 
-    # the servo can fall onto another solution far out, where integrator 1's plates run out
-    # of headroom (from 0.13 V at ss_cold), and now and then at a lone step; such steps are
-    # dropped, and the reach below still needs the compression on both sides
+    # a step where the plates do not hold the forced voltage is dropped, and the reach below
+    # still needs the compression on both sides
     held = np.abs(voltage - forced) * 1e3 <= TRANSCONDUCTOR_HOLD_MV
     if np.count_nonzero(held) < TRANSCONDUCTOR_HELD * len(forced):
-        raise BlockError(f"the servo holds the capacitor's voltage at only {np.count_nonzero(held)} "
+        raise BlockError(f"the plates hold the forced voltage at only {np.count_nonzero(held)} "
                          f"of {len(forced)} steps")
     voltage, current = voltage[held], current[held]
     tail, centre, linear_range, misfit = transconductor_curve(voltage, current)

@@ -1,4 +1,4 @@
-Curwake model blocks, DAC currents, integrator 1 response, input admittance, the output transconductor's DC curve and noise
+Curwake model blocks, DAC currents, integrator 1 response, input admittance and noise
 .include benches/lib/reference.spice
 .include benches/lib/source.spice
 
@@ -12,10 +12,8 @@ Vqb qb 0 0
 Vchop chop 0 0
 Vrst rst 0 0
 
-* differential servos, dc only, as in the g2 bench; the first holds integrator 1's
-* capacitor at v(zd), which the transconductor's sweep moves
-Vzd zd 0 0
-Bd1 d1 0 v = v(z1p) - v(z1n) - v(zd)
+* differential servos, dc only, as in the g2 bench
+Bd1 d1 0 v = v(z1p) - v(z1n)
 Lf1 d1 f1 1g
 Cf1 f1 0 1
 Bs1 pn pp i = 10m*v(f1)
@@ -108,12 +106,5 @@ let vi = imag(v(pp) - v(pn))
 let ir = real(i(Vpp) - i(Vpn))
 let ii = imag(i(Vpp) - i(Vpn))
 wrdata model_ac.txt gr gi vr vi ir ii
-
-* output transconductor's dc curve, the capacitor's voltage against the current that it
-* sinks from integrator 2's wells
-dc Vzd -0.24 0.24 0.004
-let zd_v = v(z1p) - v(z1n)
-let out_na = (i(Vmp) - i(Vmn))*1e9
-wrdata model_transconductor.txt zd_v out_na
 .endc
 .end

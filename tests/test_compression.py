@@ -105,7 +105,7 @@ def test_the_compression_comes_back_from_a_known_sweep(tmp_path):
 def test_steps_where_the_plates_run_out_of_headroom_are_dropped(tmp_path):
     path = tmp_path / "model_transconductor.txt"
     transconductor_sweep(path)
-    # beyond 0.13 V the servo falls onto a latched state with the capacitor turned over
+    # beyond 0.13 V the plates lose the forced voltage
     rows = [line.split() for line in path.read_text().splitlines()]
     for row in rows:
         if abs(float(row[0])) > 0.13:
@@ -140,7 +140,7 @@ def test_a_missing_garbled_or_unheld_sweep_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="model_transconductor.txt"):
         blocks.transconductor(tmp_path, 999.7)
     transconductor_sweep(path, miss=0.01)
-    with pytest.raises(blocks.BlockError, match="servo"):
+    with pytest.raises(blocks.BlockError, match="forced"):
         blocks.transconductor(tmp_path, 999.7)
     path.write_text("".join(f"{f:.6e} {f:.6e} {f:.6e} 5.0\n" for f in np.linspace(-0.24, 0.24, 40)))
     with pytest.raises(blocks.BlockError, match="no current"):

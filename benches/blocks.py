@@ -184,16 +184,6 @@ def band_density(frequency, density, band=SIGNAL_BAND):
     return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(f)) / (high - low))
 
 
-def input_noise(frequency, referred):
-    """the in-band density of an input-referred density, less the fitted flicker, which the
-    output chopper moves out of band (DAC1's own flicker, steered by the bit, enters the loop
-    apart); what rises above the white part in band is the noise behind integrator 1 and
-    stays. Returns it with the fit's white, 1/f and f^2 parts"""
-    white, flicker, behind = fit_noise(frequency, referred)
-    thermal = band_density(frequency, np.maximum(referred - flicker / frequency, white))
-    return thermal, white, flicker, behind
-
-
 def integrator1(work, reference):
     """k1, input pole, well share, own pole and noise of integrator 1 from the model deck's files"""
     frequency, columns = read_columns(work / "model_ac.txt", 6)
@@ -226,14 +216,14 @@ def integrator1(work, reference):
     # input-referred noise: integrator 1's output noise over its response
     noise_frequency, noise = read_columns(work / "model_noise.txt", 1)
     magnitude = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(response))))
-    thermal, white, flicker, behind = input_noise(noise_frequency, (noise[:, 0] / magnitude) ** 2)
+    white, flicker, behind = fit_noise(noise_frequency, (noise[:, 0] / magnitude) ** 2)
     dac_frequency, dac_noise = read_columns(work / "model_dac_noise.txt", 1)
     _, dac_flicker, _ = fit_noise(dac_frequency, dac_noise[:, 0] ** 2)
 
     scale = (reference * 1e-9) ** 2
     return {
         "k1": k1, "input_tau": tau / ts, "well_share": well / capacitance, "pole1": pole,
-        "thermal": thermal / scale, "white": white / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
+        "white": white / scale, "flicker_chopped": flicker / scale, "dac_flicker": 3 * dac_flicker / scale,
         "behind": behind / scale,
         "int1_unity_khz": unity / 1e3, "int1_unity_deg": phase, "input_resistance_kohm": resistance / 1e3,
         "input_capacitance_pf": capacitance * 1e12, "well_capacitance_ff": well * 1e15,
@@ -298,6 +288,16 @@ def transconductor(work, reference):
     }
 
 
+def integrator1_noise(work):
+    """in-band input noise of integrator 1 by device, from the .noise deck of the noisy sine
+    bench on this run's header and cells: (kept, white) in A^2/Hz"""
+    import noisebench
+    try:
+        return noisebench.model_noise(work, header(work))
+    except noisebench.NoiseError as error:
+        raise BlockError(f"integrator 1's noise: {error}") from None
+
+
 def integrator1_gain(work):
     try:
         time, output, drive = read_table(work / "integrator.txt", ["iout", "inet"])
@@ -323,6 +323,8 @@ def measure(work, done=()):
         raise BlockError(f"the reference delivers {reference:g} nA")
     unit = reference / 3
     first = integrator1(work, reference)
+    thermal, white = integrator1_noise(work)
+    first["thermal"] = thermal / (reference * 1e-9) ** 2
     output = transconductor(work, reference)
     gain1 = integrator1_gain(work)
 
@@ -359,7 +361,8 @@ def measure(work, done=()):
         "comparator_delay_ns": delay, "comparator_delay_1u_ns": delay_1u, "retime_ns": retime,
         "comparator_offset_na": offset,
         "thermal_pa_rthz": 1e3 * math.sqrt(first["thermal"]) * reference,
-        "white_pa_rthz": 1e3 * math.sqrt(first["white"]) * reference,
+        "white_pa_rthz": 1e12 * math.sqrt(white),
+        "wide_fit_white_pa_rthz": 1e3 * math.sqrt(first["white"]) * reference,
         "dac1_flicker_pa_at_1khz": 1e3 * math.sqrt(first["dac_flicker"] / 1e3) * reference,
         "chopped_flicker_pa_at_1khz": 1e3 * math.sqrt(first["flicker_chopped"] / 1e3) * reference,
         "behind_pa_at_20khz": 1e3 * math.sqrt(first["behind"]) * 20e3 * reference,
@@ -374,5 +377,6 @@ def print_blocks(blocks, report):
         if math.isfinite(value):
             print(f"model_{name} = {value:.6g}")
     print("note: the noise figures are estimates from .noise with the chopper at rest. The model takes "
-          "thermal_pa_rthz, the input-referred density's mean from 1.25 to 20 kHz less the fitted flicker of "
-          "the chopped devices, as white noise at the input, and dac1_flicker_pa_at_1khz steered by the bit")
+          "thermal_pa_rthz, the mean from 1.25 to 20 kHz of integrator 1's input-referred density by device "
+          "without the flicker of the devices between the choppers, as white noise at the input, and "
+          "dac1_flicker_pa_at_1khz steered by the bit")

@@ -316,6 +316,26 @@ def write_sources(work, sizes, points, nodes, seed, delay, span, name):
     return time, values
 
 
+def in_band_input(frequency, devices, band):
+    """mean input-referred density (A^2/Hz) over the band of every device's white noise and
+    the flicker of the devices outside the choppers, less DAC1's tails, whose flicker the bit
+    steers and the loop model takes apart; the white part alone is returned beside it"""
+    white = sum(device["white"] for device in devices)
+    kept = white + sum(device["flicker"] for device in devices
+                       if device["point"] is not None and device["point"] != "inp"
+                       and POINTS[device["point"]][2] != "between")
+    return blocks.band_density(frequency, kept, band), blocks.band_density(frequency, white, band)
+
+
+def model_noise(work, head):
+    """run the .noise deck on this run's header and cells for the loop model"""
+    body = (ROOT / "benches" / "int1_noise.sp").read_text().splitlines()[1:]
+    run_body(work, head, "int1_noise", body)
+    netlist = (work / "cells.spice").read_text()
+    frequency, _, _, devices = analyse(work / "int1_noise.raw", netlist, temperature_of(head))
+    return in_band_input(frequency, devices, blocks.SIGNAL_BAND)
+
+
 # table
 
 def table_rows(frequency, gain, devices):

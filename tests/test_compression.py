@@ -157,16 +157,3 @@ def test_the_band_mean_of_a_known_density():
     assert found == pytest.approx(expected, rel=2e-3)
     with pytest.raises(blocks.BlockError, match="not over"):
         blocks.band_density(frequency[frequency > 2e3], white + flicker / frequency[frequency > 2e3])
-
-
-def test_the_in_band_noise_keeps_the_rise_and_drops_the_flicker():
-    frequency = np.logspace(1, 6, 51)
-    white, flicker, behind = 4e-24, 2e-21, 8e-33
-    found, white_found, flicker_found, _ = blocks.input_noise(frequency, white + flicker / frequency
-                                                              + behind * frequency ** 2)
-    rise = behind * (20e3 ** 3 - 1.25e3 ** 3) / 3 / (20e3 - 1.25e3)
-    assert white_found == pytest.approx(white, rel=0.05)
-    assert flicker_found == pytest.approx(flicker, rel=0.05)
-    assert found == pytest.approx(white + rise, rel=0.03)
-    # the f^2 part is a fifth of the in-band power here, so the white term alone is 20% low
-    assert rise / (white + rise) > 0.15

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -112,3 +113,20 @@ def test_record_outside_the_window_fails():
     time = np.linspace(0, 1e-5, 11)
     with pytest.raises(noisebench.NoiseError):
         noisebench.uniform(time, time, 0.0, 2e-5, 1e-6)
+
+
+def test_the_model_keeps_white_noise_and_the_flicker_outside_the_choppers():
+    frequency = np.logspace(1, 6, 51)
+    ones = np.ones_like(frequency)
+
+    def device(point, white, flicker):
+        return {"point": point, "white": white * ones, "flicker": flicker / frequency}
+
+    devices = [device("scp", 1e-24, 5e-20), device("outp", 2e-24, 3e-21), device("inp", 4e-25, 7e-20),
+               device(None, 1e-25, 1e-18)]
+    kept, white = noisebench.in_band_input(frequency, devices, (1.25e3, 20e3))
+    log_mean = math.log(20e3 / 1.25e3) / (20e3 - 1.25e3)
+    assert white == pytest.approx(3.5e-24, rel=2e-3)
+    # the chopped sink's flicker, DAC1's own and that of a device at no point stay out
+    assert kept == pytest.approx(3.5e-24 + 3e-21 * log_mean, rel=2e-3)
+    assert kept < 3.5e-24 + (3e-21 + 5e-20) * log_mean / 2

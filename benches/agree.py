@@ -21,7 +21,7 @@ def main():
     except RecordError as error:
         raise blocks.BlockError(f"transistor stream: {error}") from None
 
-    parameters, report = blocks.measure(work)
+    parameters, report = blocks.measure(work, noise=False)
     blocks.print_blocks(parameters, report)
 
     # the transient has no noise, so neither has the model here

@@ -310,8 +310,9 @@ def integrator1_gain(work):
         raise BlockError(f"integrator 1's gain in operation: {error}") from None
 
 
-def measure(work, done=()):
-    """run the block decks (those not in done) and return (Blocks, printed block figures)"""
+def measure(work, done=(), noise=True):
+    """run the block decks (those not in done) and return (Blocks, printed block figures);
+    without noise the .noise deck is not run and the blocks carry no thermal noise"""
     printed = {}
     for name in DECKS:
         printed[name] = figures((work / "run.log").read_text()) if name in done else run_deck(work, name)
@@ -323,7 +324,7 @@ def measure(work, done=()):
         raise BlockError(f"the reference delivers {reference:g} nA")
     unit = reference / 3
     first = integrator1(work, reference)
-    thermal, white = integrator1_noise(work)
+    thermal, white = integrator1_noise(work) if noise else (0.0, 0.0)
     first["thermal"] = thermal / (reference * 1e-9) ** 2
     output = transconductor(work, reference)
     gain1 = integrator1_gain(work)

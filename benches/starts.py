@@ -112,7 +112,7 @@ def main():
     except RecordError as error:
         raise blocks.BlockError(f"starts record: {error}") from None
 
-    parameters, report = blocks.measure(work)
+    parameters, report = blocks.measure(work, noise=False)
     blocks.print_blocks(parameters, report)
 
     try:

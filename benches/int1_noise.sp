@@ -59,6 +59,10 @@ Rprobe_ysp xint1.yp xint1.scp 1t
 Rprobe_ysn xint1.yn xint1.scn 1t
 Rprobe_scp xint1.scp 0 1t
 Rprobe_scn xint1.scn 0 1t
+Rprobe_sdp xint1.scp xint1.dcp 1t
+Rprobe_sdn xint1.scn xint1.dcn 1t
+Rprobe_dcp xint1.dcp 0 1t
+Rprobe_dcn xint1.dcn 0 1t
 Rprobe_outp x1p xint1.ts 1t
 Rprobe_outn x1n xint1.ts 1t
 Rprobe_ts xint1.ts 0 1t

@@ -40,6 +40,10 @@ POINTS = {
     "ysn": ("yn", "scn", "between"),
     "scp": ("scp", "vss", "between"),
     "scn": ("scn", "vss", "between"),
+    "sdp": ("scp", "dcp", "between"),
+    "sdn": ("scn", "dcn", "between"),
+    "dcp": ("dcp", "vss", "between"),
+    "dcn": ("dcn", "vss", "between"),
     "outp": ("outp", "ts", "outside"),
     "outn": ("outn", "ts", "outside"),
     "ts": ("ts", "vss", "outside"),
@@ -88,7 +92,7 @@ def read_raw(path):
 
 
 def subcircuit(text, name=CELL):
-    """device name to (drain, gate, source, bulk) of the MOS devices of one subcircuit"""
+    """device name to (drain, gate, source, bulk) of the MOS devices and resistors of one subcircuit"""
     devices = {}
     inside = False
     for raw in text.splitlines():
@@ -103,9 +107,39 @@ def subcircuit(text, name=CELL):
             return devices
         if inside and words[0].startswith("x") and len(words) > 5 and "fet" in words[5]:
             devices[words[0]] = tuple(words[1:5])
+        elif inside and words[0].startswith("x") and len(words) > 4 and "__res_" in words[4]:
+            # a resistor as (end, no gate, end, body), so that it maps to a point like a device
+            devices[words[0]] = (words[1], "", words[2], words[3])
     if not devices:
         raise NoiseError(f"no MOS device of {name} in the netlist")
     raise NoiseError(f"the netlist does not close {name}")
+
+
+def chain_ends(devices):
+    """a resistor's nets replaced by the ends of its series chain, where extraction splits
+    one resistor into segments joined at nets that nothing else touches"""
+    touches = {}
+    for device, nets in devices.items():
+        ends = (nets[0], nets[2]) if nets[1] == "" else nets
+        for net in ends:
+            touches.setdefault(net, []).append(device)
+    inner = {net for net, users in touches.items()
+             if len(users) == 2 and all(devices[user][1] == "" for user in users)}
+    merged = {}
+    for device, nets in devices.items():
+        if nets[1] != "":
+            merged[device] = nets
+            continue
+        ends = []
+        for start in (nets[0], nets[2]):
+            net, previous = start, device
+            while net in inner:
+                following = next(user for user in touches[net] if user != previous)
+                first, _, second, _ = devices[following]
+                net, previous = (second if first == net else first), following
+            ends.append(net)
+        merged[device] = (ends[0], "", ends[1], nets[3])
+    return merged
 
 
 def point_of(nets):
@@ -124,10 +158,17 @@ def device_noise(vectors, device):
     """output-referred white and flicker power densities of one device"""
     prefix = next((name for name in vectors if name.startswith(f"onoise.m.xint1.{device}.")
                    and name.count(".") == 4), None)
-    if prefix is None:
+    if prefix is not None:
+        total = vectors[prefix] ** 2
+        flicker = vectors[f"{prefix}.1overf"] ** 2
+        return np.maximum(total - flicker, 0.0), flicker
+    # a resistor subcircuit holds a head and a body, each with its own vectors
+    parts = [name for name in vectors if name.startswith(f"onoise_r.xint1.{device}.")
+             and name.rsplit(".", 1)[1] in ("rbody", "rhead")]
+    if not parts:
         raise NoiseError(f"no noise vector for device {device} of integrator 1")
-    total = vectors[prefix] ** 2
-    flicker = vectors[f"{prefix}.1overf"] ** 2
+    total = sum(vectors[name] ** 2 for name in parts)
+    flicker = sum(vectors.get(f"{name}_1overf", 0.0 * vectors[name]) ** 2 for name in parts)
     return np.maximum(total - flicker, 0.0), flicker
 
 
@@ -148,7 +189,7 @@ def analyse(raw_path, netlist_text, temperature):
         transfer[point] = vectors[name] ** 2 / probe
 
     devices = []
-    for device, nets in sorted(subcircuit(netlist_text).items()):
+    for device, nets in sorted(chain_ends(subcircuit(netlist_text)).items()):
         if nets[0] == nets[2]:
             continue
         white, flicker = device_noise(vectors, device)
@@ -414,7 +455,8 @@ CHOP_DELAY = TCLK + 2.5e-9
 GROUPS = {
     "dac1": ["inp"], "well": ["xp", "xn"], "sink": ["sxp", "sxn"], "sink_cascode": ["xsp", "xsn"],
     "mirror": ["mp", "mn"], "mirror_cascode": ["ymp", "ymn"], "correction_cascode": ["ysp", "ysn"],
-    "correction": ["scp", "scn"], "transconductor": ["outp", "outn"], "tail": ["ts"],
+    "correction": ["scp", "scn"], "degenerated_correction": ["sdp", "sdn"],
+    "correction_resistor": ["dcp", "dcn"], "transconductor": ["outp", "outn"], "tail": ["ts"],
 }
 
 

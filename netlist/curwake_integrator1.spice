@@ -56,17 +56,28 @@ XMsp s sensep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1.5 as=0.24 ad=0.24 p
 XMsn s sensen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XMd1 s s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, keeps the mirror pole above 100 Mrad/s
 XMm1 c s vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 copy of the sense current
-XMcd c c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode of the correction mirror
+XMcd c c dcd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode of the correction mirror, one sink unit
+XRcd dcd vss vss sky130_fd_pr__res_high_po_0p35 l=642 $ six 107 um units, three times the sinks' resistor for the 1:3 ratio a side
 * the correction carries the whole output-branch current, so the level holds while
 * the wells are parked at vdd_sw during reset and nothing jumps at release
-XMcp1 yp vcn scp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ cascode of the correction sink
-XMcp2 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ three diode copies, about 0.75 uA a side
-XMcp3 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcp4 scp c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcn1 yn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMcn2 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcn3 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMcn4 scn c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* each side's sinks share a 0.15 V resistor, which sets their noise near 4kT/R instead of 2qI
+XMcp1 yp vcs scp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ cascode of the correction sink
+XMcp2 scp c dcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ three diode copies, about 0.75 uA a side, short for a low gate voltage at ss_cold
+XMcp3 scp c dcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcp4 scp c dcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRcp dcp vss vss sky130_fd_pr__res_high_po_0p35 l=214 $ two 107 um units, about 200 kOhm
+XMcn1 yn vcs scn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMcn2 scn c dcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcn3 scn c dcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcn4 scn c dcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRcn dcn vss vss sky130_fd_pr__res_high_po_0p35 l=214
+
+* cascode gate of the correction sinks
+* vcn leaves scp only 0.12 V, under the resistor's drop, so the gate comes from a diode
+* at the cascodes' density over a resistor that holds its source about 0.1 V above dcp
+XMcsg vcs vg vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ replica copy, about 1/3 uA, keeps its current at ss_cold where a vcp copy falls into triode
+XMcs vcs vcs rcs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ density of the cascodes, so scp follows rcs
+XRcs rcs vss vss sky130_fd_pr__res_high_po_0p35 l=856 $ eight 107 um units, about 0.26 V
 
 * output chopper phases, break before make
 * an overlap would short zp to zn through yp and yn, so each phase waits for the

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = sorted(p for p in (ROOT / "netlist").glob("curwake*.spice") if not p.stem.endswith("_wires"))
 WIRES = sorted((ROOT / "netlist").glob("curwake*_wires.spice"))
 KIT_MOS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
-KIT_OTHER = {"sky130_fd_pr__cap_mim_m3_1"}
+KIT_OTHER = {"sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35"}
 
 
 def statements(path):

@@ -73,6 +73,19 @@ def test_extracted_devices_map_to_points():
     assert "x12" not in devices
 
 
+def test_resistor_segments_map_to_the_ends_of_their_chain():
+    text = """.subckt curwake_integrator1 scp dcp vss
+X0 scp c dcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X1 dcp n1 vss sky130_fd_pr__res_high_po_0p35 l=107
+X2 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=107
+X3 dcp vss vss sky130_fd_pr__res_high_po_0p35 l=214
+.ends curwake_integrator1
+"""
+    devices = noisebench.chain_ends(noisebench.subcircuit(text))
+    points = {name: noisebench.point_of(nets) for name, nets in devices.items()}
+    assert points == {"x0": "sdp", "x1": "dcp", "x2": "dcp", "x3": "dcp"}
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(noisebench.NoiseError):
         noisebench.subcircuit(".subckt other a b\nX1 a b c d sky130_fd_pr__nfet_01v8_lvt\n.ends other\n")

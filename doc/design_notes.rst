@@ -1237,6 +1237,59 @@ Long sinks load the correction mirror's gate, whose pole then takes the common-m
 The input side alone, well sinks, DAC1's tails and the input devices, is 1.30 pA/sqrt(Hz), so 1.5 pA/sqrt(Hz) needs degenerated well sinks and a quieter DAC1 unit as well as a mirror ratio above 1:1, with the C1 area and power that brings.
 The row stays in ``signoff/pending`` with its best figure, 1.83 pA/sqrt(Hz) (schematic, margin missed), or 2.23 pA/sqrt(Hz) with every row met, and no attempt was drawn.
 
+Degenerated correction sinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The correction sinks of each side now share a res_high_po resistor of about 200 kOhm in their sources, and the correction diode has three times that resistor, so the mirror keeps its ratio of three a side.
+With 0.15 V across the resistor the sinks' own noise falls by about (1 + gm R)^2, and the side's noise is close to the resistor's 4kT/R, against about 2qI for the undegenerated sinks.
+The sinks and the diode are now w = 2 um, l = 0.5 um, which keeps the diode's gate, node c, at 0.70 V at ss_cold with the resistor's drop, so that Mm1 keeps 0.2 V.
+Every figure below is from ``signoff sim`` with ``--schematic`` and no mismatch, on working copies of e5d80ef for the attempts and on a20102f for the last row (commit of the change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - white noise at tt
+     - gain at tt, ss_cold, ff_hot
+     - common-mode margin
+     - drawn
+   * - as built, e5d80ef
+     - 2.77 pA/sqrt(Hz)
+     - 55.6, 39.4, 60.6 dB
+     - 78.6 to 80.9 deg
+     - yes
+   * - degenerated sinks without a cascode
+     - 1.97 pA/sqrt(Hz)
+     - 36.8, 33.4, 34.7 dB
+     - 71.4 to 76.6 deg
+     - no
+   * - degenerated sinks under their cascode, its gate from a vcp copy into a diode and resistor
+     - 1.96 pA/sqrt(Hz)
+     - 58.0, 38.8, 46.2 dB
+     - 66.5 to 69.2 deg
+     - no
+   * - the same with the gate's current from a vg copy, a20102f
+     - 1.96 pA/sqrt(Hz)
+     - 55.8, 40.6, 44.0 dB
+     - 67.1 to 70.7 deg
+     - no
+
+Noise is the root-sum-square of the white column of ``int1_noise`` (poly resistors included), gain is the ``integrator`` bench, and the margin is ``int1_cm_pm_deg`` of the ``stability`` bench at tt, ss_cold and ff_hot.
+Without a cascode the sink's output resistance, ro (1 + gm R), is too low for the gain.
+The cascode cannot stay on vcn, which leaves scp only 0.11 to 0.14 V, under the resistor's drop.
+Its gate, vcs, is made by a diode at the cascodes' density over a resistor of 0.26 V, so scp follows that resistor's drop and sits 0.09 to 0.14 V above the sinks' sources, while the cascodes keep 0.13 V at ff_hot, where the plates are lowest.
+Its current first came from a copy of the vcp diode, which runs in strong inversion at ss_cold and falls into triode with vcs at 0.76 V, so the sinks kept only 0.04 V there.
+A copy of the replica Mr1 on vg keeps about 0.30 uA at ss_cold and 0.33 uA at tt.
+That branch is the added current, and ``int1_op`` reads 5.51 and 5.80 uA of supply at ss_cold and ff_hot against 5.31 and 5.49 uA before.
+
+On a20102f the white noise is 1.96, 1.94 and 2.08 pA/sqrt(Hz) at tt, ss_cold and ff_hot.
+The mirror outputs M2p and M2n are now the largest part (0.78 pA/sqrt(Hz) each), then the well sinks, DAC1's tails, the two correction resistors (0.60 each) and the input devices.
+With 10 mismatch samples at ss_cold the gain is 36.3 to 43.4 dB, and the ``wake`` bench reads 0.24 and 0.14% of bias error at tt and ss_cold, so the release stays clean with the correction still carrying the whole output-branch current.
+The ``int1_op`` peak forward bias is unchanged (281.6 and 324.6 mV at ss_cold and ff_hot).
+C1 and the output transconductor are unchanged, so k1 is too.
+``benches/noisebench.py`` takes each resistor with the points sdp, sdn (sinks) and dcp, dcn (resistors), and joins resistor segments in series, as extraction writes a folded resistor, into one point.
+The change is not drawn yet, so the extracted benches still run the old correction.
+
 Integrator 1 transconductor
 ---------------------------
 

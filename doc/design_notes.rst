@@ -1288,6 +1288,8 @@ With 10 mismatch samples at ss_cold the gain is 36.3 to 43.4 dB, and the ``wake`
 The ``int1_op`` peak forward bias is unchanged (281.6 and 324.6 mV at ss_cold and ff_hot).
 C1 and the output transconductor are unchanged, so k1 is too.
 ``benches/noisebench.py`` takes each resistor with the points sdp, sdn (sinks) and dcp, dcn (resistors), and joins resistor segments in series, as extraction writes a folded resistor, into one point.
+The ``int1_chopped`` bench with ``--schematic`` at tt reads +1.28 dB at seed 1 and -0.35 dB at seed 2 (0.53 and 0.47 dB of scatter), against -0.35 dB at seed 1 for e5d80ef.
+The seed-1 excess lies in the bins from 50 to 100 kHz (+4.9 dB there, +2.3 dB for e5d80ef), where the added points change the draws, so it is taken as the draw and not as a wrong source, but the 1 dB row is missed at that seed.
 The change is not drawn yet, so the extracted benches still run the old correction.
 
 Integrator 1 transconductor

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import PITCH, TRACK, Block, cell_height  # noqa: E402
+from devices import PITCH, RES_PITCH, RES_WIDTH, RPM_SIDE, TRACK, Block, Pin, cell_height  # noqa: E402
 
 OUT = "build/layout/curwake_integrator1.gds"
 
@@ -44,15 +44,17 @@ DEVICES = {
     "Msn": ("n", "s", "sensen", "vss", "vss", 0.84, 1.5),
     "Md1": ("p", "s", "s", "vdd_sw", "vdd_sw", 1, 1),
     "Mm1": ("p", "c", "s", "vdd_sw", "vdd_sw", 1, 1),
-    "Mcd": ("n", "c", "c", "vss", "vss", 1, 1),
-    "Mcp1": ("n", "yp", "vcn", "scp", "vss", 3, 1),
-    "Mcp2": ("n", "scp", "c", "vss", "vss", 1, 1),
-    "Mcp3": ("n", "scp", "c", "vss", "vss", 1, 1),
-    "Mcp4": ("n", "scp", "c", "vss", "vss", 1, 1),
-    "Mcn1": ("n", "yn", "vcn", "scn", "vss", 3, 1),
-    "Mcn2": ("n", "scn", "c", "vss", "vss", 1, 1),
-    "Mcn3": ("n", "scn", "c", "vss", "vss", 1, 1),
-    "Mcn4": ("n", "scn", "c", "vss", "vss", 1, 1),
+    "Mcd": ("n", "c", "c", "dcd", "vss", 2, 0.5),
+    "Mcp1": ("n", "yp", "vcs", "scp", "vss", 3, 1),
+    "Mcp2": ("n", "scp", "c", "dcp", "vss", 2, 0.5),
+    "Mcp3": ("n", "scp", "c", "dcp", "vss", 2, 0.5),
+    "Mcp4": ("n", "scp", "c", "dcp", "vss", 2, 0.5),
+    "Mcn1": ("n", "yn", "vcs", "scn", "vss", 3, 1),
+    "Mcn2": ("n", "scn", "c", "dcn", "vss", 2, 0.5),
+    "Mcn3": ("n", "scn", "c", "dcn", "vss", 2, 0.5),
+    "Mcn4": ("n", "scn", "c", "dcn", "vss", 2, 0.5),
+    "Mcsg": ("p", "vcs", "vg", "vdd_sw", "vdd_sw", 5, 2),
+    "Mcs": ("n", "vcs", "vcs", "rcs", "vss", 1, 1),
     "Mna1": ("p", "nora", "chopb", "vddl", "vddl", 1, 0.35),
     "Mna2": ("p", "cross", "straight_late", "nora", "vddl", 1, 0.35),
     "Mna3": ("n", "cross", "chopb", "vss", "vss", 0.42, 0.15),
@@ -102,12 +104,19 @@ CAPS = {
 }
 CAP_SIDE = 28
 
+# poly resistors: top end, bottom end, 107 um units in series
+RESISTORS = {
+    "Rcs": ("rcs", "vss", 8), "Rcp": ("dcp", "vss", 2), "Rcd": ("dcd", "vss", 6), "Rcn": ("dcn", "vss", 2),
+}
+RES_UNIT = 107
+RES_X = 0.2
+
 # the chopped nodes and the cascode sources under them are joined on met1 inside their
 # row and never reach a channel
 LOCAL = {"yp", "yn", "mp", "mn", "scp", "scn"}
 
 # nets kept off the tracks and trunks next to the chopper phases
-QUIET = {"xp", "xn", "mp", "mn", "yp", "yn", "scp", "scn", "sxp", "sxn", "zp", "zn"}
+QUIET = {"xp", "xn", "mp", "mn", "yp", "yn", "scp", "scn", "dcp", "dcn", "sxp", "sxn", "zp", "zn"}
 PHASES = {"chop", "chopb", "straight", "cross", "straight_mid", "cross_mid", "straight_late", "cross_late",
           "nora", "norb", "q", "qb"}
 
@@ -167,19 +176,20 @@ RIGHT = [folded("M2cn")], mirror(["Moc4", "Moc2", folded("Mcn1"), "Mcn2", "Mcn3"
 # row, so that xp and xn get mirrored routes
 ROWS = [
     ("caps", ["C1", "C4", "C2", "Cgp"]),
+    ("res", ["dummy", "Rcs", "Rcp", "Rcd", "Rcn", "dummy"]),
     ("mos", [("gap", 9.1), (None, ["Mru", "Mcbu"]),
              (None, ["Mxp2", "Mxp3", "Mxp4", "tap", mirrored("Mxn4"), mirrored("Mxn3"), mirrored("Mxn2")]),
              (None, ["Mt1", "Mt2", "Mt3", "Mt4"])]),
     ("mos", [("gap", 7.6), (None, ["Mtp"]), (None, DAC_TAILS), (None, [mirrored("Mtn")])]),
     ("mos", [("gap", 14.4), (None, DAC_CASCODES), (None, DAC_SWITCHES)]),
-    ("mos", [(None, ["Msp", "Msn", "Mcd"]),
-             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"]), ("gap", 4.81),
+    ("mos", [(None, ["Msp", "Msn", "Mcd", "Mcs"]),
+             (None, ["Mna3", "Mna4", "Mnb3", "Mnb4", "Mda2", "Mda4", "Mdb2", "Mdb4"]), ("gap", 0.86),
              well("xn", "M1nb"), well("xp", "M1pb", True), (None, ["Mchi2", "Mrst", "Mrs", "Mcbs"])]),
     ("mos", [(None, ["Mxp1"]), ("gap", 16.75), well("xp", "M1pa"), well("xn", "M1na", True), ("gap", 16.75),
              (None, [mirrored("Mxn1")])]),
-    ("mos", [("gap", 8.9), well("xp", "M2p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]),
+    ("mos", [("gap", 5.9), well("xp", "M2p"), ("vdd_sw", LEFT[0]), (None, LEFT[1] + ["tap"] + RIGHT[1]),
              ("vdd_sw", RIGHT[0]), well("xn", "M2n", True)]),
-    ("mos", [("vdd_sw", [folded("Mr1"), "Mcb", "Md1", "tap", "Mm1"]), ("gap", 17.19),
+    ("mos", [("vdd_sw", [folded("Mr1"), "Mcb", "Md1", "tap", "Mm1", "Mcsg"]), ("gap", 10.24),
              (None, ["Mic1", "Mic4", "Mwh1", mirrored("Mwh2"), mirrored("Mic3"), mirrored("Mic2")]),
              ("vddl", ["Mchi1", "Mna1", "Mna2", "Mnb1", "tap", "Mnb2", "Mda1", "Mda3", "Mdb1", "Mdb3"])]),
     ("caps_down", ["C5", "C3", "C6", "Cgn"]),
@@ -213,6 +223,56 @@ def members(group):
     return parts
 
 
+def units(stack):
+    return sum(RESISTORS[name][2] if name in RESISTORS else 1 for name in stack)
+
+
+def place_resistors(stack, row_y):
+    """one stack of resistor units from the bottom up, each resistor a serpentine of whole units
+    with both ends on the left, a shorted dummy unit at either end of the stack; every end
+    climbs to the channel on a met2 column of its net over the left heads"""
+    heads = block.resistors(RES_X, row_y, RES_UNIT, units(stack))
+    nets = ["vss"] + sorted({RESISTORS[name][0] for name in stack if name in RESISTORS},
+                            key=lambda net: [RESISTORS[n][0] for n in stack if n in RESISTORS].index(net))
+    columns = {net: heads[0][0][0] - 0.92 + 0.46 * number for number, net in enumerate(nets)}
+    ends = []
+    number = 0
+    for name in stack:
+        if name == "dummy":
+            (left, right) = heads[number]
+            block.head_strap(*left)
+            block.head_strap(*right)
+            outside = left[1] + (0.6 if number else -0.6)
+            for x in (left[0], right[0]):
+                box("met1", x - 0.07, min(left[1], outside) - 0.07, x + 0.07, max(left[1], outside) + 0.07)
+            box("met1", left[0] - 0.07, outside - 0.07, right[0] + 0.07, outside + 0.07)
+            ends.append(("vss", left))
+            number += 1
+            continue
+
+        # the segments join on li, alternately at the right and at the left heads
+        top, bottom, count = RESISTORS[name]
+        for step in range(count - 1):
+            side = 1 if step % 2 == 0 else 0
+            a, b = heads[number + step][side], heads[number + step + 1][side]
+            box("li", a[0] - 1.08, a[1] - RES_WIDTH / 2, a[0] + 1.08, b[1] + RES_WIDTH / 2)
+        ends += [(top, heads[number][0]), (bottom, heads[number + count - 1][0])]
+        number += count
+
+    pins = []
+    for net, (x, y) in ends:
+        block.head_strap(x, y)
+        square("met1", columns[net], y, 0.32)
+        square("via1", columns[net], y, 0.15)
+    for net in nets:
+        lowest = min(y for n, (x, y) in ends if n == net)
+        highest = max(y for n, (x, y) in ends if n == net)
+        if highest > lowest:
+            box("met2", columns[net] - 0.14, lowest - 0.185, columns[net] + 0.14, highest + 0.185)
+        pins.append(Pin(columns[net], lowest, net, "far"))
+    return pins
+
+
 def place(heights):
     """draw the rows from the bottom up, each channel given its height; return the channels"""
     channels = []
@@ -228,6 +288,13 @@ def place(heights):
             channel["pins"] = pins
             channels.append(channel)
             y += CAP_SIDE + 3.3
+            continue
+        if style == "res":
+            row_y = y + 1.0
+            pins = place_resistors(content, row_y)
+            y = row_y + 2 * RPM_SIDE + RES_WIDTH + (units(content) - 1) * RES_PITCH + 1.0
+            channels.append({"y0": y, "side": "below", "margin": 0.5, "pins": pins})
+            y += height
             continue
         if style == "caps":
             pins = []

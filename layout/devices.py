@@ -7,7 +7,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
     "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 
@@ -20,6 +20,10 @@ PITCH, TRACK = 0.8, 0.4
 
 # mim rows: gap between units, tab reach past the plate, channel margin
 CAP_GAP, CAP_TABS, CAP_MARGIN = 2.0, 3.3, 2.0
+
+# poly resistor units: res_high_po_0p35 with Magic's 2.08 um contact heads, rpm past the poly
+RES_WIDTH, RES_HEAD, RES_PITCH = 0.35, 2.08, 0.83
+RPM_END, RPM_SIDE = 0.2, 0.46
 
 
 def grid(value):
@@ -181,6 +185,33 @@ class Block:
         pins = [Pin(X(gx), Y(yg), gate, "gate"), Pin(X(nx), Y(near_y), near, "near"),
                 Pin(X(fx), Y(y0 + 0.145), far, "far")]
         return width, pins
+
+    def resistors(self, x0, y0, length, count):
+        """count res_high_po_0p35 units of body length um, running along x side by side from the
+        bottom, their poly starting at x0 and their rpm at y0; every head gets licon and li.
+        Returns the (left, right) head centres of every unit"""
+        half = RES_WIDTH / 2
+        end = x0 + length + 2 * RES_HEAD
+        heads = []
+        for number in range(count):
+            y = y0 + RPM_SIDE + half + number * RES_PITCH
+            self.box("poly", x0, y - half, end, y + half)
+            self.box("polyres", x0 + RES_HEAD, y - half, end - RES_HEAD, y + half)
+            self.box("npc", x0 - 0.095, y - half - 0.095, end + 0.095, y + half + 0.095)
+            for left in (x0, end - RES_HEAD - 0.08):
+                self.box("licon", left + 0.08, y - 0.095, left + 2.08, y + 0.095)
+                self.box("li", left, y - half, left + RES_HEAD + 0.08, y + half)
+            heads.append(((x0 + 1.08, y), (end - 1.08, y)))
+        top = y0 + 2 * RPM_SIDE + RES_WIDTH + (count - 1) * RES_PITCH
+        self.box("psdm", x0 - 0.11, y0 + RPM_SIDE - 0.11, end + 0.11, top - RPM_SIDE + 0.11)
+        self.box("rpm", x0 - RPM_END, y0, end + RPM_END, top)
+        return heads
+
+    def head_strap(self, x, y):
+        """mcon and met1 along a resistor head centred at x, y"""
+        for number in range(6):
+            self.square("mcon", x - 0.9 + number * 0.36, y, 0.17)
+        self.box("met1", x - 1.05, y - 0.125, x + 1.05, y + 0.125)
 
     def tap(self, x0, y0, kind, net, height=0.6):
         self.box("tap", x0 + 0.4, y0, x0 + 1.0, y0 + height)

@@ -175,7 +175,7 @@ The block configurations take their kind, kit and corners from `signoff/blocks/c
 
 | block | size (um) | configuration | own row |
 |---|---|---|---|
-| integrator 1 with DAC1 | 110.6 x 208.6 | `signoff/curwake_integrator1.toml` | peak forward bias of the input wells (`int1_op`, at most 300 mV, open) |
+| integrator 1 with DAC1 | 112.0 x 233.5 | `signoff/curwake_integrator1.toml` | peak forward bias of the input wells (`int1_op`, at most 300 mV, open) |
 | integrator 2 | 48.0 x 113.8 | `signoff/curwake_integrator2.toml` | g2 of the block alone (`int2_cell`, 0.95 to 1.05) |
 | DAC cell (DAC2 and DAC0) | 47.2 x 26.6 | `signoff/curwake_dac_cell.toml` | charge per period against iref/3 Ts (`dac_cell`, 0.98 to 1.02) |
 | comparator | 98.3 x 60.6 | `signoff/curwake_comparator.toml` | clock to output at 0.1 uA (`comparator_cell`, at most 20 ns) |
@@ -187,7 +187,7 @@ The block configurations take their kind, kit and corners from `signoff/blocks/c
 
 ![floorplan](doc/floorplan.png)
 
-The floorplan (`layout/floorplan.py`) places every block at its drawn size in four columns from the input pins to bit, about 395 um by 211 um.
+The floorplan (`layout/floorplan.py`) places every block at its drawn size in four columns from the input pins to bit, about 396 um by 234 um.
 It routes nothing. The top level's wire loads in netlist/curwake_wires.spice are written by the same script from the distances between the blocks' labelled ports, each net as the rectilinear spanning tree of its ports on met3 with the kit's extraction capacitances.
 The phase lines chop and clk_cmp, rst_int and pd come in along the top edge with a drop to each port, x1, x2 and q run as pairs, and the file gives the couplings of the switching lines to x1, x2, q and qb where they run parallel within 20 um (at most 0.7 fF).
 A loop figure is therefore one of extracted blocks with estimated top-level wiring.

@@ -170,7 +170,8 @@ RIGHT = [folded("M2cn")], mirror(["Moc4", "Moc2", folded("Mcn1"), "Mcn2", "Mcn3"
 
 # rows from the bottom up: a group is (well net or None for substrate, members) or ("gap", um)
 # a member is a device name, (name, parts) for a device cut into equal parallel parts,
-# or ("dummy", model device, parts) for a shorted dummy of that size
+# or ("dummy", model device, parts) for a shorted dummy of that size; a ("res", names) row is
+# one stack of poly resistor units with its own channel
 # the input devices stand in common centroid over two rows, one split well each (xp xn above,
 # xn xp below); the gaps centre them, the well sinks and the input chopper on the chopped-node
 # row, so that xp and xn get mirrored routes
@@ -232,15 +233,13 @@ def place_resistors(stack, row_y):
     with both ends on the left, a shorted dummy unit at either end of the stack; every end
     climbs to the channel on a met2 column of its net over the left heads"""
     heads = block.resistors(RES_X, row_y, RES_UNIT, units(stack))
-    nets = ["vss"] + sorted({RESISTORS[name][0] for name in stack if name in RESISTORS},
-                            key=lambda net: [RESISTORS[n][0] for n in stack if n in RESISTORS].index(net))
+    nets = ["vss"] + [RESISTORS[name][0] for name in stack if name in RESISTORS]
     columns = {net: heads[0][0][0] - 0.92 + 0.46 * number for number, net in enumerate(nets)}
     ends = []
     number = 0
     for name in stack:
         if name == "dummy":
-            (left, right) = heads[number]
-            block.head_strap(*left)
+            left, right = heads[number]
             block.head_strap(*right)
             outside = left[1] + (0.6 if number else -0.6)
             for x in (left[0], right[0]):

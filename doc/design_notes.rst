@@ -1323,8 +1323,10 @@ The figures below are ``signoff sim`` runs of 12d1161 with integrator 1 extracte
      - not run
 
 The rows ``integrator_gain_corners`` (at least 30 dB) and ``cmfb_margin_int1`` (at least 45 deg) are met.
-Against the schematic of the same circuit (a20102f above) the gain is 11.7, 3.3 and 0.9 dB lower at tt, ss_cold and ff_hot, and the margin falls from 67.1 to 70.7 deg to 51.7 to 59.1 deg.
-The cause has not been traced.
+The block as drawn before the change (618b8b5, extracted and run the same way) reads 45.0, 37.1 and 45.9 dB and 73.4, 75.3 and 71.4 deg at tt, ss_cold and ff_hot.
+The gain therefore holds, with its usual gap to the schematic, but the margin loses 16 to 21 deg against the 10 to 12 deg that the schematic loses, and the common-mode crossing falls from 2.0 to 2.2 MHz to 1.3 to 1.6 MHz.
+Node c carries 41.6 fF of extracted wiring (38.9 fF before), and the degenerated diode gives it several times its former impedance, so its pole is the likely cause, which no bench has confirmed yet.
+The new nets add 36 fF each on dcp and dcn, 17 fF on dcd, 20 fF on rcs and 26 fF on vcs, mostly their tracks and trunks from the resistor stack.
 The white noise is the root-sum-square of the white column over all 113 extracted devices, against 1.96 pA/sqrt(Hz) in the schematic.
 The mirror outputs lead (0.80 pA/sqrt(Hz) a side), then the well sinks and DAC1 (0.65 each) and the correction resistors (0.61 a side, both units of a chain joined).
 The bench's printed injection points add up to 2.41 pA/sqrt(Hz) in root-sum-square.

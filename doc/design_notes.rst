@@ -1290,6 +1290,7 @@ C1 and the output transconductor are unchanged, so k1 is too.
 ``benches/noisebench.py`` takes each resistor with the points sdp, sdn (sinks) and dcp, dcn (resistors), and joins resistor segments in series, as extraction writes a folded resistor, into one point.
 The ``int1_chopped`` bench with ``--schematic`` at tt reads +1.28 dB at seed 1 and -0.35 dB at seed 2 (0.53 and 0.47 dB of scatter), against -0.35 dB at seed 1 for e5d80ef.
 The seed-1 excess lies in the bins from 50 to 100 kHz (+4.9 dB there, +2.3 dB for e5d80ef), where the added points change the draws, so it is taken as the draw and not as a wrong source, but the 1 dB row is missed at that seed.
+
 The resistors are drawn in one stack of 20 res_high_po_0p35 units of 107 um, side by side at a 0.83 um pitch above the lower capacitor row.
 From the bottom it holds a dummy, Rcs (eight units), Rcp (two), Rcd (six), Rcn (two) and a second dummy, so Rcp and Rcn stand symmetrically about the diode's resistor.
 Each resistor is a serpentine of whole units joined on li, which puts both of its ends at the left heads, where met2 columns take them up to the stack's own channel.
@@ -1298,7 +1299,7 @@ The unit (``Block.resistors`` in ``layout/devices.py``) follows Magic's res_high
 Mcsg stands in the vdd_sw well of the replica, Mcs next to the correction diode, and the wider sinks take the room of the gaps that centre their rows.
 Integrator 1 grows from 110.6 x 208.6 um to 112.0 x 233.5 um, and the floorplan to 396.3 x 233.5 um.
 
-On 12d1161, ``signoff run signoff/curwake_integrator1.toml`` is DRC clean in Magic and KLayout and matches in LVS, and extraction keeps the names dcp, dcn, dcd, rcs and vcs.
+On 96c13af, whose drawing is that of d04ba6a, ``signoff run signoff/curwake_integrator1.toml`` is DRC clean in Magic and KLayout and matches in LVS, and extraction keeps the names dcp, dcn, dcd, rcs and vcs.
 Its verdict is OPEN on ``well_forward_bias`` alone (315.9 mV at ff_hot, extracted), and the ``merged_input_wells`` fault is still caught by LVS.
 The figures below are ``signoff sim`` runs of 12d1161 with integrator 1 extracted and no mismatch.
 

@@ -1237,6 +1237,101 @@ Long sinks load the correction mirror's gate, whose pole then takes the common-m
 The input side alone, well sinks, DAC1's tails and the input devices, is 1.30 pA/sqrt(Hz), so 1.5 pA/sqrt(Hz) needs degenerated well sinks and a quieter DAC1 unit as well as a mirror ratio above 1:1, with the C1 area and power that brings.
 The row stays in ``signoff/pending`` with its best figure, 1.83 pA/sqrt(Hz) (schematic, margin missed), or 2.23 pA/sqrt(Hz) with every row met, and no attempt was drawn.
 
+Degenerated correction sinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The correction sinks of each side now share a res_high_po resistor of about 200 kOhm in their sources, and the correction diode has three times that resistor, so the mirror keeps its ratio of three a side.
+With 0.15 V across the resistor the sinks' own noise falls by about (1 + gm R)^2, and the side's noise is close to the resistor's 4kT/R, against about 2qI for the undegenerated sinks.
+The sinks and the diode are now w = 2 um, l = 0.5 um, which keeps the diode's gate, node c, at 0.70 V at ss_cold with the resistor's drop, so that Mm1 keeps 0.2 V.
+Every figure below is from ``signoff sim`` with ``--schematic`` and no mismatch, on working copies of e5d80ef for the attempts and on a20102f for the last row (commit of the change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - white noise at tt
+     - gain at tt, ss_cold, ff_hot
+     - common-mode margin
+     - drawn
+   * - as built, e5d80ef
+     - 2.77 pA/sqrt(Hz)
+     - 55.6, 39.4, 60.6 dB
+     - 78.6 to 80.9 deg
+     - yes
+   * - degenerated sinks without a cascode
+     - 1.97 pA/sqrt(Hz)
+     - 36.8, 33.4, 34.7 dB
+     - 71.4 to 76.6 deg
+     - no
+   * - degenerated sinks under their cascode, its gate from a vcp copy into a diode and resistor
+     - 1.96 pA/sqrt(Hz)
+     - 58.0, 38.8, 46.2 dB
+     - 66.5 to 69.2 deg
+     - no
+   * - the same with the gate's current from a vg copy, a20102f
+     - 1.96 pA/sqrt(Hz)
+     - 55.8, 40.6, 44.0 dB
+     - 67.1 to 70.7 deg
+     - no
+
+Noise is the root-sum-square of the white column of ``int1_noise`` (poly resistors included), gain is the ``integrator`` bench, and the margin is ``int1_cm_pm_deg`` of the ``stability`` bench at tt, ss_cold and ff_hot.
+Without a cascode the sink's output resistance, ro (1 + gm R), is too low for the gain.
+The cascode cannot stay on vcn, which leaves scp only 0.11 to 0.14 V, under the resistor's drop.
+Its gate, vcs, is made by a diode at the cascodes' density over a resistor of 0.26 V, so scp follows that resistor's drop and sits 0.09 to 0.14 V above the sinks' sources, while the cascodes keep 0.13 V at ff_hot, where the plates are lowest.
+Its current first came from a copy of the vcp diode, which runs in strong inversion at ss_cold and falls into triode with vcs at 0.76 V, so the sinks kept only 0.04 V there.
+A copy of the replica Mr1 on vg keeps about 0.30 uA at ss_cold and 0.33 uA at tt.
+That branch is the added current, and ``int1_op`` reads 5.51 and 5.80 uA of supply at ss_cold and ff_hot against 5.31 and 5.49 uA before.
+
+On a20102f the white noise is 1.96, 1.94 and 2.08 pA/sqrt(Hz) at tt, ss_cold and ff_hot.
+The mirror outputs M2p and M2n are now the largest part (0.78 pA/sqrt(Hz) each), then the well sinks, DAC1's tails, the two correction resistors (0.60 each) and the input devices.
+With 10 mismatch samples at ss_cold the gain is 36.3 to 43.4 dB, and the ``wake`` bench reads 0.24 and 0.14% of bias error at tt and ss_cold, so the release stays clean with the correction still carrying the whole output-branch current.
+The ``int1_op`` peak forward bias is unchanged (281.6 and 324.6 mV at ss_cold and ff_hot).
+C1 and the output transconductor are unchanged, so k1 is too.
+``benches/noisebench.py`` takes each resistor with the points sdp, sdn (sinks) and dcp, dcn (resistors), and joins resistor segments in series, as extraction writes a folded resistor, into one point.
+The ``int1_chopped`` bench with ``--schematic`` at tt reads +1.28 dB at seed 1 and -0.35 dB at seed 2 (0.53 and 0.47 dB of scatter), against -0.35 dB at seed 1 for e5d80ef.
+The seed-1 excess lies in the bins from 50 to 100 kHz (+4.9 dB there, +2.3 dB for e5d80ef), where the added points change the draws, so it is taken as the draw and not as a wrong source, but the 1 dB row is missed at that seed.
+
+The resistors are drawn in one stack of 20 res_high_po_0p35 units of 107 um, side by side at a 0.83 um pitch above the lower capacitor row.
+From the bottom it holds a dummy, Rcs (eight units), Rcp (two), Rcd (six), Rcn (two) and a second dummy, so Rcp and Rcn stand symmetrically about the diode's resistor.
+Each resistor is a serpentine of whole units joined on li, which puts both of its ends at the left heads, where met2 columns take them up to the stack's own channel.
+The dummies are shorted to vss, and LVS drops them.
+The unit (``Block.resistors`` in ``layout/devices.py``) follows Magic's res_high_po cell, with 2.08 um contact heads, a 0.19 x 2.0 um licon in each, and npc, psdm and rpm over the poly.
+Mcsg stands in the vdd_sw well of the replica, Mcs next to the correction diode, and the wider sinks take the room of the gaps that centre their rows.
+Integrator 1 grows from 110.6 x 208.6 um to 112.0 x 233.5 um, and the floorplan to 396.3 x 233.5 um.
+
+On 96c13af, whose drawing is that of d04ba6a, ``signoff run signoff/curwake_integrator1.toml`` is DRC clean in Magic and KLayout and matches in LVS, and extraction keeps the names dcp, dcn, dcd, rcs and vcs.
+Its verdict is OPEN on ``well_forward_bias`` alone (315.9 mV at ff_hot, extracted), and the ``merged_input_wells`` fault is still caught by LVS.
+The figures below are ``signoff sim`` runs of 12d1161 with integrator 1 extracted and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain (``integrator``)
+     - 44.1 dB
+     - 37.3 dB
+     - 43.1 dB
+   * - ``int1_cm_pm_deg`` (``stability``)
+     - 52.2 deg
+     - 59.1 deg
+     - 51.7 deg
+   * - white noise (``int1_noise``)
+     - 1.98 pA/sqrt(Hz)
+     - not run
+     - not run
+
+The rows ``integrator_gain_corners`` (at least 30 dB) and ``cmfb_margin_int1`` (at least 45 deg) are met.
+The block as drawn before the change (618b8b5, extracted and run the same way) reads 45.0, 37.1 and 45.9 dB and 73.4, 75.3 and 71.4 deg at tt, ss_cold and ff_hot.
+The gain therefore holds, with its usual gap to the schematic, but the margin loses 16 to 21 deg against the 10 to 12 deg that the schematic loses, and the common-mode crossing falls from 2.0 to 2.2 MHz to 1.3 to 1.6 MHz.
+Node c carries 41.6 fF of extracted wiring (38.9 fF before), and the degenerated diode gives it several times its former impedance, so its pole is the likely cause, which no bench has confirmed yet.
+The new nets add 36 fF each on dcp and dcn, 17 fF on dcd, 20 fF on rcs and 26 fF on vcs, mostly their tracks and trunks from the resistor stack.
+The white noise is the root-sum-square of the white column over all 113 extracted devices, against 1.96 pA/sqrt(Hz) in the schematic.
+The mirror outputs lead (0.80 pA/sqrt(Hz) a side), then the well sinks and DAC1 (0.65 each) and the correction resistors (0.61 a side, both units of a chain joined).
+The bench's printed injection points add up to 2.41 pA/sqrt(Hz) in root-sum-square.
+
 Integrator 1 transconductor
 ---------------------------
 

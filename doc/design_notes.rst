@@ -1444,6 +1444,53 @@ The wells' curve also moved the ``starts`` bench's bound at tt and -0.9 FS from 
 With no time left to repeat the whole run, the model went back to its linear input node and linear x1 as in d90a772, and the agreement target stays in ``signoff/pending``.
 The ``sndr`` row's about text is in the locked limits file and names neither mechanism.
 
+Loop model against the noisy transistor loop
+--------------------------------------------
+
+The ``sndr`` row read 62.4 to 62.6 dB from the model while the noisy transistor record read 59.4 dB at tt, for two causes in the ``model`` bench.
+Its input noise was the white term of a fit from 10 Hz to 300 kHz of .noise's input-referred density with white, 1/f and f^2 terms.
+The chopped devices' flicker is not a clean 1/f, so the fit gave part of their white noise to the 1/f term, and the fit's white term read 2.34 pA/sqrt(Hz) at tt where the sum of every device's white noise reads 2.82 pA/sqrt(Hz) (four tail units, extracted).
+And the model's x1 was linear, so it carried none of the transconductor's third harmonic.
+
+The model now takes its input noise from the ``int1_noise`` deck, the same .noise run that sizes the noisy sine bench's sources, as the mean from 1.25 to 20 kHz of every device's white noise and the flicker of the devices outside the choppers, referred to the input (``benches/noisebench.py``, ``in_band_input``).
+DAC1's tails give their white noise there and their flicker apart, steered by the bit, as before.
+Integrator 1's output is X tanh(x1 / X) in the model, with X fitted to a DC sweep of the ``transconductor`` deck, which forces the capacitor's voltage across the plates and leaves the common mode to integrator 1's own loop.
+A servo on the pins, which held the plates in the first attempt at this (design note "Loop model against the transistors"), fell onto a latched state beyond 0.13 V at ss_cold and took up to 9 minutes a sweep, and the forced plates converge at every step in about a minute.
+The ``starts`` and ``agree`` benches run the model without noise and skip the .noise deck.
+
+With three tail units the tanh gave the noiseless model -59.2 to -60.2 dBc of third harmonic over six phases of the sine bench's window at tt, against -62.9 dBc for the noiseless transistor record (``signoff sim`` of the ``model`` bench on f787f49), so the compression alone, without the input chopper's edges, already overstates the transistors' harmonic there by about 3 dB.
+The ``sine_noise`` bench now also runs the model on its own window, with the release and input phase of the record, the same 4096 cycles and bins, block figures and noise from its own block simulations, and the mean SNDR of six noise seeds, and ``model_tracks_noisy_sine`` holds the model within 1 dB of the record.
+
+With this model the ``sndr`` row was missed, and two changes to integrator 1 were made against it (``signoff sim`` runs of the ``model`` bench, every block extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrator 1
+     - tt
+     - ss_cold
+     - ff_hot
+     - input noise at tt
+   * - three tail units, as drawn in d90a772 (f787f49, noise from the in-band mean of the wide fit)
+     - 57.97 dB
+     - 57.12 dB
+     - 57.58 dB
+     - 2.42 pA/sqrt(Hz)
+   * - four tail units (618b8b5, noise by device)
+     - 59.93 dB
+     - not run
+     - not run
+     - 2.82 pA/sqrt(Hz)
+   * - four tail units and the degenerated correction sinks (bc41a35)
+     - 61.43 dB
+     - 60.74 dB
+     - 60.87 dB
+     - 1.98 pA/sqrt(Hz)
+
+The first row's noise is the intermediate estimate, the in-band mean of the wide fit less its 1/f term, so with the noise by device it would read lower still.
+The four units raise the compression scale X from 2.14 to 2.73 and k1 from 0.180 to 0.224 at tt, and the degenerated sinks cut the input noise power by half (design note "Degenerated correction sinks").
+Every corner peaks at -3 dBFS, and ss_cold keeps 0.74 dB over the 60 dB.
+
 Run time with the noisy sine
 ----------------------------
 

@@ -1383,6 +1383,12 @@ The four units failed the whole run of 00ea923 on ``clean_starts`` at ss_cold.
 Two power-up bursts at +0.9 and -0.9 FS ran 35 and 37 equal bits after a clean release, against the 28 that the loop model allows with the block figures of that corner and the input moved 0.03 FS toward full scale, while tt and ff_hot kept within the model's 30 and 31.
 The model's bound at ss_cold was 27 to 28 with three units as well, so the longer runs come from the transistor loop with four units and not from the model, and their cause near full scale at ss_cold (integrator 2's wells carry a third more current there) was not found in the time left.
 Integrator 1 went back to three tail units, as drawn in d90a772, and the 66 dB at tt and the -72 dBc stay in ``signoff/pending`` with the figures above.
+
+The four units came back in fc0703c, because the loop model with the transconductor's compression reads 57.1 to 58.0 dB with three (design note "Loop model against the noisy transistor loop").
+With the degenerated correction sinks as well (bc41a35), ``signoff sim`` of ``starts`` at ss_cold with 2 pF again counts three bursts over the model's bound: +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against 28, and -0.7 FS after an overload trip ran 9 against 8.
+The model carries the compression now and still allows 28, so the transistor loop near full scale at ss_cold is less stable than the model, and its cause (integrator 2's wells carry a third more current with four units) was not found in the time left.
+No burst tripped the overload detector or started late, and every valid came 5.5 cycles after release (7.5 after the trip at +0.8 FS).
+``clean_starts`` stands in ``signoff/pending`` with these figures.
 On the design taken back (commit 4a5caa6), ``signoff sim`` of ``starts`` at ss_cold counts no stuck burst with 2 pF and with 0.1 pF, and ``agree`` at reltol 2e-3 reads at most 0.0078 FS over the three corners.
 
 With four units (before they were taken back), integrator 1 drew 0.33 uA more and integrator 2's wells carry a third more current.
@@ -1550,3 +1556,33 @@ The ``starts``, ``agree`` and ``model`` benches carried the model deck's two new
 Without them the whole run is estimated at about 450 CPU minutes, over the 400 aimed at, and the longest runs are the two sines and the noisy sine at about 47 minutes each on a loaded machine.
 On 4 cores such a run needs at least 113 minutes and on 2 cores at least 225, so on 2 cores it cannot fit CI's 120 minutes, and on 4 it has no margin.
 The whole run was not repeated after the four tail units and the model's mechanisms were taken back.
+
+On the machine of bc41a35 (8 cores at 2.0 GHz, about 1.7 times slower a run than the one above), ``signoff sim`` runs with up to eight beside each other took these minutes, each from its run folder's first to its last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - minutes
+   * - sine (2 pF)
+     - tt
+     - over 80
+   * - sine_noise with the model on its window
+     - tt
+     - over 80
+   * - starts (2 pF)
+     - ss_cold
+     - about 47
+   * - dc (nominal)
+     - ss_cold, ff_hot
+     - 14.7, 16.6
+   * - model (three corners beside each other)
+     - tt, ss_cold, ff_hot
+     - about 12
+   * - integrator
+     - tt
+     - 2.4
+
+The bench time-outs were raised to match, for the sines from 90 to 150 minutes and for ``starts`` from 30 to 75, because the noisy sine of fc0703c and two ``starts`` runs at ss_cold stopped on them.
+The model decks add a .noise run and the transconductor's sweep of about a minute each to every bench that measures the blocks with noise, and the ``starts`` and ``agree`` benches skip the .noise run.

@@ -112,7 +112,17 @@ The `model` bench prints `sndr_db`, the best in-band SNDR of ten amplitudes from
 The `agree` bench runs the transistor loop at +0.5 FS from enable, as the first half of the `dc` bench, and compares its stream mean over the 256 cycles after valid with the noiseless model's over 256 cycles from the sixth decision after release.
 The `sine_noise` bench runs the model on the window of its own noisy transistor record (release, input phase, 4096 cycles and bins) with the mean SNDR of six noise seeds, and `model_tracks_noisy_sine` holds the two within 1 dB.
 
-MODEL_TABLE
+| corner | `sndr_db` | f_u of integrator 1 (k1) | integrator 1 gain | compression X | input noise |
+|---|---|---|---|---|---|
+| tt | 61.43 dB | 38.3 kHz (0.224) | 44.1 dB | 2.73 | 1.98 pA/sqrt(Hz) |
+| ss_cold | 60.74 dB | 35.7 kHz (0.208) | 37.3 dB | 2.82 | 1.97 pA/sqrt(Hz) |
+| ff_hot | 60.87 dB | 37.2 kHz (0.217) | 43.1 dB | 2.66 | 2.10 pA/sqrt(Hz) |
+
+The figures come from `signoff sim` runs of the `model` bench on commit bc41a35, every block extracted, and every corner peaks at -3 dBFS.
+The `agree` bench read 0.0078 FS at tt on the same commit.
+The model's third harmonic from the compression alone is about 3 dB over the noiseless transistor record's with three tail units (design note "Loop model against the noisy transistor loop"), so the model is pessimistic there, and the 66 dB stretch goal is missed.
+The curves below are drawn by `model/records.py` from the same runs' block figures, with the text record in build/records/model_records.txt (`make model-records` makes both).
+Detection at 64 equal bits never fires below 0.95 FS in the model (at most 35 bits), and the stream mean error over 4096 cycles is a gain error of about -0.2% at tt.
 
 ![model SNDR against amplitude](doc/model_sndr_amplitude.png)
 ![model SNDR against input frequency](doc/model_sndr_frequency.png)

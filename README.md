@@ -66,9 +66,10 @@ Both plots are drawn by `doc/plots.py` from the `sine` record at tt (2 pF per pi
 ### Noise in the transistor loop
 
 ngspice's devices are silent in transient, so the `sine_noise` bench injects integrator 1's own noise into the loop: seeded sources at each large contributor, sized from .noise of integrator 1 at the run's own corner, white alone between the choppers and white and flicker outside them (design note "Noise of the transistor loop").
-The `int1_chopped` bench checks them against each source's density times its measured gain in a chopped transient (`injected_noise_density`, within 1 dB), and read -0.36 dB at tt.
-The noisy record reads 59.4 dB at tt on seed 1 with the design as drawn (extracted blocks, estimated top-level wiring, `signoff sim` run on the branch that built it), against the 60 dB of `transistor_sndr_noise`, which stands in `signoff/pending`.
-Integrator 1's input-referred white noise is 2.77 pA/sqrt(Hz) at tt (schematic, `make noise-table`), 62% of its power from the common-mode correction sinks at the mirror outputs.
+The `int1_chopped` bench checks them against each source's density times its measured gain in a chopped transient (`injected_noise_density`, within 1 dB), and read 1.96 dB at tt with the degenerated correction sinks, which stands in `signoff/pending` (it read -0.36 dB before).
+The noisy record reads 62.48 dB at tt on seed 1 (HD3 -66.7 dBc, SNR without harmonics 65.4 dB), and the noiseless one 64.53 dB (HD3 -66.9 dBc), both `signoff sim` runs of bc41a35 (extracted blocks, estimated top-level wiring).
+The loop model on the noisy record's window reads 61.81 dB, the mean of six noise seeds from 58.72 to 64.08 dB, so `model_tracks_noisy_sine` reads 0.68 dB against its 1 dB.
+Integrator 1's input-referred white noise is 1.98 pA/sqrt(Hz) at tt (extracted, `int1_noise`), from 2.77 before the correction sinks were degenerated.
 
 ## Loop
 

@@ -1497,6 +1497,11 @@ The first row's noise is the intermediate estimate, the in-band mean of the wide
 The four units raise the compression scale X from 2.14 to 2.73 and k1 from 0.180 to 0.224 at tt, and the degenerated sinks cut the input noise power by half (design note "Degenerated correction sinks").
 Every corner peaks at -3 dBFS, and ss_cold keeps 0.74 dB over the 60 dB.
 
+On bc41a35 the transistor records at tt read 62.48 dB with integrator 1's noise (``sine_noise``, seed 1, HD3 -66.7 dBc, SNR without harmonics 65.4 dB) and 64.53 dB without it (``sine``, HD3 -66.9 dBc), so ``transistor_sndr_noise`` is met.
+The model on the noisy record's window reads 61.81 dB, the mean of six seeds from 58.72 to 64.08 dB, so ``model_tracks_noisy_sine`` reads 0.68 dB (the model's part was taken from the ``model`` bench's tt blocks and the record's window by the code of ``benches/track.py``).
+A single seed scatters by about 2 dB either way, so the mean of six has a standard error near 0.8 dB, and the row's margin is inside it.
+Without noise the model reads 63.43 and 63.67 dB from either DAC state against the transistors' 64.53 dB, with HD3 at -65.0 dBc against -66.9 dBc, so the compression is now within 2 dB of the transistors' harmonic at tt.
+
 Run time with the noisy sine
 ----------------------------
 

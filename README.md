@@ -47,7 +47,7 @@ The summary table above and doc/datasheet.md still come from the run of d90a772,
 The model reads 60.74 to 61.43 dB over the corners (`sndr`), the noiseless sine 64.53 dB at tt and the noisy sine 62.48 dB at tt, so the 66 dB stretch goal is missed.
 `overload_detect` reads 69 cycles at tt against 70, `model_agreement` 0.0078 FS at tt, and the dc bench at ss_cold and ff_hot 0.0078 FS with 14.6 to 20.6 uW.
 The `starts` bench counts no late or tripped start and no run over the model's bound at tt with 0.1 pF, but at ss_cold with 2 pF the bursts at +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against the model's 28, so `clean_starts` stands in `signoff/pending` (design note "Integrator 1 transconductor").
-A whole `.ci/run` of b930be7 was started in a fresh clone, and its result is in the design note "Run time with the noisy sine" where it finished.
+A whole `.ci/run` of b930be7 was started in a fresh clone and had not finished when this work stopped, so the design as drawn has no whole run (design note "Run time with the noisy sine").
 
 ### Extreme corners and crossings
 

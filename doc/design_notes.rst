@@ -1595,4 +1595,5 @@ The model decks add a .noise run and the transconductor's sweep of about a minut
 A whole ``.ci/run`` of b930be7 was started at 07:06 in a fresh clone with an empty HOME and no shared documents beside it (so signoff's lock check was not applicable there).
 It had not finished when this work stopped: after 68 minutes the ``curwake`` configuration had run 15 of the 23 ``dc`` runs, ``wake``, ``pdown`` and ``int1_chopped``, the three sine runs were still in the transient, and ``starts``, ``agree``, ``integrator``, ``comparator``, ``model``, the faults and the nine block configurations had not started.
 Every figure that it had made by then equals the ``signoff sim`` figure of bc41a35 (``int1_chopped`` 1.963 dB, ``wake`` 30.52 cycles and 0.34 to 0.44% of bias error, ``pdown`` 0.046 nA, ``dc`` 0 to 0.0156 FS and 16.0 to 17.5 uW at tt).
+At 98 minutes the three sine runs were still in the transient, with ``integrator`` and ``comparator`` under way.
 On this machine the whole run is therefore estimated at well over CI's 120 minutes, and its result is not known.

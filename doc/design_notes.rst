@@ -561,7 +561,9 @@ Overload recovery
 The first ``overload`` run at tt read 67 cycles from the start of the 1.5 FS input to the fall of valid, and 0.031 FS of stream mean error over the 256 cycles from the end of the overload, against 0.03 FS.
 With 200 cycles of overload, the detector trips twice, and valid returns 12 cycles before the input does, so the window opens on the integrators still saturated from the last 20 cycles of overload, and about 20 cycles of ones follow.
 A second attempt held valid after a release until bit had changed once, but the first decisions after a release flip once (a pair of zeros in the record), even at 1.5 FS, so the figure stayed at 0.031 FS.
-The sequencer now raises valid, after its settling decisions, only at the first change of bit, so valid stays low while the loop is saturated and rises once the integrators have come back into range.
+After an overload the sequencer now raises valid, past its settling decisions, only at the first change of bit, which keeps valid low where the input has come back into range and the integrators are still saturated, as in the ``overload`` bench.
+It does not keep valid low while an input beyond full scale lasts: the priming decisions and the first decisions after each release change bit, so valid returns 30 cycles after each trip and falls at the next trip, 89 cycles after the last, and a loop held saturated by a lasting overload is flagged valid between trips.
+After power-up valid does not wait for a change of bit.
 
 Saturated start after release
 -----------------------------
@@ -572,7 +574,7 @@ The cause in the loop is not found.
 Copies of the ``agree`` deck that saved the integrator outputs, the pins and q over the first 40 us (one-off runs on the drawn retiming flip-flop's commit, not committed) started cleanly at tt, ss_cold and ff_hot: the first decisions after release alternate and integrator 1's differential output stays within 160 mV.
 They show that q holds an arbitrary level through reset (low at tt and ss_cold, high at ff_hot), so the first half period after release feeds DAC1, DAC2 and DAC0 with a decision that no comparator made; this is one candidate for the saturated starts and is not confirmed.
 valid rose with the sixth decision regardless, so ``model_agreement`` read a gap of 0.27 FS at tt, and at ff_hot the record was too short for 256 valid cycles after the trip.
-Since the sequencer raises valid only at the first change of bit after its settling decisions, a saturated start keeps valid low until the loop is back in range, and the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
+After power-up valid does not wait for a change of bit, and after a trip the change of bit that it waits for comes with the first decisions after the release, so neither a saturated start nor a loop held saturated by a lasting overload keeps valid low; the ``agree`` bench runs for 160 us so that a trip and its recovery still leave 256 valid cycles.
 
 Starts after release
 --------------------

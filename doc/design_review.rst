@@ -51,7 +51,7 @@ First review
      - After an input beyond full scale the loop sits at +1 for 25 to 47 cycles while valid stays high.
      - serious
      - The sequencer drops valid after 64 equal bits, pulses rst_int and raises valid after the release count.
-     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against a reference model of the wake-up table, and the planted fault ``seq_overload_one_short`` must fail it. The ``overload`` loop bench (1.5 FS for 200 cycles, then 0.5 FS) holds the own rows ``overload_detect`` and ``overload_recovery`` at tt, and ``make overload`` runs it at ss_cold and ff_hot. After its settling decisions valid waits for bit to change, so a saturated loop is not flagged valid (design note "Overload recovery").
+     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against a reference model of the wake-up table, and the planted fault ``seq_overload_one_short`` must fail it. The ``overload`` loop bench (1.5 FS for 200 cycles, then 0.5 FS) holds the own rows ``overload_detect`` and ``overload_recovery`` at tt, and ``make overload`` runs it at ss_cold and ff_hot. After an overload, valid waits past its settling decisions for a change of bit, which the first decisions after the release give, so a loop held saturated by a lasting overload is flagged valid between trips (design note "Overload recovery").
    * - DR8
      - The noise budget carried too little quantization and flicker noise.
      - serious

@@ -115,8 +115,9 @@ module curwake_seq #(
   // chopper and valid, on the falling edges of clk_cmp after release
   // valid rises SETTLE decisions after release, because the first dac edges
   // kick the bias lines by a few percent for about a microsecond; after an
-  // overload it then also waits until bit changes, so that a loop still
-  // saturated by a lasting overload is not flagged valid
+  // overload it then also waits until bit changes, which the first decisions
+  // after the release do, so a lasting overload gives valid windows between
+  // trips; after power-up it does not wait for a change of bit
   logic [CHOP_WIDTH-1:0] chop_count;
   logic [SETTLE_WIDTH-1:0] settle_count;
   logic recovering;

@@ -159,13 +159,14 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | release | 24 | rst_int falls, the wells are released, chop toggles at every falling edge of clk from then on |
 | valid | 29 | valid rises at the falling edge of clk in cycle 29, 5.5 cycles after release |
 | disable | any | en low forces pd high, valid low and every state to power-down at once, with or without a clock |
-| overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles with the same priming, and valid returns 30 cycles after it fell, or at the first later change of bit if bit has not changed by then |
+| overload | any | the falling edge that samples the 64th equal bit in a row drops valid and stops clk_cmp, rst_int rises at the next rising edge and holds the integrators and wells for 24 cycles with the same priming, and valid returns 30 cycles after it fell, or at the first later change of bit if bit has not changed by then, also while the input still holds the loop saturated |
 
 Enable to valid is 30.5 cycles with the synchroniser and the edge of en inside a cycle, at every corner and input (`wake` and `starts` benches of the whole run of d90a772, extracted blocks, estimated top-level wiring).
 rst_n must be held low until VDDA is within 0.9 to 1.1 V, as a power-on reset does, because the sequencer powers the macro up as soon as rst_n and en are both high.
 The release count (RELEASE), the cycles of priming (PRIME), the chopper half-period (CHOP_HALF) and the decisions that valid waits (SETTLE) are parameters of `curwake_seq`.
 The priming decisions alternate, because the integrators are held and DAC0 alone reaches the comparator, so the three DACs carry no state from power-up or from an overload into the release.
-After an overload valid also waits for a change of bit, because the input may still be out of range, and a loop that it still saturates must not be flagged valid.
+After an overload valid also waits for a change of bit after its settling decisions, but the first decisions after a release change bit, so while an input beyond full scale lasts, valid returns 30 cycles after each trip and falls at the next trip, 89 cycles after the last.
+After power-up valid does not wait for a change of bit.
 The chopper toggles at every DAC update, so each DAC period holds exactly one chopper edge and the 256-cycle window after valid holds whole chopper periods.
 
 The sequencer samples bit (its input bit_in, because bit is a SystemVerilog keyword) at every falling edge of clk while clk_cmp runs.

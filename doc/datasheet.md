@@ -3,7 +3,8 @@
 Curwake is a second-order continuous-time delta-sigma modulator for biopotential front ends.
 It takes a differential input current of ±1 uA full scale in a 20 kHz band and delivers a 1-bit stream at 2.56 MHz (OSR 64).
 The analog part runs from a single 0.9 to 1.1 V supply in SKY130 on low-threshold devices, and a sequencer on the 1.6 to 1.95 V logic supply powers it up, releases it and flags the stream as valid.
-The macro draws about 16 uW at 1.0 V while converting and under 0.1 nA in power-down.
+The macro draws about 16 uW at 1.0 V while converting and under 0.1 nA from VDDA in power-down.
+The VDDL pin leaks more in power-down, most at the fast hot corner, through the low-threshold logic of integrator 1's chopper phase generator, and that leakage is not in the 0.1 nA figure.
 
 ## Block diagram
 
@@ -29,7 +30,7 @@ Its input mirrors sit between an input chopper and an output chopper that toggle
 | port | direction | domain | description |
 |---|---|---|---|
 | inp, inn | in | analog | differential input current, full scale i(inp) - i(inn) = ±1 uA; source impedance at least 100 MOhm with 0.1 to 2 pF per pin |
-| iref | in | analog | 1 uA reference from a cascoded source of at least 1 GOhm; the pin sits at 0.51 V at tt and 0.54 V at ss_cold and is opened in power-down |
+| iref | in | analog | 1 uA reference from a cascoded source of at least 1 GOhm; the pin sits at 0.51 V at tt and 0.54 V at ss_cold and is opened in power-down; the SNDR figures include no noise of the reference: the model's noise is integrator 1's alone, and the benches' cascoded pfet_01v8 source is noiseless in their transients |
 | clk | in | VDDL | 2.56 MHz conversion clock, 50% duty cycle |
 | en | in | VDDL | enable, asynchronous |
 | rst_n | in | VDDL | power-on reset, active low |
@@ -50,7 +51,7 @@ Dropping en powers the macro down at once, with or without a clock, and valid fa
 Samples are trustworthy only while valid is high, and a reader should discard the stream while valid is low.
 
 An input beyond full scale saturates integrator 1, and the loop would then sit at one level for tens of cycles after the input returns.
-The sequencer watches bit, and 64 equal bits in a row drop valid and reset both integrators for the release count, and valid returns 30 cycles after it fell, or at the first later change of bit while the input still holds the loop saturated.
+The sequencer watches bit, and 64 equal bits in a row drop valid and reset both integrators for the release count, and valid returns 30 cycles after it fell, also while the input still holds the loop saturated, so a lasting overload shows as valid windows between trips.
 In an ideal loop with this NTF the longest run of equal bits is 42 at 0.95 FS, 61 at 0.96 FS and 86 at 0.97 FS, so the detector's onset lies between 0.96 and 0.97 FS of DC input, and it never fires below 0.95 FS (the loop model gives at most 35 bits below 0.95 FS at tt).
 
 ## Modes and wake-up
@@ -64,7 +65,7 @@ Counts are clock cycles after en is seen high by the two-stage synchroniser.
 | priming | 22 | clk_cmp starts while the integrators are still held, so the retiming flip-flop holds a fresh decision at release |
 | release | 24 | rst_int falls, the wells are released and chop toggles at every falling edge of clk |
 | valid | 29 | valid rises at the falling edge of clk, 5.5 cycles after release |
-| overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 30 cycles after it fell, or at the first later change of bit |
+| overload | any | 64 equal bits drop valid and reset the integrators for 24 cycles, and valid returns 30 cycles after it fell, also while the input still holds the loop saturated |
 | disable | any | en low forces power-down at once |
 
 Enable to valid is 30.5 cycles, with the synchroniser and the edge of en inside a cycle, at every corner (`wake` bench of the whole run of d90a772, extracted blocks, estimated top-level wiring).

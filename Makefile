@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout flow tests test signoff plots sines sine-levels overload crossings model-records noise-records noise-table dac junction clean
+.PHONY: all rtl layout flow tests test signoff plots sines sine-levels records overload crossings model-records noise-records noise-table dac junction clean
 
 all: plots
 
@@ -26,8 +26,13 @@ flow:
 tests: rtl layout
 	$(PYTHON) -m pytest -q tests
 
+# the whole macro's run is the longest, so the block configurations run beside it and their
+# lines come between its own
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; \
+	signoff run signoff/curwake.toml & whole=$$!; \
+	for config in $(filter-out signoff/curwake.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$whole || status=1; exit $$status
 
 test: tests signoff
 
@@ -48,6 +53,23 @@ sine-levels: rtl layout
 	signoff sim signoff/curwake.toml sine --corner tt --at level=0.25059,0.44557 --at cpin=2p \
 	    -j 2 --out build/records/sine_levels > build/records/sine_levels.txt 2>&1
 	grep -E '^(row|sine )' build/records/sine_levels.txt
+
+# the rows of benches/curwake_records.toml, whose records outlast CI: the noisy sine at tt, the
+# starts bench at every corner, and the sine and starts benches from the low end of the source
+# range (0.1 pF per pin) at tt, once, outside CI
+records: rtl layout
+	mkdir -p build/records
+	@status=0; \
+	signoff sim benches/curwake_records.toml sine_noise --corner tt --out build/records/records_noise \
+	    > build/records/records_noise.txt 2>&1 & noise=$$!; \
+	signoff sim benches/curwake_records.toml starts --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/records/records_starts > build/records/records_starts.txt 2>&1 & starts=$$!; \
+	signoff sim benches/curwake_records.toml sine starts --corner tt --at cpin=0.1p -j 2 \
+	    --out build/records/records_low > build/records/records_low.txt 2>&1 & low=$$!; \
+	wait $$noise || status=1; wait $$starts || status=1; wait $$low || status=1; \
+	grep -E '^(row|sine_noise |starts |sine )' build/records/records_noise.txt \
+	    build/records/records_starts.txt build/records/records_low.txt; \
+	exit $$status
 
 # the overload bench at the extreme corners, once, outside CI
 overload: rtl layout
@@ -88,9 +110,9 @@ model-records: rtl layout
 noise-records: rtl layout
 	mkdir -p build/records
 	@status=0; \
-	signoff sim signoff/curwake.toml sine_noise --corner tt --at noise_seed=1,2,3 -j 3 \
+	signoff sim benches/curwake_records.toml sine_noise --corner tt --at noise_seed=1,2,3 -j 3 \
 	    --out build/records/noise_tt > build/records/noise_tt.txt 2>&1 & seeds=$$!; \
-	signoff sim signoff/curwake.toml sine_noise --corner ss_cold,ff_hot -j 2 \
+	signoff sim benches/curwake_records.toml sine_noise --corner ss_cold,ff_hot -j 2 \
 	    --out build/records/noise_corners > build/records/noise_corners.txt 2>&1 & corners=$$!; \
 	wait $$seeds || status=1; wait $$corners || status=1; \
 	grep -E '^(row|sine_noise )' build/records/noise_tt.txt build/records/noise_corners.txt; \

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import warnings
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -313,9 +314,11 @@ def integrator1_gain(work):
 def measure(work, done=(), noise=True):
     """run the block decks (those not in done) and return (Blocks, printed block figures);
     without noise the .noise deck is not run and the blocks carry no thermal noise"""
-    printed = {}
-    for name in DECKS:
-        printed[name] = figures((work / "run.log").read_text()) if name in done else run_deck(work, name)
+    # each deck is its own single-threaded ngspice run, so they run beside each other
+    todo = [name for name in DECKS if name not in done]
+    with ThreadPoolExecutor(max_workers=max(len(todo), 1)) as pool:
+        ran = dict(zip(todo, pool.map(lambda name: run_deck(work, name), todo)))
+    printed = {name: ran[name] if name in ran else figures((work / "run.log").read_text()) for name in DECKS}
 
     reference, servo_high, servo_low, dac2_high, dac2_low, dac0_high, dac0_low = need(
         printed["model"], "model", "reference_na", "servo_high_na", "servo_low_na",

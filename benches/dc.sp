@@ -4,12 +4,12 @@ Curwake dc bench, +0.5 FS then -0.5 FS, 256 cycles after valid each
 Vclk clk0 0 pulse(0 {vddl} 100n 1n 1n {tclk/2-1n} {tclk})
 
 * i(inp) - i(inn) = 2 x the floating source, so +-0.25 iref is +-0.5 FS
-* each burst leaves about 25 cycles after its 256 valid ones, because valid may wait a few
-* cycles for the first change of bit after its settling decisions
-Vsign sign 0 pwl(0 1 125u 1 125.1u -1)
+* valid rises 30.5 cycles after en at power-up without waiting for a change of bit, about
+* 12 us in, so each burst of 115 us leaves about 7 cycles after its 256 valid ones
+Vsign sign 0 pwl(0 1 119.5u 1 119.6u -1)
 Bsig inn inp i = 0.25*i(Vimeter)*v(sign)
 Vrstn rst_n 0 pwl(0 0 1u 0 1.001u {vddl})
-Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 125u {vddl} 125.001u 0 130u 0 130.001u {vddl})
+Ven en 0 pwl(0 0 2u 0 2.001u {vddl} 117u {vddl} 117.001u 0 122u 0 122.001u {vddl})
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ option klu
 * reltol 2e-3 brings the 23 runs of this bench from about 182 to about 145 CPU minutes
 option reltol=2e-3
 save v(clk) v(bit) v(valid) v(vdda) i(Vdda) v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)
-tran 20n 252u
+tran 20n 237u
 wrdata stream.txt v(clk) v(bit) v(valid)
 wrdata charge.txt v(inp) v(inn) v(xdut.z1p) v(xdut.z1n)
 let pdda = -i(Vdda)*v(vdda)

@@ -16,9 +16,12 @@ Ven en 0 pwl(0 0 2u 0 2.001u {vddl})
 set num_threads=1
 option klu
 * reltol 2e-3 brings the record with every block extracted from about 64 to about 49 CPU minutes
-option reltol=2e-3
+* a charge tolerance of 1e-13 C with a 100 ns step limit takes about a fifth more off at tt
+* (64.53 dB before, 65.61 dB with it); at ss_cold and ff_hot such a tolerance made d_cosim
+* report time reversals in the other loop benches, which void a run (design note "Solver tolerances")
+option reltol=2e-3 chgtol=1e-13
 save v(clk) v(bit) v(valid)
-tran 20n 1620u
+tran 20n 1620u 0 100n
 wrdata stream.txt v(clk) v(bit) v(valid)
 .endc
 .end

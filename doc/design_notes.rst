@@ -1599,3 +1599,92 @@ It had not finished when this work stopped: after 68 minutes the ``curwake`` con
 Every figure that it had made by then equals the ``signoff sim`` figure of bc41a35 (``int1_chopped`` 1.963 dB, ``wake`` 30.52 cycles and 0.34 to 0.44% of bias error, ``pdown`` 0.046 nA, ``dc`` 0 to 0.0156 FS and 16.0 to 17.5 uW at tt).
 At 98 minutes the three sine runs were still in the transient, with ``integrator`` and ``comparator`` under way.
 On this machine the whole run is therefore estimated at well over CI's 120 minutes, and its result is not known.
+
+Solver tolerances
+-----------------
+
+The whole ``.ci/run`` of be46c9e did not finish within CI's 120 minutes on the 8-core machine of 2.0 GHz that this work ran on.
+There a ``sine`` record takes about 93 minutes and a ``dc`` run 15 to 20 (run folders of the unfinished whole run of b930be7), and the whole run of ``curwake`` as it stood was estimated at about 1030 CPU minutes, of which the ``dc`` bench's 23 runs take about 400.
+
+ngspice's statistics (``rusage all``) on the first 120 us of the ``sine`` bench at tt (``signoff sim``, six copies beside each other, one-off decks under build/, not committed) show 77% of the time in loading the devices, about 125 time points a clock period, most of them at the two clock edges, and 4.6 Newton iterations a point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - options beside reltol 2e-3
+     - time points
+     - seconds
+     - time reversals reported by d_cosim
+   * - none (the bench as committed)
+     - 45137
+     - 556
+     - 0
+   * - step limit 100 ns
+     - 42215
+     - 541
+     - 135
+   * - step limit 100 ns, trtol 20
+     - 42215
+     - 542
+     - 135
+   * - step limit 100 ns, method gear, trtol 20
+     - 62946
+     - 746
+     - 52
+   * - step limit 100 ns, chgtol 1e-13
+     - 23992
+     - 333
+     - 0
+   * - step limit 100 ns, chgtol 3e-13
+     - 17242
+     - 255
+     - 0
+   * - step limit 100 ns, chgtol 1e-12
+     - 14857
+     - 240
+     - 0
+   * - step limit 100 ns, chgtol 1e-13, reltol 1e-3
+     - 29036
+     - 388
+     - 0
+
+The charge tolerance is the lever, and its accuracy was judged on whole records at tt, against the whole run of b930be7 (``dc``: 0.503322 and -0.492394 FS fine means, 16.7258 uW) and the ``signoff sim`` record of bc41a35 (``sine``: 64.53 dB), all with the 100 ns step limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - dc fine means
+     - dc power
+     - sine SNDR
+   * - 1e-13
+     - 0.503365, -0.492546 FS
+     - 16.7311 uW
+     - 65.61 dB, HD3 -67.9 dBc, 72.6 minutes
+   * - 3e-13
+     - 0.507231, -0.492701 FS
+     - 16.8265 uW
+     - not finished
+   * - 1e-12
+     - 0.505368, -0.492697 FS
+     - 16.8556 uW
+     - 42.16 dB, HD2 to HD4 near -50 dBc
+
+1e-12 wrecks the record and 3e-13 moves the fine mean by 0.004 FS, while 1e-13 keeps the ``dc`` figures within 0.00015 FS and 0.03%.
+But at ss_cold and ff_hot every loosened tolerance made d_cosim report time reversals, which signoff counts as errors that void a run: with chgtol 1e-13 and no step limit, whole ``agree`` records at ss_cold and ff_hot read 6 and 45, and ``dc`` (3 and 45) and ``starts`` at ss_cold (26) read as many in the part that they ran before they were stopped; with 5e-14, 3e-14, or 1e-13 with itl4 100, ``agree`` read 1 to 3 at one extreme corner or the other in the part that it ran, while every run at tt read none.
+Each reversal lies 2.5 to 3.6 ns after a rising edge of clk, where the comparator regenerates, and steps back 10 to 570 ps after Icarus has advanced, so the looser step control over the comparator's small nodes is the likely cause; the step limit of 100 ns alone gave 135 at tt for the same reason, through the larger first step after each clock edge.
+The other loop benches keep their tolerances.
+The ``sine`` bench alone, which CI runs at tt only, takes chgtol 1e-13 with the 100 ns step limit, exactly as in the record above: 65.61 dB against 64.53 dB, within the 3 dB that a noiseless record moves by at the level of numerical noise (design note "Integrator 1 transconductor"), no time reversal, and about 73 minutes against about 93 on the loaded machine.
+``make sines`` and ``make sine-levels`` run the same deck at ss_cold and ff_hot and at other levels, where such reversals may void a record; they were not run with it.
+
+What changed for the run time instead:
+
+- The ``integrator`` bench takes KLU, which gave the same figures to the last digit at tt 12% sooner (162.7 against 185.3 s); 3e-13 of charge tolerance moved its gain by 0.9 dB there and is not used.
+- The ``comparator`` bench keeps its 0.5 ns step limit: 2 ns changed the decision at its 10 nA step and the delay by 0.7 ns.
+- The ``dc`` bench's bursts end 7 cycles after their 256 valid ones instead of about 25, because valid rises 30.5 cycles after en at power-up without waiting for a change of bit, which brings each run from 252 to 237 us.
+- The noisy sine (``transistor_sndr_noise``, ``model_tracks_noisy_sine``), the ``starts`` bench at each corner (``clean_starts``) and the low end of the source range (``transistor_sndr_low_source``, ``clean_starts_low_source``) moved to ``benches/curwake_records.toml``, which ``make records`` runs outside CI, because together they take about 330 CPU minutes and the noisy sine alone as long as the plain one.
+  Their figures on the design as drawn are those of the ``signoff sim`` runs of bc41a35 in the design notes above, and ``clean_starts`` stays listed as missed.
+- The nine block configurations run beside the whole macro's run instead of after it.
+- The block decks that the ``model`` and ``agree`` benches run after their own transient (transconductor, integrator, g2, comparator, and for ``agree`` the model deck) run beside each other, each a single-threaded ngspice run, so such a run takes its longest deck's time (the integrator's, about 3 minutes) instead of their sum (about 9); signoff runs the planted faults after every row's runs, and the fault on integrator 2's transconductor runs the ``model`` bench at each corner.
+
+With these, the whole run of ``curwake`` is estimated at about 720 CPU minutes for its rows and about 35 for its faults, near 100 minutes of wall time on 8 cores, so ``ci_cpu_minutes`` stays listed as missed.

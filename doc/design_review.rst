@@ -184,7 +184,7 @@ The fourth review read the landed design with integrator 1, the comparator and t
      - The loop started with ones from the first decision after release at +0.5 FS in one machine's run of the ``overload`` bench, so the overload rows had no value and the verdict depended on numerical noise.
      - fatal
      - The start was not reproduced here with q, d and the trips forced (design note "Starts after release"). The comparator is now clocked for the last two cycles of every reset, so no held decision reaches the DACs after release, and valid rises at a fixed count after power-up.
-     - ``starts`` bench at every corner (``clean_starts``) and at tt with reltol 1e-4 (design note), ``sequencer_bench``.
+     - ``starts`` bench at every corner (``clean_starts``, ``make records``) and at tt with reltol 1e-4 (design note), ``sequencer_bench``.
    * - R4.1a
      - Bursts that all power up from a discharged macro never reach a re-release after an overload trip, and q powers up one way only once runs repeat.
      - serious
@@ -214,7 +214,7 @@ The fourth review read the landed design with integrator 1, the comparator and t
      - The spectrum depended on the source's capacitance, 46.7 dB with 0.2 pF per pin against the bench's 2 pF.
      - serious
      - A 1 pF MIM capacitor between the pins (``curwake_input_cap``) holds the input node's differential state against the wells at each input chopper edge, and the source range is 0.1 to 2 pF per pin at 100 MOhm or more (design note "Source capacitance").
-     - ``sine`` bench at tt with 2 pF (``transistor_sndr``) and with 0.1 pF (``transistor_sndr_low_source``), ``starts`` bench with 2 pF at every corner and with 0.1 pF at tt (``clean_starts``, ``clean_starts_low_source``).
+     - ``sine`` bench at tt with 2 pF (``transistor_sndr``) and ``starts`` bench with 2 pF at every corner (``clean_starts``); with 0.1 pF at tt, the rows ``transistor_sndr_low_source`` and ``clean_starts_low_source``. ``transistor_sndr`` runs in CI, and the ``starts`` rows and the 0.1 pF sine stand in ``benches/curwake_records.toml``, which ``make records`` runs outside CI.
    * - R4.3
      - ``comparator_delay`` kept 0.15 ns of margin at ss_cold, and no document reported the untrimmed offset.
      - serious
@@ -259,7 +259,7 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
      - The SNDR row is met by the model alone, and .noise sees the choppers parked, so no transistor run carries the circuit's own noise. Added in power, the model's noise and the extracted loop's error gave about 59.8 dB at tt.
      - serious
      - Seeded sources sized from .noise at the same corner inject each large contributor of integrator 1 where it sits, white alone between the choppers and white and flicker outside them, and a chopped transient of integrator 1 checks their density (design note "Noise of the transistor loop").
-     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``, 59.4 dB, in ``signoff/pending``), ``int1_chopped`` bench (``injected_noise_density``), ``tests/test_noisebench.py``. ``make noise-records`` (three seeds at tt, the extreme corners) was not run to its end.
+     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``, 62.48 dB on bc41a35, ``make records``), ``int1_chopped`` bench (``injected_noise_density``), ``tests/test_noisebench.py``. ``make noise-records`` (three seeds at tt, the extreme corners) was not run to its end.
    * - R5.2
      - The third harmonic sets the extracted loop's SNDR, the layout raised it by about 5 dB, and its cause was not known.
      - serious
@@ -268,8 +268,8 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
    * - R5.3
      - The noiseless extracted loop reads under 64 dB at tt and ss_cold, short of 66 dB at tt and 64 dB at the extreme corners with HD3 at or under -72 dBc.
      - serious
-     - DAC1 behind the mirrors was tried with ideal sources and raised the harmonic by 13 dB. Four tail units in integrator 1's transconductor brought k1 to the synthesis' value and raised every figure by 2 to 5 dB, but lengthened the runs near full scale at ss_cold beyond ``clean_starts`` and were taken back, and five units with eight C1 units read no better (design note "Integrator 1 transconductor"). The targets are listed in ``signoff/pending``.
-     - ``sine`` bench at tt with 2 pF and 0.1 pF (``transistor_sndr``, ``transistor_sndr_low_source``), ``sine_short`` and ``sine`` runs of the design note.
+     - DAC1 behind the mirrors was tried with ideal sources and raised the harmonic by 13 dB. Four tail units in integrator 1's transconductor brought k1 to the synthesis' value and raised every figure by 2 to 5 dB, but lengthened the runs near full scale at ss_cold beyond ``clean_starts``; they were taken back and are drawn again for the in-band error (R6.4), and five units with eight C1 units read no better (design note "Integrator 1 transconductor"). The targets are listed in ``signoff/pending``.
+     - ``sine`` bench at tt with 2 pF (``transistor_sndr``) and with 0.1 pF (``transistor_sndr_low_source``, ``make records``), ``sine_short`` and ``sine`` runs of the design note.
    * - R5.4
      - Integrator 1's thermal noise of 2.4 pA/sqrt(Hz) limits the loop near 64 dB.
      - moderate
@@ -319,9 +319,9 @@ The sixth review ran .noise of the extracted integrator 1 at each corner and a l
      - ``model_agreement`` compares only a DC stream mean, which neither error moves, and the noiseless ``transistor_sndr`` runs at tt only, so no row compared the model's SNDR with the transistors'.
      - serious
      - The ``sine_noise`` bench also runs the model on its own window (release, input phase, record and bins) with block figures and noise from its own block simulations, and ``model_tracks_noisy_sine`` holds the difference to 1 dB.
-     - ``sine_noise`` bench (``model_tracks_noisy_sine``).
+     - ``sine_noise`` bench (``model_tracks_noisy_sine``, ``make records``).
    * - R6.4
      - The loop with its own noise reads under 60 dB (59.4 dB at tt), because of integrator 1's thermal noise, 62% of it from the common-mode correction sinks, and its third harmonic.
      - serious
      - Four transconductor tail units again, for k1 and less compression, and the correction sinks degenerated by poly resistors, which bring the input noise from 2.82 to 1.98 pA/sqrt(Hz) at tt (design notes "Integrator 1 transconductor" and "Degenerated correction sinks"). On bc41a35 the model reads 60.74 to 61.43 dB over the corners, the noisy sine 62.48 dB at tt and the model on its window 0.68 dB less. The four units lengthen the runs near full scale at ss_cold beyond ``clean_starts``, and the degenerated sinks miss ``injected_noise_density`` at 1.96 dB, both in ``signoff/pending``.
-     - ``sine_noise`` (``transistor_sndr_noise``, ``model_tracks_noisy_sine``), ``model`` (``sndr``) and ``int1_noise`` benches.
+     - ``sine_noise`` (``transistor_sndr_noise``, ``model_tracks_noisy_sine``, ``make records``), ``model`` (``sndr``) and ``int1_noise`` benches.

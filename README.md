@@ -272,9 +272,10 @@ The project needs these tools, which the machine image provides:
 | `make test` | runs the Python tests, draws the layout and runs `signoff run` on every configuration in signoff/; CI runs this through `.ci/run` |
 | `make layout` | draws every leaf block into build/layout/ |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow/ and prints the flow rows' figures |
-| `make` | runs the sine bench at tt with 2 pF and with 0.1 pF per pin (about 40 CPU minutes each) and plots the 2 pF record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
+| `make` | runs the sine bench at tt with 2 pF per pin (about 75 minutes on an 8-core machine of 2.0 GHz) and plots the record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF per pin (about 40 CPU minutes each run) into build/records/ |
 | `make sine-levels` | runs the sine bench once at tt at -6 and -1 dBFS into build/records/ |
+| `make records` | runs the rows of benches/curwake_records.toml, whose records do not fit CI beside the specification's rows: the noisy sine at tt (`transistor_sndr_noise`, `model_tracks_noisy_sine`), the starts bench at every corner (`clean_starts`), and the sine and starts benches with 0.1 pF per pin at tt (`transistor_sndr_low_source`, `clean_starts_low_source`), about 330 CPU minutes, into build/records/ |
 | `make noise-records` | runs the sine bench with integrator 1's noise at three seeds at tt and one seed at ss_cold and ff_hot (about 45 CPU minutes each run) into build/records/ |
 | `make noise-table` | integrator 1's input-referred noise by device from .noise on the schematic at tt and ss_cold, into build/records/noise_table.txt |
 | `make overload` | runs the overload bench once at ss_cold and ff_hot into build/records/ |
@@ -283,7 +284,7 @@ The project needs these tools, which the machine image provides:
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-The whole `signoff run` takes about 450 CPU minutes (estimated from the run of 00ea923 less the model's sweeps), and doc/design_notes.rst lists each bench's share.
+On an 8-core machine of 2.0 GHz the whole `signoff run` of the macro is estimated at about 750 CPU minutes and near 100 minutes of wall time, with the block configurations beside it, and doc/design_notes.rst ("Solver tolerances") lists each bench's share.
 
 ## Documents
 

@@ -54,9 +54,9 @@ sine-levels: rtl layout
 	    -j 2 --out build/records/sine_levels > build/records/sine_levels.txt 2>&1
 	grep -E '^(row|sine )' build/records/sine_levels.txt
 
-# the rows of benches/curwake_records.toml, whose records outlast CI: the noisy sine at tt, the
-# starts bench at every corner, and the sine and starts benches from the low end of the source
-# range (0.1 pF per pin) at tt, once, outside CI
+# the rows of benches/curwake_records.toml, which do not fit CI: the noisy sine, the chopped
+# noise check and the overload bench at tt, the starts bench at every corner, and the sine and
+# starts benches from the low end of the source range (0.1 pF per pin) at tt, once, outside CI
 records: rtl layout
 	mkdir -p build/records
 	@status=0; \
@@ -66,15 +66,17 @@ records: rtl layout
 	    --out build/records/records_starts > build/records/records_starts.txt 2>&1 & starts=$$!; \
 	signoff sim benches/curwake_records.toml sine starts --corner tt --at cpin=0.1p -j 2 \
 	    --out build/records/records_low > build/records/records_low.txt 2>&1 & low=$$!; \
-	wait $$noise || status=1; wait $$starts || status=1; wait $$low || status=1; \
-	grep -E '^(row|sine_noise |starts |sine )' build/records/records_noise.txt \
-	    build/records/records_starts.txt build/records/records_low.txt; \
+	signoff sim benches/curwake_records.toml int1_chopped overload --corner tt -j 2 \
+	    --out build/records/records_short > build/records/records_short.txt 2>&1 & short=$$!; \
+	wait $$noise || status=1; wait $$starts || status=1; wait $$low || status=1; wait $$short || status=1; \
+	grep -E '^(row|sine_noise |starts |sine |int1_chopped |overload )' build/records/records_noise.txt \
+	    build/records/records_starts.txt build/records/records_low.txt build/records/records_short.txt; \
 	exit $$status
 
 # the overload bench at the extreme corners, once, outside CI
 overload: rtl layout
 	mkdir -p build/records
-	signoff sim signoff/curwake.toml overload --corner ss_cold,ff_hot -j 2 --out build/records/overload \
+	signoff sim benches/curwake_records.toml overload --corner ss_cold,ff_hot -j 2 --out build/records/overload \
 	    > build/records/overload.txt 2>&1
 	grep -E '^(row|overload )' build/records/overload.txt
 

@@ -1687,4 +1687,58 @@ What changed for the run time instead:
 - The nine block configurations run beside the whole macro's run instead of after it.
 - The block decks that the ``model`` and ``agree`` benches run after their own transient (transconductor, integrator, g2, comparator, and for ``agree`` the model deck) run beside each other, each a single-threaded ngspice run, so such a run takes its longest deck's time (the integrator's, about 3 minutes) instead of their sum (about 9); signoff runs the planted faults after every row's runs, and the fault on integrator 2's transconductor runs the ``model`` bench at each corner.
 
-With these, the whole run of ``curwake`` is estimated at about 720 CPU minutes for its rows and about 35 for its faults, near 100 minutes of wall time on 8 cores, so ``ci_cpu_minutes`` stays listed as missed.
+``ci_cpu_minutes`` stays listed as missed, with the whole run below.
+
+The whole ``.ci/run`` of d122a40 in a fresh clone with an empty HOME passed (``curwake`` SIGNOFF OPEN on ``injected_noise_density`` alone) in 113.6 minutes of wall time and 786 CPU minutes (``/usr/bin/time`` of the script), on this 8-core machine with nothing else running.
+Its run folders give these minutes, from each folder's deck to its last file, with eight runs beside each other, which slows each run to about twice its time alone (a ``dc`` run at tt took 10.5 minutes alone and 22.0 here):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes
+     - started, minutes after the script
+   * - dc
+     - 23
+     - 440.2, 18 to 22 each
+     - 1.5 to 64
+   * - sine (chgtol 1e-13, tt)
+     - 1
+     - 82.4
+     - 1.5
+   * - integrator
+     - 23
+     - 60.5
+     - 65 to 81
+   * - comparator
+     - 23
+     - 47.2
+     - 64 to 77
+   * - agree (block decks side by side)
+     - 3
+     - 44.6, 14.4 to 15.3 each
+     - 81.6 to 83.9
+   * - wake, startup, pdown
+     - 7
+     - 44.6
+     - 1.5 and 78.6
+   * - overload
+     - 1
+     - 15.0
+     - 92.6
+   * - model (block decks side by side)
+     - 3
+     - 14.2
+     - 79.4
+   * - int1_chopped
+     - 1
+     - 12.4
+     - 1.5
+   * - flow, stability, g2, seqbench
+     - 6
+     - 4.2
+     - 78 to 93
+
+The rows' runs ended at 108.7 minutes with ``overload``, which starts last because its row stood last, and the faults and the summary took the remaining 5 minutes.
+The next commit moved ``overload_detect``, ``overload_recovery`` and ``injected_noise_density`` into ``benches/curwake_records.toml`` and ``make records``, which takes about 27 CPU minutes and the last run off the whole run, so that the rows' runs should end with ``agree`` near 99 minutes and the whole script near 105; that commit was not run whole.

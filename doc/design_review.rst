@@ -51,7 +51,7 @@ First review
      - After an input beyond full scale the loop sits at +1 for 25 to 47 cycles while valid stays high.
      - serious
      - The sequencer drops valid after 64 equal bits, pulses rst_int and raises valid after the release count.
-     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against a reference model of the wake-up table, and the planted fault ``seq_overload_one_short`` must fail it. The ``overload`` loop bench (1.5 FS for 200 cycles, then 0.5 FS) holds the own rows ``overload_detect`` and ``overload_recovery`` at tt, and ``make overload`` runs it at ss_cold and ff_hot. After an overload, valid waits past its settling decisions for a change of bit, which the first decisions after the release give, so a loop held saturated by a lasting overload is flagged valid between trips (design note "Overload recovery").
+     - ``seqbench`` checks the trip at 64 equal bits and none at 63, both polarities, a run broken at 63, a held overload and the recovery against a reference model of the wake-up table, and the planted fault ``seq_overload_one_short`` must fail it. The ``overload`` loop bench (1.5 FS for 200 cycles, then 0.5 FS) holds the own rows ``overload_detect`` and ``overload_recovery`` at tt, which stand in ``benches/curwake_records.toml`` and run in ``make records`` outside CI, and ``make overload`` runs it at ss_cold and ff_hot. After an overload, valid waits past its settling decisions for a change of bit, which the first decisions after the release give, so a loop held saturated by a lasting overload is flagged valid between trips (design note "Overload recovery").
    * - DR8
      - The noise budget carried too little quantization and flicker noise.
      - serious
@@ -259,7 +259,7 @@ The fifth review ran the sine bench of the landed design (every block drawn and 
      - The SNDR row is met by the model alone, and .noise sees the choppers parked, so no transistor run carries the circuit's own noise. Added in power, the model's noise and the extracted loop's error gave about 59.8 dB at tt.
      - serious
      - Seeded sources sized from .noise at the same corner inject each large contributor of integrator 1 where it sits, white alone between the choppers and white and flicker outside them, and a chopped transient of integrator 1 checks their density (design note "Noise of the transistor loop").
-     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``, 62.48 dB on bc41a35, ``make records``), ``int1_chopped`` bench (``injected_noise_density``), ``tests/test_noisebench.py``. ``make noise-records`` (three seeds at tt, the extreme corners) was not run to its end.
+     - ``sine_noise`` bench at tt on seed 1 (``transistor_sndr_noise``, 62.48 dB on bc41a35, ``make records``), ``int1_chopped`` bench (``injected_noise_density``, ``make records``), ``tests/test_noisebench.py``. ``make noise-records`` (three seeds at tt, the extreme corners) was not run to its end.
    * - R5.2
      - The third harmonic sets the extracted loop's SNDR, the layout raised it by about 5 dB, and its cause was not known.
      - serious

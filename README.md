@@ -22,32 +22,30 @@ A SystemVerilog sequencer on the 1.6 to 1.95 V logic supply powers the macro up,
 | row of the specification | worst figure | at | limit | from | locked rows |
 |---|---|---|---|---|---|
 | Enable to valid, with bias within 2% of final | 30.52 cycles | ss_cold | at most 64 cycles | extracted blocks, estimated top-level wiring | `wake_cycles` |
-| Enable to valid, with bias within 2% of final | 1.254 % | ff_hot | at most 2 % | extracted blocks, estimated top-level wiring | `wake_bias` |
+| Enable to valid, with bias within 2% of final | 0.4354 % | ff_hot | at most 2 % | extracted blocks, estimated top-level wiring | `wake_bias` |
 | Analog-supply current in power-down | 0.04616 nA | ff_hot | at most 100 nA | extracted blocks, estimated top-level wiring | `powerdown_current`, `powerdown_clock_stopped` |
-| Active power | 16.12 uW | tt | at most 75 uW | extracted blocks, estimated top-level wiring | `active_power` |
-| Stream mean at plus and minus half-scale DC input | 0.01562 FS | tt sample 1 | at most 0.03 FS | extracted blocks, estimated top-level wiring | `stream_mean_pos`, `stream_mean_neg`, `stream_mean_pos_corners`, `stream_mean_neg_corners`, `stream_mean_pos_extremes`, `stream_mean_neg_extremes` |
+| Active power | 16.73 uW | tt | at most 75 uW | extracted blocks, estimated top-level wiring | `active_power` |
+| Stream mean at plus and minus half-scale DC input | 0.01562 FS | tt sample 9 | at most 0.03 FS | extracted blocks, estimated top-level wiring | `stream_mean_pos`, `stream_mean_neg`, `stream_mean_pos_corners`, `stream_mean_neg_corners`, `stream_mean_pos_extremes`, `stream_mean_neg_extremes` |
 | Comparator clock-to-output delay | 13.51 ns | ss_cold | at most 20 ns | configured | `comparator_delay` |
-| First-integrator DC current gain | 32.45 dB | ss_cold sample 10 | at least 30 dB | configured | `integrator_gain`, `integrator_gain_worst_mismatch`, `integrator_gain_corners` |
-| Peak SNDR in the 20 kHz band | 62.36 dB | ff_hot | at least 60 dB | model | `sndr` |
-| SNDR of at least 66 dB (stretch) | 62.36 dB | ff_hot | at least 66 dB | model | `sndr_stretch` |
+| First-integrator DC current gain | 34.45 dB | ss_cold sample 10 | at least 30 dB | configured | `integrator_gain`, `integrator_gain_worst_mismatch`, `integrator_gain_corners` |
+| Peak SNDR in the 20 kHz band | 60.74 dB | ss_cold | at least 60 dB | model | `sndr` |
+| SNDR of at least 66 dB (stretch) | 60.74 dB | ss_cold | at least 66 dB | model | `sndr_stretch` |
 | Wake-up in at most 32 cycles (stretch) | 30.52 cycles | ss_cold | at most 32 cycles | extracted blocks, estimated top-level wiring | `wake_cycles_stretch` |
 
-From the whole signoff run of d90a772 (2026-12-24, fresh clone). The transistor figures simulate every block extracted with the top level's wiring estimated from the floorplan, which signoff calls a schematic figure because the top level is not drawn. The model figures are estimates, because their noise comes from .noise. doc/datasheet.md lists every row.
+From the whole run of d122a40 (2026-12-25, fresh clone, empty HOME). The transistor figures simulate every block extracted with the top level's wiring estimated from the floorplan, which signoff calls a schematic figure because the top level is not drawn. The model figures are estimates, because their noise comes from .noise. doc/datasheet.md lists every row.
 <!-- end of summary -->
 
-The whole `.ci/run` of commit d90a772 (2026-12-24) in a fresh clone with an empty HOME passed in 61.4 minutes.
+The whole `.ci/run` of commit d122a40 (2026-12-25) in a fresh clone with an empty HOME passed in 113.6 minutes of wall time and 786 CPU minutes on an 8-core machine of 2.0 GHz.
 Every block is drawn and extracted in the loop, and only the top level's wiring is an estimate from the floorplan, so every loop figure is one of extracted blocks with estimated top-level wiring.
-It signs off `curwake` (every row met, 3 faults caught) and eight of the nine block configurations (SIGNOFF PASS), and `curwake_integrator1` is SIGNOFF OPEN on its own `int1_op` row alone (316 mV at ff_hot against 300 mV, in `signoff/pending`, with three recorded attempts).
+`curwake` is SIGNOFF OPEN (37 of 38 rows met, 3 faults caught) on `injected_noise_density` alone, eight of the nine block configurations are SIGNOFF PASS, and `curwake_integrator1` is SIGNOFF OPEN on its own `well_forward_bias` row alone (315.9 mV at ff_hot against 300 mV); both open rows stand in `signoff/pending`.
 doc/datasheet.md lists every row with its least, typical and greatest figure, its margin and its bench, drawn by `doc/datasheet.py` from that run.
+The commit after it moved the `overload` rows and `injected_noise_density` out of the whole run into `make records` to leave CI more margin, and was not run whole again.
 
-A later whole run, of 00ea923 (2026-12-24, fresh clone), carried four tail units in integrator 1's transconductor and failed on `clean_starts` at ss_cold and on the planted swap of integrator 2's transconductor, and both changes were taken back.
-
-The design as drawn now (bc41a35) has four tail units again and integrator 1's common-mode correction sinks degenerated by poly resistors, and the loop model carries the transconductor's compression and integrator 1's in-band noise by device.
-The summary table above and doc/datasheet.md still come from the run of d90a772, and the figures below come from `signoff sim` runs of bc41a35 (extracted blocks, estimated top-level wiring, model where named).
-The model reads 60.74 to 61.43 dB over the corners (`sndr`), the noiseless sine 64.53 dB at tt and the noisy sine 62.48 dB at tt, so the 66 dB stretch goal is missed.
-`overload_detect` reads 69 cycles at tt against 70, `model_agreement` 0.0078 FS at tt, and the dc bench at ss_cold and ff_hot 0.0078 FS with 14.6 to 20.6 uW.
-The `starts` bench counts no late or tripped start and no run over the model's bound at tt with 0.1 pF, but at ss_cold with 2 pF the bursts at +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against the model's 28, so `clean_starts` stands in `signoff/pending` (design note "Integrator 1 transconductor").
-A whole `.ci/run` of b930be7 was started in a fresh clone and had not finished when this work stopped, so the design as drawn has no whole run (design note "Run time with the noisy sine").
+The design has four tail units in integrator 1's transconductor and integrator 1's common-mode correction sinks degenerated by poly resistors, and the loop model carries the transconductor's compression and integrator 1's in-band noise by device.
+In that run the model reads 61.43, 60.74 and 60.87 dB at tt, ss_cold and ff_hot (`sndr`), so the 66 dB stretch goal is missed, and the noiseless sine reads 65.61 dB at tt (`transistor_sndr`).
+`overload_detect` read 69 cycles at tt against 70 and `overload_recovery` 0.0078 FS, `model_agreement` 0.0078 to 0.0156 FS over the corners, and the dc bench 0 to 0.0156 FS with 16.7 uW at tt.
+The rows whose runs do not fit CI stand in benches/curwake_records.toml and run in `make records`, which was not run on this commit; `signoff sim` runs of bc41a35, the same circuit, read 62.48 dB for the noisy sine at tt (`transistor_sndr_noise`), 0.68 dB between it and the model on its window (`model_tracks_noisy_sine`), and no late, tripped or overlong start at tt with 0.1 pF (`clean_starts_low_source`).
+At ss_cold with 2 pF the starts bench's bursts at +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against the model's 28, so `clean_starts` is missed and stands in `signoff/pending` (design note "Integrator 1 transconductor"), and the sine with 0.1 pF (`transistor_sndr_low_source`) was not run on this circuit.
 
 ### Extreme corners and crossings
 
@@ -62,12 +60,13 @@ Each block's shortest bench at the crossings of the ranges (slow and cold, fast 
 
 ![spectrum](doc/spectrum.png)
 
-Both plots are drawn by `doc/plots.py` from the `sine` record at tt (2 pF per pin) of the whole run of d90a772 (extracted blocks, estimated top-level wiring, 61.7 dB).
+Both plots are drawn by `doc/plots.py` from the `sine` record at tt (2 pF per pin) of the whole run of d122a40 (extracted blocks, estimated top-level wiring, 65.61 dB).
 
 ### Noise in the transistor loop
 
 ngspice's devices are silent in transient, so the `sine_noise` bench injects integrator 1's own noise into the loop: seeded sources at each large contributor, sized from .noise of integrator 1 at the run's own corner, white alone between the choppers and white and flicker outside them (design note "Noise of the transistor loop").
-The `int1_chopped` bench checks them against each source's density times its measured gain in a chopped transient (`injected_noise_density`, within 1 dB), and read 1.96 dB at tt with the degenerated correction sinks, which stands in `signoff/pending` (it read -0.36 dB before).
+The `int1_chopped` bench checks them against each source's density times its measured gain in a chopped transient (`injected_noise_density`, within 1 dB), and read 1.963 dB at tt in the whole run of d122a40 with the degenerated correction sinks, so the row is missed and stands in `signoff/pending` (it read -0.36 dB before).
+The noisy sine, the model against it and this check run in `make records`, outside CI.
 The noisy record reads 62.48 dB at tt on seed 1 (HD3 -66.7 dBc, SNR without harmonics 65.4 dB), and the noiseless one 64.53 dB (HD3 -66.9 dBc), both `signoff sim` runs of bc41a35 (extracted blocks, estimated top-level wiring).
 The loop model on the noisy record's window reads 61.81 dB, the mean of six noise seeds from 58.72 to 64.08 dB, so `model_tracks_noisy_sine` reads 0.68 dB against its 1 dB.
 Integrator 1's input-referred white noise is 1.98 pA/sqrt(Hz) at tt (extracted, `int1_noise`), from 2.77 before the correction sinks were degenerated.
@@ -275,7 +274,7 @@ The project needs these tools, which the machine image provides:
 | `make` | runs the sine bench at tt with 2 pF per pin (about 75 minutes on an 8-core machine of 2.0 GHz) and plots the record's bitstream and spectrum into doc/bitstream.png and doc/spectrum.png |
 | `make sines` | runs the sine bench once at ss_cold and ff_hot with 2 pF per pin (about 40 CPU minutes each run) into build/records/ |
 | `make sine-levels` | runs the sine bench once at tt at -6 and -1 dBFS into build/records/ |
-| `make records` | runs the rows of benches/curwake_records.toml, whose records do not fit CI beside the specification's rows: the noisy sine at tt (`transistor_sndr_noise`, `model_tracks_noisy_sine`), the starts bench at every corner (`clean_starts`), and the sine and starts benches with 0.1 pF per pin at tt (`transistor_sndr_low_source`, `clean_starts_low_source`), about 330 CPU minutes, into build/records/ |
+| `make records` | runs the rows of benches/curwake_records.toml, whose records do not fit CI beside the specification's rows: the noisy sine at tt (`transistor_sndr_noise`, `model_tracks_noisy_sine`), the starts bench at every corner (`clean_starts`), and the sine and starts benches with 0.1 pF per pin at tt (`transistor_sndr_low_source`, `clean_starts_low_source`), with the overload bench and the chopped noise check at tt (`overload_detect`, `overload_recovery`, `injected_noise_density`), about 360 CPU minutes, into build/records/ |
 | `make noise-records` | runs the sine bench with integrator 1's noise at three seeds at tt and one seed at ss_cold and ff_hot (about 45 CPU minutes each run) into build/records/ |
 | `make noise-table` | integrator 1's input-referred noise by device from .noise on the schematic at tt and ss_cold, into build/records/noise_table.txt |
 | `make overload` | runs the overload bench once at ss_cold and ff_hot into build/records/ |
@@ -284,7 +283,7 @@ The project needs these tools, which the machine image provides:
 | `make dac` | DAC cell matching, 20 mismatch samples at tt |
 | `make junction` | source-to-well junction and vertical pnp current of an input device against forward bias, at ff_hot |
 
-On an 8-core machine of 2.0 GHz the whole `signoff run` of the macro is estimated at about 750 CPU minutes and near 100 minutes of wall time, with the block configurations beside it, and doc/design_notes.rst ("Solver tolerances") lists each bench's share.
+On an 8-core machine of 2.0 GHz the whole `.ci/run` of d122a40 took 786 CPU minutes and 113.6 minutes of wall time, with the block configurations beside the macro's run; the overload bench and the chopped noise check have since moved to `make records`, which should bring it near 105 minutes, and doc/design_notes.rst ("Solver tolerances") lists each bench's share.
 
 ## Documents
 

@@ -1010,7 +1010,7 @@ CPU minutes of each bench in the whole ``.ci/run`` of commit d90a772 in a fresh 
 
 The whole run is about 410 CPU minutes, and the ``.ci/run`` took 61.4 minutes of wall time (3682 s), with the faults of ``curwake`` at about 3.5 minutes.
 Both ``sine`` runs, at reltol 2e-3, started first and took about 41 minutes each on the loaded machine, so the longest single run stays under 50 minutes.
-The low-source row sits in ``signoff/curwake_own.limits.toml`` because signoff starts the rows of limits files first, and from ``signoff/curwake.toml`` its run would have started only after every locked row's, about 30 minutes in.
+The low-source row then sat in a limits file of its own, because signoff starts the rows of limits files first, and from ``signoff/curwake.toml`` its run would have started only after every locked row's, about 30 minutes in; it now stands in ``benches/curwake_records.toml`` (design note "Solver tolerances").
 
 In-band error at -3 dBFS
 ------------------------

@@ -193,8 +193,8 @@ The floorplan places them in about 395 um by 211 um, and the top level's wire lo
 ## Not simulated
 
 - The top level is not drawn, so its wiring is an estimate from the floorplan, with ground capacitance on met3 and the couplings of pairs and of switching lines within 20 um.
-- ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor run carries noise, and the noise in the model comes from `.noise` with the chopper at rest.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so the noise in the model comes from `.noise` with the chopper at rest, and only the noisy sine bench, which `make records` runs outside CI, carries integrator 1's noise into a transistor record, from seeded sources sized by `.noise`.
 - The transistor spectrum is simulated at tt only in CI; `make sines` runs it once at ss_cold and ff_hot, and its last record (62.0 and 63.0 dB) is of 7e90132, before most blocks were drawn, and was not run again.
-- The overload bench runs at tt in CI; `make overload` runs it once at ss_cold and ff_hot, and its last record is also of 7e90132.
-- Mismatch is simulated at tt only, on 10 samples.
+- The overload bench runs at tt in `make records`, outside CI (69 cycles to the fall of valid and 0.0078 FS after recovery in the whole run of d122a40), and `make overload` runs it once at ss_cold and ff_hot, whose last record is also of 7e90132.
+- Mismatch is simulated on 10 samples at tt, and for the dc, integrator and comparator rows also on 5 or 10 samples at an extreme corner; the loop's SNDR is not simulated with mismatch.
 - The sequencer's flow times both Liberty corners on one nominal RC extraction.

@@ -1742,3 +1742,6 @@ Its run folders give these minutes, from each folder's deck to its last file, wi
 
 The rows' runs ended at 108.7 minutes with ``overload``, which starts last because its row stood last, and the faults and the summary took the remaining 5 minutes.
 The next commit moved ``overload_detect``, ``overload_recovery`` and ``injected_noise_density`` into ``benches/curwake_records.toml`` and ``make records``, which takes about 27 CPU minutes and the last run off the whole run, so that the rows' runs should end with ``agree`` near 99 minutes and the whole script near 105; that commit was not run whole.
+
+``signoff sim`` runs of ``benches/curwake_records.toml`` on cc19b24, as ``make records`` runs them, read on the starts bench with 2 pF no stuck burst at tt, three at ss_cold (+0.9 and -0.9 FS from power-up 38 and 36 equal bits against 28, -0.7 FS after a trip 9 against 8) and two at ff_hot (+0.9 FS from power-up 31 against 30, -0.7 FS after a trip 9 against 8), so ``clean_starts`` misses at ff_hot as well, by a bit each; the overload bench read 69 cycles and 0.0078 FS and ``injected_noise_density`` 1.963 dB at tt, as in the whole run of d122a40.
+The noisy sine and the 0.1 pF rows were not run on this commit.

@@ -45,7 +45,8 @@ The design has four tail units in integrator 1's transconductor and integrator 1
 In that run the model reads 61.43, 60.74 and 60.87 dB at tt, ss_cold and ff_hot (`sndr`), so the 66 dB stretch goal is missed, and the noiseless sine reads 65.61 dB at tt (`transistor_sndr`).
 `overload_detect` read 69 cycles at tt against 70 and `overload_recovery` 0.0078 FS, `model_agreement` 0.0078 to 0.0156 FS over the corners, and the dc bench 0 to 0.0156 FS with 16.7 uW at tt.
 The rows whose runs do not fit CI stand in benches/curwake_records.toml and run in `make records`, which was not run on this commit; `signoff sim` runs of bc41a35, the same circuit, read 62.48 dB for the noisy sine at tt (`transistor_sndr_noise`), 0.68 dB between it and the model on its window (`model_tracks_noisy_sine`), and no late, tripped or overlong start at tt with 0.1 pF (`clean_starts_low_source`).
-At ss_cold with 2 pF the starts bench's bursts at +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against the model's 28, so `clean_starts` is missed and stands in `signoff/pending` (design note "Integrator 1 transconductor"), and the sine with 0.1 pF (`transistor_sndr_low_source`) was not run on this circuit.
+`signoff sim` runs of the starts bench with 2 pF on cc19b24, as `make records` runs them, count no stuck burst at tt, but at ss_cold the bursts at +0.9 and -0.9 FS from power-up ran 38 and 36 equal bits against the model's 28, and at ff_hot +0.9 FS ran 31 against 30, with a run one bit over the bound after a trip at -0.7 FS at both, so `clean_starts` is missed and stands in `signoff/pending` (design note "Integrator 1 transconductor").
+The same runs read 69 cycles and 0.0078 FS on the overload bench and 1.963 dB on `injected_noise_density` at tt, and the sine with 0.1 pF (`transistor_sndr_low_source`) was not run on this circuit.
 
 ### Extreme corners and crossings
 
